@@ -1,0 +1,84 @@
+camber-tune cal: the whole macro enables, calibrates its amplitude and drives the LO into the mixer
+* The macro as transistors (six leaves, coils, wire loads, kit cells) with the
+* calibration search sar_cal running in d_cosim (Verilator). Band 0, Vtune 0.6 V,
+* coarse trim 3 (the tune bench's choice at tt). The search starts on the rise
+* of en after reset, as the radio wakes the oscillator.
+.include ../spice/vco_top.spice
+.include ../spice/sar_cal_dig.spice
+
+* ---- Supplies -------------------------------------------------------------------
+* The macro alone on Vdd (its power is the row); the bench's own gates and
+* references on Vddb.
+Vdd VDD 0 {vdd}
+Vddb VDDB 0 {vdd}
+
+* ---- Bench logic: 20 MHz clock with 200 ps edges, reset, enable -------------------
+* rst_n is held low across the first clock edge (25 ns): Verilator's model takes
+* the asynchronous reset on an edge. en rises with the release of reset, at 35 ns.
+Vclk clk_s 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+XBCLK clk clk_s VDDB 0 sg13g2_buf_1
+Vrst rst_s 0 pwl(0 0 35n 0 35.2n {vdd})
+XBRST rst_n rst_s VDDB 0 sg13g2_buf_1
+Ven en_s 0 pwl(0 0 35n 0 35.2n {vdd})
+XBEN en en_s VDDB 0 sg13g2_buf_1
+Vst st_s 0 0
+XBST start st_s VDDB 0 sg13g2_buf_1
+
+* ---- References: Norton sources of 1 Mohm ------------------------------------------
+Iref VDDB iref 20u
+Rref VDDB iref 1meg
+Ithr 0 ithr 10u
+Rthr ithr 0 1meg
+
+* ---- Tuning: Vtune through 1 kohm; band 0, trim 3, each pin through 100 ohm ------------
+Vtune vt_s 0 0.6
+Rtune vt_s vtune 1k
+Vlo lo_s 0 0
+Vhi hi_s 0 {vdd}
+Rband lo_s band 100
+Rt0 hi_s trim0 100
+Rt1 hi_s trim1 100
+Rt2 lo_s trim2 100
+
+* ---- The search and the macro ---------------------------------------------------------
+XSAR clk rst_n en start cmp d0 d1 d2 d3 d4 done sat sar_cal_dig
+XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top
+
+* ---- Mixer input: two sg13_lv NMOS gates a side (W 10u L 0.13u) and 20 fF of wire ------
+XMLP1 0 lop 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLP2 0 lop 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLN1 0 lon 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMLN2 0 lon 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XCWP lop 0 cparasitic c=20f
+XCWN lon 0 cparasitic c=20f
+
+* Tank thermal noise (as in the startup bench): 2.1 uA rms every 10 ps.
+Inz xdut.outp xdut.outn dc 0 trrandom(2 10p 0 2.1u 0)
+
+* ---- Analysis: 0.62 us; the figures are taken from 40 ns after done to the end -------
+.control
+save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 VDD vdd#branch
+tran 10p 620n 0 10p
+meas tran t_done when v(done)=0.5 rise=1
+let t_from = t_done + 40n
+let pwr = -v(VDD)*vdd#branch
+meas tran p_w avg pwr from=$&t_from to=620n
+let p_mw = p_w*1e3
+echo "p_mw = $&p_mw"
+meas tran done_v find v(done) at=620n
+meas tran sat_v find v(sat) at=620n
+meas tran d0_v find v(d0) at=620n
+meas tran d1_v find v(d1) at=620n
+meas tran d2_v find v(d2) at=620n
+meas tran d3_v find v(d3) at=620n
+meas tran d4_v find v(d4) at=620n
+let half = v(VDD)[0]/2
+let code = (d0_v > half) + 2*(d1_v > half) + 4*(d2_v > half) + 8*(d3_v > half) + 16*(d4_v > half)
+let sat_bit = sat_v > half
+echo "code = $&code"
+echo "sat = $&sat_bit"
+echo "t_done_ns = $&t_done"
+set wr_singlescale
+set wr_vecnames
+wrdata cal.txt v(xdut.outp) v(xdut.outn) v(lop) v(lon) v(done)
+.endc

@@ -1,0 +1,189 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_tank: inversion-mode PMOS varactors, fixed cap_cmim, band capacitor and 3-bit coarse trim (all differential)} -40 -760 0 0 0.4 0.4 {}
+T {Capacitances are differential (outp to outn). Plan at tt, measured with the core (run recorded in the README): band 0 covers 1.13-1.20 GHz at trim code 2 to 5, band 1 covers 1.19-1.27 GHz at code 2 to 4.
+A switched unit is two cap_cmim halves of 2C with an NMOS switch between them: C differential when on. Off, both halves are pulled to VDD through rppd, so the switch stays off and its junctions reverse-biased under the swing.} -40 -720 0 0 0.22 0.22 {}
+C {iopin.sym} -20 -640 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -20 -610 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -20 -580 0 0 {name=p3 lab=outp}
+C {iopin.sym} -20 -550 0 0 {name=p4 lab=outn}
+C {ipin.sym} -20 -520 0 0 {name=p5 lab=vtune}
+C {ipin.sym} -20 -490 0 0 {name=p6 lab=band}
+C {ipin.sym} -20 -460 0 0 {name=p7 lab=trim0}
+C {ipin.sym} -20 -430 0 0 {name=p8 lab=trim1}
+C {ipin.sym} -20 -400 0 0 {name=p9 lab=trim2}
+T {Fixed: 2 x 1.47 pF (31u x 31.5u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim.} 100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=31u l=31.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 140 -590 0 0 {name=l1 lab=outp}
+C {lab_pin.sym} 140 -530 0 0 {name=l2 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=31u l=31.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -590 0 0 {name=l3 lab=outn}
+C {lab_pin.sym} 240 -530 0 0 {name=l4 lab=outp}
+T {Varactors (modified I-MOS, reference Section 2.1): W=480u (240 x 2u) L=0.5u a side, gate on the tank, source and drain on vs.
+0.59 pF per 100u x 0.5u inverted, 0.15 pF depleted: 1.15 pF differential swing over Vtune 0.1-1.1 V at 500 mV (band width 0.69 pF + one trim step + margin).
+The C-V step sits near Vtune = V_cm + |V_TP| (about 0.8 V); the swing spreads it over the range. L=0.5u keeps the channel's series R small for Q.} 400 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 0 {name=MV1 l=0.5u w=480u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=91.8p ad=91.2p ps=575.8u pd=571.2u}
+C {lab_pin.sym} 460 -570 0 0 {name=l5 lab=vs}
+C {lab_pin.sym} 420 -540 0 0 {name=l6 lab=outp}
+C {lab_pin.sym} 460 -510 0 0 {name=l7 lab=vs}
+C {lab_pin.sym} 460 -540 0 1 {name=l8 lab=vw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=MV2 l=0.5u w=480u ng=240 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=91.8p ad=91.2p ps=575.8u pd=571.2u}
+C {lab_pin.sym} 620 -570 0 0 {name=l9 lab=vs}
+C {lab_pin.sym} 580 -540 0 0 {name=l10 lab=outn}
+C {lab_pin.sym} 620 -510 0 0 {name=l11 lab=vs}
+C {lab_pin.sym} 620 -540 0 1 {name=l12 lab=vw}
+T {R_D 5 kohm (19.2 sq of 1u): vs is a virtual ground for the differential signal; R_D carries only common mode.
+R_B 5 kohm: the n-well reaches VDD through a resistor, which lowers C_min (reference Section 2.1).} 700 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 740 -540 0 0 {name=RD model=rppd w=1u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 740 -570 0 0 {name=l13 lab=vs}
+C {lab_pin.sym} 740 -510 0 0 {name=l14 lab=vtune}
+C {sg13g2_pr/rppd.sym} 840 -540 0 0 {name=RB model=rppd w=1u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 840 -570 0 0 {name=l15 lab=vw}
+C {lab_pin.sym} 840 -510 0 0 {name=l16 lab=VDD}
+T {Control inverters: NMOS 1u, PMOS 2u, L=0.13u (minimum, static). bandb = NOT band, tkb = NOT trimk.} 100 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -380 0 0 {name=MIBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 160 -410 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 120 -380 0 0 {name=l18 lab=band}
+C {lab_pin.sym} 160 -350 0 0 {name=l19 lab=bandb}
+C {lab_pin.sym} 160 -380 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -300 0 0 {name=MIBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 160 -330 0 0 {name=l21 lab=bandb}
+C {lab_pin.sym} 120 -300 0 0 {name=l22 lab=band}
+C {lab_pin.sym} 160 -270 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 160 -300 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -380 0 0 {name=MI0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 280 -410 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 240 -380 0 0 {name=l26 lab=trim0}
+C {lab_pin.sym} 280 -350 0 0 {name=l27 lab=t0b}
+C {lab_pin.sym} 280 -380 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -300 0 0 {name=MI0N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 280 -330 0 0 {name=l29 lab=t0b}
+C {lab_pin.sym} 240 -300 0 0 {name=l30 lab=trim0}
+C {lab_pin.sym} 280 -270 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 280 -300 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -380 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 400 -410 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 360 -380 0 0 {name=l34 lab=trim1}
+C {lab_pin.sym} 400 -350 0 0 {name=l35 lab=t1b}
+C {lab_pin.sym} 400 -380 0 1 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 400 -330 0 0 {name=l37 lab=t1b}
+C {lab_pin.sym} 360 -300 0 0 {name=l38 lab=trim1}
+C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 400 -300 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -380 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 520 -410 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 480 -380 0 0 {name=l42 lab=trim2}
+C {lab_pin.sym} 520 -350 0 0 {name=l43 lab=t2b}
+C {lab_pin.sym} 520 -380 0 1 {name=l44 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 520 -330 0 0 {name=l45 lab=t2b}
+C {lab_pin.sym} 480 -300 0 0 {name=l46 lab=trim2}
+C {lab_pin.sym} 520 -270 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 520 -300 0 1 {name=l48 lab=VSS}
+T {Band capacitor, on when band = 0: 2 x 1.2 pF (28.3u x 28.3u), 0.6 pF differential (0.55 pF seen, with the off-state junctions).
+Switch W=160u (32 x 5u) L=0.13u: about 6 ohm on at V_GS = 1.2 V, Q about 35 at 1.2 GHz; off, 0.2 pF of junction in series.} 100 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 -120 0 0 {name=CB1 model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 140 -150 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} 140 -90 0 0 {name=l50 lab=ba}
+C {sg13g2_pr/cap_cmim.sym} 240 -120 0 0 {name=CB2 model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 -150 0 0 {name=l51 lab=outn}
+C {lab_pin.sym} 240 -90 0 0 {name=l52 lab=bb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -120 0 0 {name=MSB l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=31.9p ad=30.4p ps=182.8u pd=172.2u}
+C {lab_pin.sym} 360 -150 0 0 {name=l53 lab=ba}
+C {lab_pin.sym} 320 -120 0 0 {name=l54 lab=bandb}
+C {lab_pin.sym} 360 -90 0 0 {name=l55 lab=bb}
+C {lab_pin.sym} 360 -120 0 1 {name=l56 lab=VSS}
+T {Bias 10 kohm (38 sq of 0.5u): far above the 0.11 kohm of 1.2 pF at 1.2 GHz.} 440 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 -120 0 0 {name=RB1 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 480 -150 0 0 {name=l57 lab=ba}
+C {lab_pin.sym} 480 -90 0 0 {name=l58 lab=band}
+C {sg13g2_pr/rppd.sym} 580 -120 0 0 {name=RB2 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 580 -150 0 0 {name=l59 lab=bb}
+C {lab_pin.sym} 580 -90 0 0 {name=l60 lab=band}
+T {Trim bit 2: 2 x 1.04 pF (26.3u x 26.3u), 0.52 pF differential; switch W=120u (24 x 5u).} 100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 80 0 0 {name=C21 model=cap_cmim w=26.3u l=26.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 140 50 0 0 {name=l61 lab=outp}
+C {lab_pin.sym} 140 110 0 0 {name=l62 lab=a2}
+C {sg13g2_pr/cap_cmim.sym} 240 80 0 0 {name=C22 model=cap_cmim w=26.3u l=26.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 50 0 0 {name=l63 lab=outn}
+C {lab_pin.sym} 240 110 0 0 {name=l64 lab=b2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 80 0 0 {name=MS2 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=24.3p ad=22.8p ps=139.7u pd=129.1u}
+C {lab_pin.sym} 360 50 0 0 {name=l65 lab=a2}
+C {lab_pin.sym} 320 80 0 0 {name=l66 lab=trim2}
+C {lab_pin.sym} 360 110 0 0 {name=l67 lab=b2}
+C {lab_pin.sym} 360 80 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/rppd.sym} 480 80 0 0 {name=R21 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 480 50 0 0 {name=l69 lab=a2}
+C {lab_pin.sym} 480 110 0 0 {name=l70 lab=t2b}
+C {sg13g2_pr/rppd.sym} 580 80 0 0 {name=R22 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 580 50 0 0 {name=l71 lab=b2}
+C {lab_pin.sym} 580 110 0 0 {name=l72 lab=t2b}
+T {Trim bit 1: 2 x 0.52 pF (18.6u x 18.6u), 0.26 pF differential; switch W=60u (12 x 5u).} 100 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 280 0 0 {name=C11 model=cap_cmim w=18.6u l=18.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 140 250 0 0 {name=l73 lab=outp}
+C {lab_pin.sym} 140 310 0 0 {name=l74 lab=a1}
+C {sg13g2_pr/cap_cmim.sym} 240 280 0 0 {name=C12 model=cap_cmim w=18.6u l=18.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 250 0 0 {name=l75 lab=outn}
+C {lab_pin.sym} 240 310 0 0 {name=l76 lab=b1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 280 0 0 {name=MS1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=12.9p ad=11.4p ps=75.16u pd=64.56u}
+C {lab_pin.sym} 360 250 0 0 {name=l77 lab=a1}
+C {lab_pin.sym} 320 280 0 0 {name=l78 lab=trim1}
+C {lab_pin.sym} 360 310 0 0 {name=l79 lab=b1}
+C {lab_pin.sym} 360 280 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/rppd.sym} 480 280 0 0 {name=R11 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 480 250 0 0 {name=l81 lab=a1}
+C {lab_pin.sym} 480 310 0 0 {name=l82 lab=t1b}
+C {sg13g2_pr/rppd.sym} 580 280 0 0 {name=R12 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 580 250 0 0 {name=l83 lab=b1}
+C {lab_pin.sym} 580 310 0 0 {name=l84 lab=t1b}
+T {Trim bit 0: 2 x 0.26 pF (13.2u x 13.2u), 0.13 pF differential (about 1.2 % of frequency); switch W=30u (6 x 5u).} 100 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 480 0 0 {name=C01 model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 140 450 0 0 {name=l85 lab=outp}
+C {lab_pin.sym} 140 510 0 0 {name=l86 lab=a0}
+C {sg13g2_pr/cap_cmim.sym} 240 480 0 0 {name=C02 model=cap_cmim w=13.2u l=13.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 450 0 0 {name=l87 lab=outn}
+C {lab_pin.sym} 240 510 0 0 {name=l88 lab=b0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 480 0 0 {name=MS0 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {lab_pin.sym} 360 450 0 0 {name=l89 lab=a0}
+C {lab_pin.sym} 320 480 0 0 {name=l90 lab=trim0}
+C {lab_pin.sym} 360 510 0 0 {name=l91 lab=b0}
+C {lab_pin.sym} 360 480 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/rppd.sym} 480 480 0 0 {name=R01 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 480 450 0 0 {name=l93 lab=a0}
+C {lab_pin.sym} 480 510 0 0 {name=l94 lab=t0b}
+C {sg13g2_pr/rppd.sym} 580 480 0 0 {name=R02 model=rppd w=0.5u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 580 450 0 0 {name=l95 lab=b0}
+C {lab_pin.sym} 580 510 0 0 {name=l96 lab=t0b}
