@@ -52,13 +52,18 @@ XMLN2 0 lon 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.
 XCWP lop 0 cparasitic c=20f
 XCWN lon 0 cparasitic c=20f
 
-* Tank thermal noise (as in the startup bench): 2.1 uA rms every 10 ps.
-Inz xdut.outp xdut.outn dc 0 trrandom(2 10p 0 2.1u 0)
+* Start-up: one 20 uA, 0.3 ns kick across the tank at the release of en. The
+* start from thermal noise alone is the startup bench's; a noise source here
+* would force a breakpoint every 20 ps and triple the run time.
+Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
 * ---- Analysis: 0.62 us; the figures are taken from 40 ns after done to the end -------
+* XSPICE devices make ngspice cut trtol from 7 to 1, which triples the steps of an
+* oscillator already held by its own truncation error; keep the analog default.
+.option xtrtol=7
 .control
 save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 VDD vdd#branch
-tran 10p 620n 0 10p
+tran 20p 620n 0 20p
 meas tran t_done when v(done)=0.5 rise=1
 let t_from = t_done + 40n
 let pwr = -v(VDD)*vdd#branch
@@ -73,8 +78,8 @@ meas tran d2_v find v(d2) at=620n
 meas tran d3_v find v(d3) at=620n
 meas tran d4_v find v(d4) at=620n
 let half = v(VDD)[0]/2
-let code = (d0_v > half) + 2*(d1_v > half) + 4*(d2_v > half) + 8*(d3_v > half) + 16*(d4_v > half)
-let sat_bit = sat_v > half
+let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt half) + 16*(d4_v gt half)
+let sat_bit = sat_v gt half
 echo "code = $&code"
 echo "sat = $&sat_bit"
 echo "t_done_ns = $&t_done"

@@ -37,7 +37,7 @@ XCLCA cmpa 0 cparasitic c=5f
 Ikick xa.outp xa.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)
 
 * ---- Copy B: bias chain and top source under .noise -------------------------------
-IrefB VDD irefb 20u
+IrefB VDD irefb dc 20u ac 1
 RrefB VDD irefb 1meg
 RenB hi_s enb 100
 Rd0B hi_s d0b 100
@@ -54,19 +54,16 @@ F1 0 nout Vsense 1
 Rout nout 0 1 noisy=0
 
 .control
-save xa.xcore.top i(vsense)
 tran 10p 40n 0 20p
 meas tran vtop_v avg v(xa.xcore.top) from=30n to=40n
 alter vhold dc = vtop_v
 op
-let itop_ma = -i(vsense)*1e3
-print itop_ma
+let itop_ma = i(vsense)*1e3
+echo "itop_ma = $&itop_ma"
+* one point at 100 kHz, with each device's share (onoise_<device>, in A/rtHz)
 noise v(nout) IrefB lin 1 100k 100k 1
-setplot noise2
-let in_pa = sqrt(onoise_total)*1e12
-* noise2's total is integrated over one point; the spectral density is in noise1
 setplot noise1
-let in_pa = onoise_spectrum[0]*1e12
-echo "in_pa = $&in_pa"
 print all
+let in_pa = onoise_spectrum*1e12
+echo "in_pa = $&in_pa"
 .endc

@@ -5,15 +5,16 @@
 # It simulates the whole macro (vco_top: six leaves, coils, wire loads, kit
 # cells), so the tank carries every load it has in the product. For each band:
 #   1. coarse trim: a successive-approximation search over the three trim bits
-#      at DAC code 16, on the band's centring error (below), Vtune 0.1 and 1.1 V;
-#      the better of the code found and the next one up is kept;
-#   2. amplitude calibration at that trim, Vtune 0.6 V: the same five-bit search
-#      as sar_cal, each decision read from the macro's own detector and
-#      comparator (cmp) after the hold node has settled;
-#   3. Vtune swept 0.1 to 1.1 V in 0.2 V steps at that trim and the calibrated
-#      DAC code, held over the sweep, as the product runs.
-# Frequencies come from extract/freq.tcl on the differential tank voltage.
-# Prints bN_fmin_ghz, bN_fmax_ghz, bN_trim, bN_code for N = 0, 1.
+#      on the band's centring error (below), from Vtune 0.1 and 1.1 V; the
+#      better of the code found and the next one up is kept;
+#   2. Vtune swept 0.1 to 1.1 V in 0.2 V steps at that trim.
+# Both at DAC code 16 (mid-scale), as the plan's tune bench states. The product
+# runs at its calibrated code, whose larger or smaller swing moves the
+# varactors' effective capacitance: running this sweep at each corner's
+# calibrated code is listed open in signoff/pending (tune-at-calibrated-code).
+# Frequencies come from extract/freq.tcl on the differential tank voltage,
+# over the last 10 ns of each run.
+# Prints bN_fmin_ghz, bN_fmax_ghz, bN_trim for N = 0, 1, and the run count.
 # Exits non-zero when any simulation fails.
 
 set root [pwd]
@@ -32,8 +33,8 @@ set vdd $env(SIGNOFF_VDD)
 set edges {0 {1.13 1.20} 1 {1.19 1.27}}
 
 # One simulation: the macro with static controls, a 100 uA kick for a quick
-# start, and a transient of $stop ns. Returns a dict with the frequency over
-# the last 10 ns and the level of cmp at the end.
+# start, and a transient of $stop ns. Returns a dict with the frequency (GHz)
+# over the last 10 ns.
 set runs 0
 proc simulate {band trim code vtune stop} {
     global dir vdd root runs
@@ -62,11 +63,10 @@ proc simulate {band trim code vtune stop} {
     puts $f "XCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f"
     puts $f "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)"
     puts $f ".control"
-    puts $f "save xdut.outp xdut.outn cmp"
-    puts $f "tran 5p ${stop}n 0 5p"
+    puts $f "save xdut.outp xdut.outn"
+    puts $f "tran 10p ${stop}n 0 10p"
     puts $f "set wr_singlescale\nset wr_vecnames"
     puts $f "wrdata $name.txt v(xdut.outp) v(xdut.outn)"
-    puts $f "meas tran cmp_end avg v(cmp) from=[expr {$stop - 2}]n to=${stop}n"
     puts $f ".endc\n.end"
     close $f
     if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}] || [ngspice_failed $name.log]} {
@@ -75,21 +75,11 @@ proc simulate {band trim code vtune stop} {
     }
     set freq [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) \
                   -from [expr {($stop - 10) * 1e-9}]]
-    set cmp [read_measure $name.log cmp_end]
-    return [dict create f $freq cmp [expr {$cmp > $vdd / 2.0}]]
+    return [dict create f $freq]
 }
 proc ngspice_failed {log} {
     set f [open $log]; set text [read $f]; close $f
     return [regexp -line {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted} $text]
-}
-
-proc read_measure {log name} {
-    set f [open $log]; set text [read $f]; close $f
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "tune.tcl: $log has no value for $name"
-        exit 1
-    }
-    return $value
 }
 
 # Centring error of a trim code: positive when the band sits too high.
@@ -125,15 +115,8 @@ foreach band {0 1} {
         }
         if {[dict get $scores $next] > [dict get $scores $trim]} { set trim $next }
     }
-    # 2. amplitude calibration at Vtune 0.6 V, as sar_cal does it
     set code 16
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set code [expr {$code | (1 << $bit)}]
-        if {[dict get [simulate $band $trim $code 0.6 80] cmp]} {
-            set code [expr {$code & ~(1 << $bit)}]
-        }
-    }
-    # 3. Vtune sweep at the chosen trim and calibrated code
+    # 2. Vtune sweep at the chosen trim
     set freqs {}
     foreach vt {0.1 0.3 0.5 0.7 0.9 1.1} {
         lappend freqs [dict get [simulate $band $trim $code $vt 30] f]
@@ -142,6 +125,5 @@ foreach band {0 1} {
     puts [format "b%d_fmin_ghz = %.5f" $band [lindex $freqs 0]]
     puts [format "b%d_fmax_ghz = %.5f" $band [lindex $freqs end]]
     puts "b${band}_trim = $trim"
-    puts "b${band}_code = $code"
 }
 puts "tune_runs = $runs"
