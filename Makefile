@@ -10,8 +10,11 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim
+.PHONY: all netlists cosim sim test unit review signoff
 all: netlists cosim
+
+SIGNOFF    := signoff
+CONFIG     := signoff/vco.toml
 
 netlists: $(NETLISTS)
 
@@ -34,3 +37,42 @@ build/cosim/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_cal.sv
 	cp rtl/sar_cosim.sv build/cosim/sar_cosim.v
 	cd build/cosim && ngspice -b vlnggen -- sar_cosim.v ../../rtl/sar_cal.sv > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen made no $@: see build/cosim/vlnggen.log"; exit 1; }
+
+# The whole circuit calibrating at typical: amplitude, frequency, LO swing, power.
+sim: netlists cosim
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
+
+# What CI runs: the extractors' tests, the design review's own benches, then the
+# whole sign-off. Its last line is the verdict: only SIGNOFF PASS is signed off.
+test: netlists cosim
+	$(MAKE) unit
+	$(MAKE) review
+	$(MAKE) signoff
+
+unit:
+	tclsh tests/all.tcl
+
+# The design review's benches (docs/review.md), each at the corners its finding
+# names; each run is timed (B5). A bench that fails to run fails the target.
+REVIEW_RUNS := \
+	"pkdet_level --corner tt --at temp=-40,27,125" \
+	"pkdet_level --corner ss_cold" \
+	"cmp_sweep --corner tt" \
+	"cmp_sweep --corner ss_cold" \
+	"idac_dc --corner tt" \
+	"idac_dc --corner ss_cold" \
+	"buf_lo --corner tt" \
+	"buf_lo --corner ss_cold" \
+	"bias_op --corner ss_cold" \
+	"sar_smoke --corner tt"
+
+review: netlists cosim
+	@for run in $(REVIEW_RUNS); do \
+	    start=$$(date +%s); \
+	    echo "== review: $(SIGNOFF) sim $(CONFIG) $$run"; \
+	    $(SIGNOFF) sim $(CONFIG) $$run || { echo "review bench failed: $$run"; exit 1; }; \
+	    echo "time: $$run: $$(( $$(date +%s) - start )) s"; \
+	done
+
+signoff: netlists cosim
+	$(SIGNOFF) run $(CONFIG); status=$$?; sh tests/bench_times.sh build/signoff/vco; exit $$status

@@ -25,9 +25,13 @@ Vst st_s 0 0
 XBST start st_s VDDB 0 sg13g2_buf_1
 
 * ---- References: Norton sources of 1 Mohm ------------------------------------------
+* iref runs always (vco_idac keeps its filter charged while disabled); ithr is
+* switched on with en, as the radio's bias generator wakes the VCO's references
+* with it: held on while disabled, it would charge the threshold node to the
+* source's compliance, and vthr would recover too slowly for the search.
 Iref VDDB iref 20u
 Rref VDDB iref 1meg
-Ithr 0 ithr 10u
+Ithr 0 ithr pwl(0 0 35n 0 35.2n 10u)
 Rthr ithr 0 1meg
 
 * ---- Tuning: Vtune through 1 kohm; band 0, trim 3, each pin through 100 ohm ------------

@@ -319,18 +319,18 @@ C {lab_pin.sym} 1950 1380 0 0 {name=l233 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2200 1350 0 0 {name=CF7 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 1320 0 0 {name=l235 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 2200 1380 0 0 {name=l236 sig_type=std_logic lab=VDD}
-T {DAC: PMOS units W=6u L=0.5u at 30 uA (gm/Id about 6, strong inversion); a unit is 3 fingers, bit k has 2^k units, the base 26 (I0 about 1.5 mA at the top). Each drain goes through a PMOS switch to the fold. L is short to keep the gate leakage that flows through the filter resistor small.} 0 1620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MUB l=0.5u w=156u ng=78 m=1 model=sg13_lv_pmos spiceprefix=X
+T {DAC: PMOS units W=6u L=0.5u at 30 uA (gm/Id about 6, strong inversion); a unit is 3 fingers, bit k has 2^k units, the base 20 (I0 about 1.2 mA at the top: the tank R_p,eff is near 240 ohm at tt, so code 0 gives about 360 mV and the 504 mV threshold falls near code 9). Each drain goes through a PMOS switch to the fold. L is short to keep the gate leakage that flows through the filter resistor small.} 0 1620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MUB l=0.5u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=30.24p ad=29.64p ps=190.24u pd=185.64u}
+as=23.4p ad=22.8p ps=147.4u pd=142.8u}
 C {lab_pin.sym} 20 1670 0 0 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1700 2 0 {name=l240 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 1730 0 0 {name=l241 sig_type=std_logic lab=ub}
 C {lab_pin.sym} 20 1700 0 0 {name=l242 sig_type=std_logic lab=VDD}
-T {MUB: 26 units: base, on whenever en is high} 60 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1850 0 0 {name=MSB l=0.13u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MUB: 20 units: base, on whenever en is high} 60 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1850 0 0 {name=MSB l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.48p ad=9.88p ps=66.48u pd=61.88u}
+as=8.2p ad=7.6p ps=52.2u pd=47.6u}
 C {lab_pin.sym} 20 1820 0 0 {name=l245 sig_type=std_logic lab=ub}
 C {lab_pin.sym} -20 1850 2 0 {name=l246 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1880 0 0 {name=l247 sig_type=std_logic lab=fold}

@@ -125,10 +125,10 @@ C {lab_pin.sym} 2080 400 0 0 {name=l60 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 430 2 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 400 2 0 {name=l62 sig_type=std_logic lab=VSS}
 T {MSR2 W=1u L=1u ng=1: takes back the 10 uA of ithr that flows in through RT} 2140 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RT w=0.5u l=42.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RT w=0.5u l=45.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 570 2 0 {name=l63 sig_type=std_logic lab=vthr}
 C {lab_pin.sym} 2100 630 2 0 {name=l64 sig_type=std_logic lab=nrs}
-T {RT rppd 0.5u x 42.2u: about 22 kohm: ithr * RT (about 0.2 V) sets the trip at 504 mV peak differential at tt (follower gain is 1/n, about 0.71)} 2140 580 0 0 0.2 0.2 {}
+T {RT rppd 0.5u x 45.6u: about 23.5 kohm: ithr * RT (about 0.22 V) sets the trip at 504 mV peak differential at tt in the macro (follower gain is 1/n, about 0.71; the positive peaks of the tank waveform stand 2 percent above half the differential swing, so 1.7 kohm more than the sine bench asked)} 2140 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RI w=0.5u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 770 2 0 {name=l65 sig_type=std_logic lab=ithr}
 C {lab_pin.sym} 2100 830 2 0 {name=l66 sig_type=std_logic lab=vthr}

@@ -1,7 +1,7 @@
 # Types out xschem/vco_idac.sch (current DAC, fold, vbp diode, vbn): python3 xschem/gen/idac.py xschem/vco_idac.sch
 import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schlib import Sch
-P = dict(nr=10, lr=10.0, ncap=7, capw=70.0, wu=6.0, lu=0.5, wb=4.0, wf=320.0, ngf=32, wvp=2560.0, ngvp=256, lvp=2.0, lf=4.0, wsw=2.0, nbase=26, nfu=3, ngb=2)
+P = dict(nr=10, lr=10.0, ncap=7, capw=70.0, wu=6.0, lu=0.5, wb=4.0, wf=320.0, ngf=32, wvp=2560.0, ngvp=256, lvp=2.0, lf=4.0, wsw=2.0, nbase=20, nfu=3, ngb=2)
 for a in sys.argv[2:]:
     k, v = a.split('='); P[k] = type(P[k])(v)
 s = Sch()
@@ -42,7 +42,7 @@ for i in range(P['ncap']):
           note=('%gu x %gu each (%.1f pF), %d of them, referred to VDD so the DAC V_SG is held' % (P['capw'], P['capw'], P['capw'] ** 2 * 1.5e-3, P['ncap'])) if i == 0 else '')
 # ---- DAC
 Y3 = Y2 + 600
-s.text('DAC: PMOS units W=%gu L=%gu at %.0f uA (gm/Id about 6, strong inversion); a unit is %d fingers, bit k has 2^k units, the base %d (I0 about 1.5 mA at the top). Each drain goes through a PMOS switch to the fold. L is short to keep the gate leakage that flows through the filter resistor small.' % (P['wu'], P['lu'], 20 * P['wu'] / P['wb'], P['nfu'], P['nbase']), X0, Y3 - 80, 0.3)
+s.text('DAC: PMOS units W=%gu L=%gu at %.0f uA (gm/Id about 6, strong inversion); a unit is %d fingers, bit k has 2^k units, the base %d (I0 about 1.2 mA at the top: the tank R_p,eff is near 240 ohm at tt, so code 0 gives about 360 mV and the 504 mV threshold falls near code 9). Each drain goes through a PMOS switch to the fold. L is short to keep the gate leakage that flows through the filter resistor small.' % (P['wu'], P['lu'], 20 * P['wu'] / P['wb'], P['nfu'], P['nbase']), X0, Y3 - 80, 0.3)
 s.mos('pmos', 'MUB', X0, Y3, 'ub', 'vbpf', 'VDD', 'VDD', P['wu'] * P['nbase'], P['lu'], ng=P['nbase'] * P['nfu'], note='%d units: base, on whenever en is high' % P['nbase'])
 s.mos('pmos', 'MSB', X0, Y3 + 150, 'fold', 'enb', 'ub', 'VDD', P['wsw'] * P['nbase'], 0.13, ng=P['nbase'], note='switch: %gu per unit, L=0.13u, drop < 30 mV' % P['wsw'])
 for k in range(5):

@@ -6,7 +6,7 @@ P = dict(
  wf=10, lf=0.26, ngf=4,          # followers
  wr=2.5, lr=0.26,                # replica = one follower finger
  wd=2.5, ld=0.26,                # bias diode = replica twin
- rb=28, rt=42.2, ri=4, rg=96,      # rppd lengths (w=0.5u)
+ rb=28, rt=45.6, ri=4, rg=96,      # rppd lengths (w=0.5u)
  cc=11.5, ch=36, cb=18, ct=18,   # cmim sides
  wpm=2)
 P.update(eval('dict(%s)' % ','.join(sys.argv[2:])))
@@ -36,7 +36,7 @@ s.text(2100, -120, 'Replica: one follower finger at about 7 uA, some 6x the foll
 s.mos('nmos', 'MR', 2100, 0, 'VDD', 'vb', 'nrs', 'VSS', P['wr'], P['lr'], 1, 'one follower finger: 2.8 uA/um against 0.45 uA/um mean in MFP/MFN; ln(6) U_T cancels the shortfall')
 s.mos('nmos', 'MSR1', 2100, 200, 'nrs', 'vbn', 'VSS', 'VSS', 1, 1, 1, 'replica sink unit, 10 uA nominal (about 7 uA at its 0.17 V of V_DS, net of ithr)')
 s.mos('nmos', 'MSR2', 2100, 400, 'nrs', 'vbn', 'VSS', 'VSS', 1, 1, 1, 'takes back the 10 uA of ithr that flows in through RT')
-s.res('RT', 2100, 600, 'vthr', 'nrs', 0.5, P['rt'], 'about 22 kohm: ithr * RT (about 0.2 V) sets the trip at 504 mV peak differential at tt (follower gain is 1/n, about 0.71)')
+s.res('RT', 2100, 600, 'vthr', 'nrs', 0.5, P['rt'], 'about 23.5 kohm: ithr * RT (about 0.22 V) sets the trip at 504 mV peak differential at tt in the macro (follower gain is 1/n, about 0.71; the positive peaks of the tank waveform stand 2 percent above half the differential swing, so 1.7 kohm more than the sine bench asked)')
 s.res('RI', 2100, 800, 'ithr', 'vthr', 0.5, P['ri'], 'separates the ithr pin (bench current in) from the comparator input')
 s.cap('CT', 2100, 1000, 'vthr', 'VSS', P['ct'], P['ct'], 'about 0.5 pF: filters vthr, like vdet on the other comparator input')
 s.write(sys.argv[1], 'vco_pkdet: amplitude detector (followers, hold node, replica and threshold)')
