@@ -4,7 +4,7 @@
 #   make sim        the whole circuit calibrating at typical
 #   make test       what CI runs
 SHELL      := /bin/bash
-PDK        ?= ihp-sg13g2
+override PDK := ihp-sg13g2
 export PDK
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
@@ -64,6 +64,7 @@ REVIEW_RUNS := \
 	"buf_lo --corner tt" \
 	"buf_lo --corner ss_cold" \
 	"bias_op --corner ss_cold" \
+	"tank_noise --corner tt" \
 	"sar_smoke --corner tt"
 
 review: netlists cosim

@@ -44,11 +44,12 @@ XMLN2 0 lon 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.
 XCWP lop 0 cparasitic c=20f
 XCWN lon 0 cparasitic c=20f
 
-* Tank thermal noise: 4kT/R_p with R_p = 190 ohm differential (the tank's .noise
-* at tt: 9.3 pA/rtHz) sampled every 20 ps (2.5 GHz of bandwidth, twice the carrier):
-* sigma = sqrt(4kT/R_p / (2 x 20 ps)) = 1.47 uA. Sized at 27 C; at 125 C the true
-* noise is 15 % larger, so the start there is, if anything, estimated late.
-Inz xdut.outp xdut.outn dc 0 trrandom(2 20p 0 1.47u 0)
+* Tank thermal noise: the tank's own losses give 9.46 pA/rtHz across outp-outn
+* at 1.2 GHz (`signoff sim signoff/vco.toml tank_noise --corner tt`, 2026-12-24),
+* drawn every 20 ps (2.5 GHz of bandwidth, twice the carrier):
+* sigma = 9.46 pA/rtHz / sqrt(2 x 20 ps) = 1.50 uA. Sized at 27 C; at 125 C the
+* noise is some 15 % larger, so the start there is, if anything, estimated late.
+Inz xdut.outp xdut.outn dc 0 trrandom(2 20p 0 1.50u 0)
 
 * ---- Analysis -------------------------------------------------------------------
 .control

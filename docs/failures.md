@@ -32,3 +32,50 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   low from time 0 acts only at the first clock edge.
 - Fix: the cal bench holds rst_n low across the first clock edge (25 ns) and
   releases it, with en, at 35 ns.
+
+## The search ended at code 30 (cal bench, first run)
+- Seen: `signoff sim signoff/vco.toml cal --corner tt --samples 0` ended at code 30
+  with 836 mV in the tank: cmp never read 1.
+- Cause: while en was low the detector's sinks were off (vbn at VSS), so the
+  bench's 10 uA ithr had no path and charged the threshold node to 5 V; vthr was
+  still above 2 V when the search decided.
+- Fix: the benches wake ithr with en, as the radio's bias generator would; the
+  detector's own off-state path for ithr is listed open (pkdet-ithr-off-state).
+
+## The search ended at code 0 with sat (cal bench, second run)
+- Seen: code 0, sat 1, 463.6 mV at tt: cmp read 1 at every trial.
+- Cause: two things. The DAC's base current (1.5 mA) was sized for R_p,eff of
+  145 to 212 ohm, but this tank runs near 240 ohm, so code 0 already gave
+  462 mV. And in the macro the detector tripped near 462 mV, not at the 505 mV
+  of its sine bench: the positive peaks of the tank waveform stand about
+  2 percent above half the differential swing. Static runs at codes 0 to 6
+  (200 ns each, vdet against vthr) showed the trip and a slope of 0.40 mV of
+  vdet per mV of amplitude.
+- Fix: base of the DAC 20 units (I0 about 1.2 mA, `S idac_dc --corner tt`:
+  1.195 mA at code 0, 2.90 mA at code 31); threshold resistor RT 45.6 um
+  (23.5 kohm). The search then ends at code 7, 481.9 mV at tt.
+
+## A cal run took over 10 minutes (cal bench)
+- Seen: the first cal run was stopped by signoff's 10-minute limit.
+- Cause: a trrandom noise source every 10 ps forced a breakpoint every step,
+  and the XSPICE devices made ngspice cut trtol from 7 to 1.
+- Fix: the cal bench starts the oscillator with one kick at enable (the start
+  from noise stays the startup bench's), steps of at most 20 ps, and
+  `.option xtrtol=7`: 2 min 7 s at tt.
+
+## No start at ss_cold (startup bench, open)
+- Seen: `signoff sim signoff/vco.toml startup --corner ss_cold`: the swing stays
+  near 70 uV for 400 ns at code 16, while the kicked oscillator runs there at
+  code 17 (cal bench, 554 mV).
+- Cause: not yet found; the small-signal loop gain at code 16 is below one at
+  1.08 V and -40 C, though the top source keeps 0.21 V of V_SD there
+  (`S bias_op --corner ss_cold`). Listed open for the corners issue.
+
+## Top-source noise 2.5 times the limit (noise bench, open, attempt 1 of 3)
+- Seen: 196.0 pA/rtHz at tt (`S noise --corner tt`), 198.3 at ff_cold.
+- Cause: flicker noise at 100 kHz of the PMOS DAC units (L = 0.5 um, kept short
+  because their gate leakage flows through the DAC's bias filter), of the
+  vbp diode and of the NMOS fold, each reaching the output through the
+  mirror; the plan's 30 pA for flicker was far too low for this kit.
+- Fix: not yet. Candidates: an NMOS DAC sinking straight from the vbp diode
+  (no fold), longer DAC units with a lower-resistance bias filter.
