@@ -53,10 +53,10 @@ the nearer limit at the worst corner; a negative margin is a miss, listed in
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 504.6 | | | | +204.6 | schematic | `S cal --corner tt --samples 0` |
 | function | the same at every corner (mV) | >= 300 | 504.6 | 547.5 | 530.6 | 466.5 | +166.5 | schematic | `S cal --corner C --samples 0` |
-| cal_amp | tank amplitude after calibration (mV) | 400 to 600 | 481.9 (code 7) | 604.45 (code 24) | 554.0 (code 17) | 446.1 (code 0, sat) | -4.45 | schematic | `S cal --corner C --samples 0` |
+| cal_amp | tank amplitude after calibration (mV) | 400 to 600 | 481.9 (code 7) | 604.45 (code 24) | 553.8 (code 17) | 446.1 (code 0, sat) | -4.45 | schematic | `S cal --corner C --samples 0` |
 | cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 435.4 to 508.6 | | | | +35.4 | schematic | `S cal --corner tt --samples 20` |
 | power | supply power at the calibrated code (mW) | <= 9 | 6.01 | | | | +2.99 | schematic | `S cal --corner tt --samples 0` |
-| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 43.1 | 53.9 | no start in 400 ns | 35.0 | miss at ss_cold | schematic | `S startup --corner C` |
+| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 43.1 | 53.9 | 57.3 | 35.0 | +42.7 | schematic | `S startup --corner C` |
 | noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 196.0 | 168.4 | 164.9 | 198.3 | -118.3 | schematic | `S noise --corner C` |
 | band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1095 | 1.1075 | 1.1138 | 1.0997 | +0.0162 | schematic; the row asks extracted | `S tune --corner C` |
 | band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2203 | 1.2152 | 1.2042 | 1.2210 | +0.0042 | schematic; the row asks extracted | `S tune --corner C` |
@@ -72,8 +72,10 @@ The trim codes chosen by the tune bench: band 0 at 3 (tt), 1 (ss_hot), 2
 Run times on one thread (2026-12-24): a cal run 2 min 7 s (`time S cal
 --corner tt --samples 0`), within the 3 minutes asked; tune 2 min 17 s at tt;
 startup about 1 min; the 20 mismatch samples with the tt run took 7 min 31 s
-on 7 cores. The whole of CI on 8 cores is timed at the end of its log (`CI
-took N s`), with each bench run's time (design review B5).
+on 7 cores. The whole of CI (`bash .ci/run` in a clean clone, empty HOME) took
+742 s on 8 cores on 2026-12-24, within the 30 minutes asked; its log ends with
+each bench run's time (design review B5), where a cal run under the load of
+eight took 140 to 200 s.
 
 ## Using it
 

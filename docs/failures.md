@@ -63,13 +63,16 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   from noise stays the startup bench's), steps of at most 20 ps, and
   `.option xtrtol=7`: 2 min 7 s at tt.
 
-## No start at ss_cold (startup bench, open)
-- Seen: `signoff sim signoff/vco.toml startup --corner ss_cold`: the swing stays
-  near 70 uV for 400 ns at code 16, while the kicked oscillator runs there at
-  code 17 (cal bench, 554 mV).
-- Cause: not yet found; the small-signal loop gain at code 16 is below one at
-  1.08 V and -40 C, though the top source keeps 0.21 V of V_SD there
-  (`S bias_op --corner ss_cold`). Listed open for the corners issue.
+## No start at ss_cold (startup bench)
+- Seen: `signoff sim signoff/vco.toml startup --corner ss_cold`: the swing stayed
+  near 70 uV for 400 ns at code 16; vbp sat at VDD, so the top source was off.
+- Cause: at ss_cold ngspice's operating point failed within its 100 DC
+  iterations and fell back to a transient op, which left the DAC's bias
+  filter (7 Mohm and 51 pF, a 0.36 ms time constant) far from its state, so
+  the DAC gave no current. The circuit itself starts.
+- Fix: `itl1=1000` in signoff/vco.toml's simulator options; the operating point
+  converges and the start takes 57.3 ns. The filter's slow charge at the first
+  power-up is a design point of its own, listed open (idac-filter-charge).
 
 ## Top-source noise 2.5 times the limit (noise bench, open, attempt 1 of 3)
 - Seen: 196.0 pA/rtHz at tt (`S noise --corner tt`), 198.3 at ff_cold.

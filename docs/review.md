@@ -23,7 +23,7 @@ figure; "later" names the part that will answer it.
 
 | # | finding (short) | test or run | status |
 |---|---|---|---|
-| L1 | the stack does not fit 1.08 V at ss_cold | `S bias_op --corner ss_cold`: top source V_SD 0.208 V mean, 0.195 V least at code 16; `S startup --corner ss_cold`: no 100 mV swing within 150 ns of enable; sar_cal raises sat at a rail (`S sar_smoke`, scratch runs with a never-rising cmp end at 31 with sat) | missed: startup at ss_cold (listed); sat logic met |
+| L1 | the stack does not fit 1.08 V at ss_cold | `S bias_op --corner ss_cold`: top source V_SD 0.208 V mean, 0.195 V least at code 16; `S startup --corner ss_cold`: 57.3 ns to 100 mV (once the operating point converges, see docs/failures.md); sar_cal raises sat at a rail (scratch runs of the smoke deck with a never-rising cmp end at 31 with sat 1) | met at ss_cold (schematic); the logic bench's never-rising cmp is listed with the logic bench |
 | L2 | amplitude budget cannot close with the kit's rppd | `S pkdet_level --corner tt --at temp=-40,27,125` (sine drive): trip 549.9 / 550.0 / 559.9 mV; in the macro (`S cal`): 481.9 mV at tt, 553.97 at ss_cold, 604.45 at ss_hot, 446.1 at ff_cold | missed at ss_hot: 604.45 mV (limit 600), listed |
 | L3 | tank common mode leaves no room for the stages hung on it | same fix as O1 and O3; `S bias_op --corner ss_cold` | met at ss_cold |
 | L4 | near-tie leaves the inverter mid-rail at the clock edge | the adc_bridge has one threshold (spice/sar_cal_dig.spice); cmp reaches only the bit under trial (rtl/sar_cal.sv); `S cmp_sweep`: hysteresis about 0.9 mV at tt. The logic bench with random near-tie cmp is not built | partly: bridge and logic built; logic bench later (listed) |
