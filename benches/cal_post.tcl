@@ -5,26 +5,22 @@
 # Prints amp_mv, lo_mv and f_ghz; exits non-zero when the run never raised done
 # or an extractor fails.
 set root [pwd]
-source [file join $root extract freq.tcl]
+# amp.tcl loads freq.tcl too
 source [file join $root extract amp.tcl]
 
 set file [file join $env(SIGNOFF_DIR) cal.txt]
 set vdd $env(SIGNOFF_VDD)
 
-# The first time done crosses half the supply, read from the same file.
-set f [open $file]
-gets $f header
-set col [lsearch -exact $header v(done)]
-if {$col < 0} {
-    puts stderr "cal_post.tcl: $file has no column v(done)"
+# The first time done crosses half the supply, read from the same file with
+# the extractors' own reader (which fails on a missing or garbled file).
+if {[catch {::extract::read_wave $file {v(done)}} wave]} {
+    puts stderr "cal_post.tcl: $wave"
     exit 1
 }
 set t_done {}
-while {[gets $f line] >= 0} {
-    set words [regexp -all -inline {\S+} $line]
-    if {[lindex $words $col] > $vdd / 2.0} { set t_done [lindex $words 0]; break }
+foreach t [dict get $wave t] v [dict get $wave v(done)] {
+    if {$v > $vdd / 2.0} { set t_done $t; break }
 }
-close $f
 if {$t_done eq {}} {
     puts stderr "cal_post.tcl: done never rose in $file"
     exit 1

@@ -31,10 +31,12 @@ set vdd $env(SIGNOFF_VDD)
 
 # Band edges from the specification: {low high} in GHz.
 set edges {0 {1.13 1.20} 1 {1.19 1.27}}
+# DAC code of every run: mid-scale.
+set code 16
 
 # One simulation: the macro with static controls, a 100 uA kick for a quick
-# start, and a transient of $stop ns. Returns a dict with the frequency (GHz)
-# over the last 10 ns.
+# start, and a transient of $stop ns. Returns the frequency (GHz) over the last
+# 10 ns.
 set runs 0
 proc simulate {band trim code vtune stop} {
     global dir vdd root runs
@@ -73,9 +75,8 @@ proc simulate {band trim code vtune stop} {
         puts stderr "tune.tcl: ngspice failed on $name; see [file join $dir $name.log]"
         exit 1
     }
-    set freq [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) \
-                  -from [expr {($stop - 10) * 1e-9}]]
-    return [dict create f $freq]
+    return [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) \
+                -from [expr {($stop - 10) * 1e-9}]]
 }
 proc ngspice_failed {log} {
     set f [open $log]; set text [read $f]; close $f
@@ -86,8 +87,8 @@ proc ngspice_failed {log} {
 proc centring {band trim code} {
     global edges
     lassign [dict get $edges $band] low high
-    set fhi [dict get [simulate $band $trim $code 0.1 25] f]
-    set flo [dict get [simulate $band $trim $code 1.1 25] f]
+    set fhi [simulate $band $trim $code 0.1 25]
+    set flo [simulate $band $trim $code 1.1 25]
     # margins at each end (GHz); the band is covered when both are >= 0
     set m_top [expr {$fhi - $high}]
     set m_bot [expr {$low - $flo}]
@@ -96,30 +97,29 @@ proc centring {band trim code} {
 
 cd $dir
 foreach band {0 1} {
-    # 1. coarse trim at DAC code 16: more trim code, more capacitance, lower band
+    # 1. coarse trim: more trim code, more capacitance, lower band
     set trim 0
     set scores {}
     for {set bit 2} {$bit >= 0} {incr bit -1} {
         set try [expr {$trim | (1 << $bit)}]
-        lassign [centring $band $try 16] err margin
+        lassign [centring $band $try $code] err margin
         dict set scores $try $margin
         if {$err >= 0} { set trim $try }
     }
     if {![dict exists $scores $trim]} {
-        dict set scores $trim [lindex [centring $band $trim 16] 1]
+        dict set scores $trim [lindex [centring $band $trim $code] 1]
     }
     if {$trim < 7} {
         set next [expr {$trim + 1}]
         if {![dict exists $scores $next]} {
-            dict set scores $next [lindex [centring $band $next 16] 1]
+            dict set scores $next [lindex [centring $band $next $code] 1]
         }
         if {[dict get $scores $next] > [dict get $scores $trim]} { set trim $next }
     }
-    set code 16
     # 2. Vtune sweep at the chosen trim
     set freqs {}
     foreach vt {0.1 0.3 0.5 0.7 0.9 1.1} {
-        lappend freqs [dict get [simulate $band $trim $code $vt 30] f]
+        lappend freqs [simulate $band $trim $code $vt 30]
     }
     set freqs [lsort -real $freqs]
     puts [format "b%d_fmin_ghz = %.5f" $band [lindex $freqs 0]]

@@ -43,8 +43,8 @@ not drawn yet; no block is polished. What is open is listed in
 Every figure below is from the schematic (with junction areas and estimated
 wire loads); nothing is extracted yet, and the real-number model does not
 exist yet. Limits are the specification's (`signoff/vco.limits.toml`, an exact
-copy of the locked file). Each run was made on 2026-12-24 on this repository by
-the command in the last column, where `S` stands for
+copy of the locked file). Each figure is from the runs of 2026-12-24 on this repository (the whole of CI,
+and the command in the last column run alone, which gave the same figures), where `S` stands for
 `signoff sim signoff/vco.toml` and C for each corner named. The margin is to
 the nearer limit at the worst corner; a negative margin is a miss, listed in
 `signoff/pending`.
@@ -58,10 +58,10 @@ the nearer limit at the worst corner; a negative margin is a miss, listed in
 | power | supply power at the calibrated code (mW) | <= 9 | 6.01 | | | | +2.99 | schematic | `S cal --corner tt --samples 0` |
 | startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 43.1 | 53.9 | 57.3 | 35.0 | +42.7 | schematic | `S startup --corner C` |
 | noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 196.0 | 168.4 | 164.9 | 198.3 | -118.3 | schematic | `S noise --corner C` |
-| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1095 | 1.1075 | 1.1138 | 1.0997 | +0.0162 | schematic; the row asks extracted | `S tune --corner C` |
-| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2203 | 1.2152 | 1.2042 | 1.2210 | +0.0042 | schematic; the row asks extracted | `S tune --corner C` |
-| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1725 | 1.1754 | 1.1854 | 1.1656 | +0.0046 | schematic; the row asks extracted | `S tune --corner C` |
-| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2911 | 1.2941 | 1.2833 | 1.3019 | +0.0133 | schematic; the row asks extracted | `S tune --corner C` |
+| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1069 | 1.1075 | 1.1138 | 1.0997 | +0.0162 | schematic; the row asks extracted | `S tune --corner C` |
+| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2233 | 1.2152 | 1.2042 | 1.2210 | +0.0042 | schematic; the row asks extracted | `S tune --corner C` |
+| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1693 | 1.1754 | 1.1854 | 1.1656 | +0.0046 | schematic; the row asks extracted | `S tune --corner C` |
+| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2967 | 1.2941 | 1.2833 | 1.3019 | +0.0133 | schematic; the row asks extracted | `S tune --corner C` |
 | model_freq | model against the extracted core (%) | <= 1 | not built | | | | | model | |
 | phase_noise (stretch) | Leeson estimate at 1 MHz (dBc/Hz) | <= -120 | not built | | | | | estimate | |
 
@@ -69,13 +69,12 @@ The trim codes chosen by the tune bench: band 0 at 3 (tt), 1 (ss_hot), 2
 (ss_cold), 6 (ff_cold); band 1 at 3, 1, 2, 5. The tune bench runs at DAC code
 16; running it at each corner's calibrated code is listed open.
 
-Run times on one thread (2026-12-24): a cal run 2 min 7 s (`time S cal
---corner tt --samples 0`), within the 3 minutes asked; tune 2 min 17 s at tt;
-startup about 1 min; the 20 mismatch samples with the tt run took 7 min 31 s
-on 7 cores. The whole of CI (`bash .ci/run` in a clean clone, empty HOME) took
-742 s on 8 cores on 2026-12-24, within the 30 minutes asked; its log ends with
-each bench run's time (design review B5), where a cal run under the load of
-eight took 140 to 200 s.
+Run times (2026-12-24): a cal run alone on one thread took 2 min 7 s (`time S
+cal --corner tt --samples 0`), within the 3 minutes asked. The whole of CI
+(`bash .ci/run` in a clean clone, with an empty HOME) took 712 s on 8 cores,
+within the 30 minutes asked; its log ends with each bench run's time (design
+review B5): under the load of eight runs at once a cal run took 142 to 187 s,
+tune 170 to 207 s, startup 67 to 86 s, noise 16 to 26 s.
 
 ## Using it
 
