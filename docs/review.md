@@ -37,7 +37,7 @@ figure; "later" names the part that will answer it.
 | B2 | DAC-and-mirror power broke the noise share | as O2: mirror ratio 2 from the vbp diode, no RC on vbp; shares printed by `S noise` | missed, as O2 |
 | B3 | a model from small-signal C-V cannot hold 1 % | the model (swing-averaged C_eff, f = f0 sqrt(1 - 1/Q^2)) | later: model not built (listed) |
 | B4 | the rppd term is +62/-55 mV, not +-55 | threshold set in the macro near 500 mV at tt (`S cal --corner tt`: 481.9 mV at code 7); ss_hot 604.45 mV | missed at ss_hot, as L2 |
-| B5 | CI did not fit 30 minutes | sar_cal at 20 MHz, 0.62 us cal transient, kick start, xtrtol kept at 7: one cal run 2 min 7 s at tt on one thread (`time S cal --corner tt --samples 0`); tune 2 min 17 s; startup about 1 min. `make test` prints each review bench's time and each sign-off run's time (tests/bench_times.sh) | met for one run; the whole of CI is timed in its log |
+| B5 | CI did not fit 30 minutes | sar_cal at 20 MHz, 0.62 us cal transient, kick start, xtrtol kept at 7: one cal run alone 2 min 7 s at tt on one thread (`time S cal --corner tt --samples 0`). `make test` prints each review bench's time and each sign-off run's time (tests/bench_times.sh); the whole of CI in a clean clone took 712 s on 8 cores, with cal runs of 142 to 187 s, tune 170 to 207 s under that load | met |
 
 ## Second review of the plan (cases)
 
