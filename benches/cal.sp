@@ -86,7 +86,9 @@ let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt hal
 let sat_bit = sat_v gt half
 echo "code = $&code"
 echo "sat = $&sat_bit"
-echo "t_done_ns = $&t_done"
+* done, from the start of the run (en rises at 35 ns)
+let t_done_ns = t_done*1e9
+echo "t_done_ns = $&t_done_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt v(xdut.outp) v(xdut.outn) v(lop) v(lon) v(done)
