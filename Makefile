@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*: see build/xschem/$*.log"; exit 1; }
 
-cosim: build/cosim/sar_cosim.so
+cosim: build/cosim/sar_cosim.so build/cosim/bracket_cosim.so
 
 # The calibration search for ngspice's d_cosim. vlnggen names the library after
 # the first *.v file it is given, so the wrapper is copied in as sar_cosim.v
@@ -37,6 +37,16 @@ build/cosim/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_cal.sv
 	cp rtl/sar_cosim.sv build/cosim/sar_cosim.v
 	cd build/cosim && ngspice -b vlnggen -- sar_cosim.v ../../rtl/sar_cal.sv > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen made no $@: see build/cosim/vlnggen.log"; exit 1; }
+
+# The cal_bracket bench's wrapper: sar_cal and the bench's own hold of the
+# code after the search, in one library (two Verilator libraries in one
+# ngspice run crash it).
+build/cosim/bracket_cosim.so: benches/bracket_cosim.sv rtl/sar_cal.sv
+	@mkdir -p build/cosim
+	rm -rf $@ build/cosim/bracket_cosim_obj_dir
+	cp benches/bracket_cosim.sv build/cosim/bracket_cosim.v
+	cd build/cosim && ngspice -b vlnggen -- bracket_cosim.v ../../rtl/sar_cal.sv > vlnggen_bracket.log 2>&1
+	@test -s $@ || { echo "vlnggen made no $@: see build/cosim/vlnggen_bracket.log"; exit 1; }
 
 # The whole circuit calibrating at typical: amplitude, frequency, LO swing, power.
 sim: netlists cosim

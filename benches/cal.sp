@@ -5,6 +5,7 @@ camber-tune cal: the whole macro enables, calibrates its amplitude and drives th
 * of en after reset, as the radio wakes the oscillator.
 .include ../spice/vco_top.spice
 .include ../spice/sar_cal_dig.spice
+.include ../benches/refs.spice
 
 * ---- Supplies -------------------------------------------------------------------
 * The macro alone on Vdd (its power is the row); the bench's own gates and
@@ -24,15 +25,8 @@ XBEN en en_s VDDB 0 sg13g2_buf_1
 Vst st_s 0 0
 XBST start st_s VDDB 0 sg13g2_buf_1
 
-* ---- References: Norton sources of 1 Mohm ------------------------------------------
-* iref runs always (vco_idac keeps its filter charged while disabled); ithr is
-* switched on with en, as the radio's bias generator wakes the VCO's references
-* with it: held on while disabled, it would charge the threshold node to the
-* source's compliance, and vthr would recover too slowly for the search.
-Iref VDDB iref 20u
-Rref VDDB iref 1meg
-Ithr 0 ithr pwl(0 0 35n 0 35.2n 10u)
-Rthr ithr 0 1meg
+* ---- References: iref and the V/R ithr, on from the start -------------------------
+XREF VDDB iref ithr bench_refs
 
 * ---- Tuning: Vtune through 1 kohm; band 0, trim 3, each pin through 100 ohm ------------
 Vtune vt_s 0 0.6
@@ -61,35 +55,52 @@ XCWN lon 0 cparasitic c=20f
 * would force a breakpoint every 20 ps and triple the run time.
 Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
-* ---- Analysis: 0.62 us; the figures are taken from 40 ns after done to the end -------
+* ---- Analysis: 0.9 us; done rises near 0.73 us with two-cycle trials -------------
+* The figures are taken from 40 ns after done to the end. cmp_end and
+* vthr_minus_vdet_mv are the settled loop's state at the final code.
 * XSPICE devices make ngspice cut trtol from 7 to 1, which triples the steps of an
 * oscillator already held by its own truncation error; keep the analog default.
 .option xtrtol=7
 .control
-save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 VDD vdd#branch
-tran 20p 620n 0 20p
+save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 cmp clk VDD vdd#branch xdut.vdet xdut.vthr
+tran 20p 900n 0 20p
+let t_done = -1
 meas tran t_done when v(done)=0.5 rise=1
+if t_done < 0
+  echo "error: done never rose"
+  quit 1
+end
 let t_from = t_done + 40n
 let pwr = -v(VDD)*vdd#branch
-meas tran p_w avg pwr from=$&t_from to=620n
+meas tran p_w avg pwr from=$&t_from to=900n
 let p_mw = p_w*1e3
 echo "p_mw = $&p_mw"
-meas tran done_v find v(done) at=620n
-meas tran sat_v find v(sat) at=620n
-meas tran d0_v find v(d0) at=620n
-meas tran d1_v find v(d1) at=620n
-meas tran d2_v find v(d2) at=620n
-meas tran d3_v find v(d3) at=620n
-meas tran d4_v find v(d4) at=620n
+meas tran done_v find v(done) at=900n
+meas tran sat_v find v(sat) at=900n
+meas tran d0_v find v(d0) at=900n
+meas tran d1_v find v(d1) at=900n
+meas tran d2_v find v(d2) at=900n
+meas tran d3_v find v(d3) at=900n
+meas tran d4_v find v(d4) at=900n
+meas tran cmp_v find v(cmp) at=900n
 let half = v(VDD)[0]/2
 let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt half) + 16*(d4_v gt half)
 let sat_bit = sat_v gt half
+let cmp_end = cmp_v gt half
 echo "code = $&code"
 echo "sat = $&sat_bit"
+echo "cmp_end = $&cmp_end"
+* the detector's level against the threshold, averaged over the last 60 ns to
+* take out the 2.4 GHz ripple
+let vmargin = v(xdut.vthr) - v(xdut.vdet)
+meas tran vmargin_v avg vmargin from=840n to=900n
+let vthr_minus_vdet_mv = vmargin_v*1e3
+echo "vthr_minus_vdet_mv = $&vthr_minus_vdet_mv"
 * done, from the start of the run (en rises at 35 ns)
 let t_done_ns = t_done*1e9
 echo "t_done_ns = $&t_done_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt v(xdut.outp) v(xdut.outn) v(lop) v(lon) v(done)
+wrdata loop.txt v(clk) v(xdut.vdet) v(xdut.vthr) v(cmp) v(d0) v(d1) v(d2) v(d3) v(d4)
 .endc

@@ -1,24 +1,25 @@
-# camber-tune tune: the band rows, as the working VCO sets itself up.
+# camber-tune tune: the band rows, at the swing the calibration leaves.
 #
-# A command bench (signoff runs it once a corner, in $SIGNOFF_DIR, with the
-# corner's models in $SIGNOFF_HEADER and the leaf blocks in $SIGNOFF_NETLIST).
-# It simulates the whole macro (vco_top: six leaves, coils, wire loads, kit
-# cells), so the tank carries every load it has in the product. For each band:
+# A command bench: the whole macro (vco_top with its six leaves, coils, wire
+# loads and kit cells) in static runs, so the tank carries every load it has in
+# the product. A larger swing narrows the tuning range at both ends, so for
+# each band we first find c600, the lowest DAC code whose swing reaches the
+# cal_amp ceiling of 600 mV (band trim 3, Vtune 0.6 V). A calibrated code lies
+# at or below it, so coverage at c600 bounds coverage at the calibrated code.
+# Then, at c600:
 #   1. coarse trim: a successive-approximation search over the three trim bits
-#      on the band's centring error (below), from Vtune 0.1 and 1.1 V; the
-#      better of the code found and the next one up is kept;
+#      on the band's centring error, from Vtune 0.1 and 1.1 V; the better of
+#      the code found and the next one up is kept;
 #   2. Vtune swept 0.1 to 1.1 V in 0.2 V steps at that trim.
-# Both at DAC code 16 (mid-scale), as the plan's tune bench states. The product
-# runs at its calibrated code, whose larger or smaller swing moves the
-# varactors' effective capacitance: running this sweep at each corner's
-# calibrated code is listed open in signoff/pending (tune-at-calibrated-code).
-# Frequencies come from extract/freq.tcl on the differential tank voltage,
-# over the last 10 ns of each run.
-# Prints bN_fmin_ghz, bN_fmax_ghz, bN_trim for N = 0, 1, and the run count.
-# Exits non-zero when any simulation fails.
+# TUNE_CODE=N in the environment holds the DAC at code N instead of c600 (to
+# compare the bound with a searched code once, by hand).
+# Prints bN_fmin_ghz, bN_fmax_ghz, bN_margin_low_mhz, bN_margin_high_mhz,
+# bN_trim and bN_code for N = 0, 1, and the run count. Exits non-zero when
+# any simulation fails.
 
 set root [pwd]
-source [file join $root extract freq.tcl]
+# amp.tcl loads freq.tcl too
+source [file join $root extract amp.tcl]
 
 foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($var)]} {
@@ -31,14 +32,13 @@ set vdd $env(SIGNOFF_VDD)
 
 # Band edges from the specification: {low high} in GHz.
 set edges {0 {1.13 1.20} 1 {1.19 1.27}}
-# DAC code of every run: mid-scale.
-set code 16
+set amp_ceiling_mv 600.0
 
 # One simulation: the macro with static controls, a 100 uA kick for a quick
 # start, and a transient of $stop ns. Returns the frequency (GHz) over the last
-# 10 ns.
+# 10 ns, or with what = amp the peak differential swing (mV) there.
 set runs 0
-proc simulate {band trim code vtune stop} {
+proc simulate {band trim code vtune stop {what freq}} {
     global dir vdd root runs
     incr runs
     set name [format "b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
@@ -51,9 +51,9 @@ proc simulate {band trim code vtune stop} {
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
     puts $f ".include [file join $root spice vco_top.spice]"
+    puts $f ".include [file join $root benches refs.spice]"
     puts $f "Vdd VDD 0 $vdd"
-    puts $f "Iref VDD iref 20u\nRref VDD iref 1meg"
-    puts $f "Ithr 0 ithr 10u\nRthr ithr 0 1meg"
+    puts $f "XREF VDD iref ithr bench_refs"
     puts $f "Vtune vt_s 0 $vtune\nRtune vt_s vtune 1k"
     puts $f "Vlo lo_s 0 0\nVhi hi_s 0 $vdd"
     puts $f "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"
@@ -75,8 +75,11 @@ proc simulate {band trim code vtune stop} {
         puts stderr "tune.tcl: ngspice failed on $name; see [file join $dir $name.log]"
         exit 1
     }
-    return [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) \
-                -from [expr {($stop - 10) * 1e-9}]]
+    set from [expr {($stop - 10) * 1e-9}]
+    if {$what eq "amp"} {
+        return [::extract::amp [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) -from $from]
+    }
+    return [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) -from $from]
 }
 proc ngspice_failed {log} {
     set f [open $log]; set text [read $f]; close $f
@@ -95,8 +98,41 @@ proc centring {band trim code} {
     return [list [expr {$m_top - $m_bot}] [expr {min($m_top, $m_bot)}]]
 }
 
+# The lowest code whose swing reaches the ceiling (31 if none does), from
+# codes 16 and 31 and a walk from their straight-line estimate.
+proc code_at_ceiling {band} {
+    global amp_ceiling_mv
+    set amp [dict create]
+    foreach c {16 31} { dict set amp $c [simulate $band 3 $c 0.6 60 amp] }
+    if {[dict get $amp 31] < $amp_ceiling_mv} { return 31 }
+    set a16 [dict get $amp 16]
+    set a31 [dict get $amp 31]
+    set c [expr {int(ceil(16 + 15 * ($amp_ceiling_mv - $a16) / ($a31 - $a16)))}]
+    set c [expr {max(0, min(31, $c))}]
+    for {set k 0} {$k < 32} {incr k} {
+        if {![dict exists $amp $c]} { dict set amp $c [simulate $band 3 $c 0.6 60 amp] }
+        if {[dict get $amp $c] < $amp_ceiling_mv} {
+            if {$c == 31} { return 31 }
+            incr c
+            continue
+        }
+        if {$c == 0} { return 0 }
+        set below [expr {$c - 1}]
+        if {![dict exists $amp $below]} { dict set amp $below [simulate $band 3 $below 0.6 60 amp] }
+        if {[dict get $amp $below] < $amp_ceiling_mv} { return $c }
+        set c $below
+    }
+    error "code_at_ceiling: no code found for band $band"
+}
+
 cd $dir
 foreach band {0 1} {
+    if {[info exists env(TUNE_CODE)]} {
+        set code $env(TUNE_CODE)
+    } else {
+        set code [code_at_ceiling $band]
+    }
+
     # 1. coarse trim: more trim code, more capacitance, lower band
     set trim 0
     set scores {}
@@ -122,8 +158,14 @@ foreach band {0 1} {
         lappend freqs [simulate $band $trim $code $vt 30]
     }
     set freqs [lsort -real $freqs]
-    puts [format "b%d_fmin_ghz = %.5f" $band [lindex $freqs 0]]
-    puts [format "b%d_fmax_ghz = %.5f" $band [lindex $freqs end]]
+    lassign [dict get $edges $band] low high
+    set fmin [lindex $freqs 0]
+    set fmax [lindex $freqs end]
+    puts [format "b%d_fmin_ghz = %.5f" $band $fmin]
+    puts [format "b%d_fmax_ghz = %.5f" $band $fmax]
+    puts [format "b%d_margin_low_mhz = %.2f" $band [expr {($low - $fmin) * 1e3}]]
+    puts [format "b%d_margin_high_mhz = %.2f" $band [expr {($fmax - $high) * 1e3}]]
     puts "b${band}_trim = $trim"
+    puts "b${band}_code = $code"
 }
 puts "tune_runs = $runs"
