@@ -3,6 +3,7 @@
 #   make cosim      sar_cal for ngspice's d_cosim (Verilator, ngspice vlnggen)
 #   make sim        the whole circuit calibrating at typical
 #   make test       what CI runs
+#   make crossings  the crossings, once, outside CI (docs/crossings.md)
 SHELL      := /bin/bash
 override PDK := ihp-sg13g2
 export PDK
@@ -10,7 +11,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim sim test unit review signoff
+.PHONY: all netlists cosim sim test unit review signoff crossings
 all: netlists cosim
 
 SIGNOFF    := signoff
@@ -87,3 +88,16 @@ review: netlists cosim
 
 signoff: netlists cosim
 	$(SIGNOFF) run $(CONFIG); status=$$?; sh tests/bench_times.sh build/signoff/vco; exit $$status
+
+# The crossings: each block's shortest bench and the cal bench at the supply,
+# temperature and passive extremes apart from the sign-off corners; the cal
+# bench's 20 mismatch samples at ss_hot and ff_cold; the tune bench at ss_cold
+# with 50 fF a side of coil capacitance. Outside CI: about an hour on 8 cores.
+CROSSINGS  := signoff/crossings.toml
+CROSS_AT   := ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot
+CROSS_BENCHES := startup tank_noise idac_dc pkdet_level cmp_sweep buf_lo cal
+
+crossings: netlists cosim
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_AT) --out build/crossings/extremes
+	$(SIGNOFF) sim $(CONFIG) cal --corner ss_hot,ff_cold --samples 20 --out build/crossings/mismatch
+	$(SIGNOFF) sim $(CROSSINGS) tune --corner ss_cold --at coil_c=50f --out build/crossings/coil

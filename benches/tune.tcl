@@ -64,6 +64,10 @@ proc simulate {band trim code vtune stop {what freq}} {
     puts $f "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1"
     puts $f "XCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f"
     puts $f "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)"
+    # the coil's own capacitance, a crossing case (--at coil_c=50f)
+    if {[info exists ::env(SIGNOFF_COIL_C)]} {
+        puts $f "Ccoilp xdut.outp 0 $::env(SIGNOFF_COIL_C)\nCcoiln xdut.outn 0 $::env(SIGNOFF_COIL_C)"
+    }
     puts $f ".control"
     puts $f "save xdut.outp xdut.outn"
     puts $f "tran 10p ${stop}n 0 10p"
