@@ -17,25 +17,25 @@ C {ipin.sym} -20 -460 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -20 -430 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -20 -400 0 0 {name=p9 lab=trim2}
 T {Fixed: 2 x 1.47 pF (31u x 31.5u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim.} 100 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=30.6u l=31.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=30.4u l=30.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 140 -590 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 140 -530 0 0 {name=l2 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=30.6u l=31.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=30.4u l=30.85u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -590 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 240 -530 0 0 {name=l4 lab=outp}
-T {Varactors (modified I-MOS, reference Section 2.1): W=520u (260 x 2u) L=0.5u a side, gate on the tank, source and drain on vs.
-At a 600 mV swing 480u gave 1.03 pF of differential swing over Vtune 0.1-1.1 V; 520u gives the 1.05 pF needed (band width 0.69 pF + one trim step + 10 MHz a band edge).
+T {Varactors (modified I-MOS, reference Section 2.1): W=540u (270 x 2u) L=0.5u a side, gate on the tank, source and drain on vs.
+At a 600 mV swing 480u gave 1.03 pF of differential swing over Vtune 0.1-1.1 V; 540u gives the 1.05 pF needed (band width 0.69 pF + one trim step + 10 MHz a band edge) at every corner.
 The C-V step sits near Vtune = V_cm + |V_TP| (about 0.8 V); the swing spreads it over the range. L=0.5u keeps the channel's series R small for Q.} 400 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 0 {name=MV1 l=0.5u w=520u ng=260 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 0 {name=MV1 l=0.5u w=540u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=99.5p ad=98.8p ps=623.8u pd=618.8u}
+as=103.3p ad=102.6p ps=647.8u pd=642.6u}
 C {lab_pin.sym} 460 -570 0 0 {name=l5 lab=vs}
 C {lab_pin.sym} 420 -540 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 460 -510 0 0 {name=l7 lab=vs}
 C {lab_pin.sym} 460 -540 0 1 {name=l8 lab=vw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=MV2 l=0.5u w=520u ng=260 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=MV2 l=0.5u w=540u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=99.5p ad=98.8p ps=623.8u pd=618.8u}
+as=103.3p ad=102.6p ps=647.8u pd=642.6u}
 C {lab_pin.sym} 620 -570 0 0 {name=l9 lab=vs}
 C {lab_pin.sym} 580 -540 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} 620 -510 0 0 {name=l11 lab=vs}
