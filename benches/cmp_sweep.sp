@@ -1,36 +1,37 @@
 cmp_sweep: vco_cmp decision point, gain and delay into a sg13g2_inv_1
 * vco_cmp with its real load, one kit inverter (as in vco_top), whose output
-* carries 5 fF of wire. inn is held at the detector's typical threshold level
-* (vthr = 0.377 V at tt) through 25 kohm with 0.5 pF, as the replica drives it; inp is
-* the detector's hold node: a source through 3 kohm. vbn from the vco_idac
-* diode (sg13_lv_nmos 2u/1u) fed with 20 uA through 1 Mohm.
-* 1. DC sweep of inp across inn: OTA gain at the inverter's trip point.
-* 2. Slow triangle, +-20 mV in 2 us each way: decision point up and down.
-* 3. 5 mV step (1 ns edges) centred on the measured decision point: delay to
-*    the inverter output's 50% point, both directions; the larger is printed.
+* carries 5 fF of wire. inp is the threshold vthr, held at the detector's
+* operating level through 20 kohm with 2 pF, as the replica and R_T drive
+* it. inn is the hold node vdet: a source through 3 kohm. vbn from a stand-in
+* of the vco_idac diode (sg13_lv_nmos 2u/1u) on the bench's iref.
+* 1. DC sweep of inn across inp: decision point where the inverter trips
+*    (offset_mv, as inp - inn) and the gain there.
+* 2. inn stepped (1 ns edges) from 8 LSB on one side of the decision point to
+*    one LSB (2.8 mV) on the other, both ways: delay to the inverter output's
+*    50% point (t_rise_ns: vdet rising, cmp rising).
+.include ../benches/refs.spice
 
-.param vinn=0.377 mode=0 voff=0 vstep=5m
-* inp program: mode 0 the triangle, mode 1 the step pair
-.param t1={mode ? 100n : 200n} t2={mode ? 101n : 1200n} t3={mode ? 300n : 2200n}
-+ t4={mode ? 301n : 3200n} t5={mode ? 500n : 4200n}
-.param v0={mode ? vinn+voff-vstep/2 : vinn-20m} v2={mode ? vinn+voff+vstep/2 : vinn}
-+ v3={mode ? vinn+voff+vstep/2 : vinn+20m} v4={mode ? vinn+voff-vstep/2 : vinn}
+.param vcm=0.52 lsb=2.8m vtrip=0.52
 Vdd VDD 0 {vdd}
+Vddb VDDB 0 {vdd}
 .csparam vddc={vdd}
-.csparam vinnc={vinn}
+.csparam vcmc={vcm}
 
-* bias stand-in (bench side)
-Vbs vbs 0 {vdd}
-Iref vbs vbn 20u
-Rref vbs vbn 1meg
-Xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u
+* bias stand-in (bench side); ithr is not used here and ends in a diode
+XREF VDDB vbn ithr bench_refs
+Xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmth ithr ithr 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* inputs through their real source impedance
-Vinn innd 0 DC {vinn}
-Rinn innd inn 25k
-Cinn inn 0 0.5p
-Vinp inpd 0 DC {vinn} PWL(0 {v0} {t1} {v0} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v0})
-Rinp inpd inp 3k
+* threshold side
+Vinp inpd 0 DC {vcm}
+Rinp inpd inp 20k
+Cinp inp 0 2p
+
+* hold-node side: DC level in mode 0, the step program in mode 1
+.param vhi={vtrip + 8 * lsb} vlo={vtrip - 8 * lsb} vdn={vtrip - lsb} vup={vtrip + lsb}
+Vinn innd 0 DC {vcm} PWL(0 {vhi} 200n {vhi} 201n {vdn} 400n {vdn} 401n {vlo}
++ 600n {vlo} 601n {vup} 800n {vup})
+Rinn innd inn 3k
 
 xdut VDD 0 inp inn vbn out vco_cmp
 Xinv y out VDD 0 sg13g2_inv_1
@@ -39,52 +40,37 @@ Cy y 0 5f
 .control
 set num_threads=1
 let vh = 0.5 * vddc
-let lo = vinnc - 20m
-let hi = vinnc + 20m
-* 1. DC: gain d(out)/d(inp) where the inverter switches
-dc Vinp $&lo $&hi 0.05m
-let g = deriv(v(out)) / deriv(v(inp))
-meas dc vin_sw find v(inp) when v(y)=$&vh
+let lo = vcmc - 20m
+let hi = vcmc + 20m
+
+* 1. decision point and gain at the inverter's trip
+save inp inn out y
+dc Vinn $&lo $&hi 0.02m
+let g = deriv(v(out)) / deriv(v(inn))
+meas dc vsw find v(inn) when v(y)=$&vh
 meas dc gsw find g when v(y)=$&vh
 meas dc vout_sw find v(out) when v(y)=$&vh
+let offset_mv = (vcmc - vsw) * 1000
 let gain_db = 20 * log10(abs(gsw))
-let dc_trip_mv = (vin_sw - vinnc) * 1000
 let vout_sw_mv = vout_sw * 1000
+echo "offset_mv = $&offset_mv"
 echo "gain_db = $&gain_db"
-echo "dc_trip_mv = $&dc_trip_mv"
 echo "vout_sw_mv = $&vout_sw_mv"
-* balanced output (inp = inn) against the inverter's trip point
-op
-let vbal_mv = v(out) * 1000
-echo "vbal_mv = $&vbal_mv"
-* 2. slow triangle
-tran 1n 4200n
-meas tran tup when v(y)=$&vh fall=1
-meas tran tdn when v(y)=$&vh rise=1 from=2200n
-meas tran dup find v(inp) at=tup
-meas tran ddn find v(inp) at=tdn
-meas tran nup find v(inn) at=tup
-meas tran ndn find v(inn) at=tdn
-let trip_up_mv = (dup - nup) * 1000
-let trip_dn_mv = (ddn - ndn) * 1000
-echo "trip_up_mv = $&trip_up_mv"
-echo "trip_dn_mv = $&trip_dn_mv"
-* 3. step centred on the decision point, through the same 3 kohm
-let centre = (trip_up_mv + trip_dn_mv) / 2000
-alterparam voff = $&centre
-alterparam mode = 1
+
+* 2. steps around the decision point
+alterparam vtrip = $&vsw
 reset
-tran 0.1n 500n
-meas tran tsu when v(y)=$&vh fall=1 from=100n
-meas tran tsd when v(y)=$&vh rise=1 from=300n
-let dl_up = (tsu - 100.5n) * 1e9
-let dl_dn = (tsd - 300.5n) * 1e9
-let delay_ns = max(dl_up, dl_dn)
-echo "delay_up_ns = $&dl_up"
-echo "delay_dn_ns = $&dl_dn"
-echo "delay_ns = $&delay_ns"
-* supply current of vco_cmp and its inverter, settled, output low
-meas tran idd avg i(Vdd) from=400n to=490n
+save inn out y i(Vdd)
+tran 0.1n 800n
+meas tran tfall when v(y)=$&vh fall=1 from=200n to=400n
+meas tran trise when v(y)=$&vh rise=1 from=600n to=800n
+let t_fall_ns = (tfall - 200.5n) * 1e9
+let t_rise_ns = (trise - 600.5n) * 1e9
+echo "t_rise_ns = $&t_rise_ns"
+echo "t_fall_ns = $&t_fall_ns"
+
+* supply current of vco_cmp and its inverter, settled
+meas tran idd avg i(Vdd) from=350n to=400n
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -1,72 +1,143 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {vco_cmp: 5T OTA comparator between the detector (inn = vdet) and the threshold (inp = vthr)} 0 -200 0 0 0.3 0.3 {}
-T {Typed out by xschem/gen/cmp.py: edit the script, then run it again.} 0 -160 0 0 0.2 0.2 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=inn}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=vbn}
-C {opin.sym} -400 150 0 0 {name=p6 lab=out}
-T {Tail bias made here from vbn: 10 uA NMOS unit into a PMOS diode, mirrored 1:3 into the tail (30 uA)} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 -30 2 0 {name=l7 sig_type=std_logic lab=pb}
-C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 2 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 2 0 {name=l10 sig_type=std_logic lab=VSS}
-T {MB1 W=1u L=1u ng=1: 10 uA from vbn (unit of 1 um at 10 uA/um)} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {vco_cmp: PMOS-input OTA with diode loads and a current-mirror output; out rises when inp > inn} -400 -260 0 0 0.4 0.4 {}
+T {Only out is a high-impedance node, and its balance point (about V_GS of M3) sits within 0.1 V of the sg13g2_inv_1 trip,
+so 45 dB of gain keeps the offset at the inverter's trip under 1 mV. The big input gates sit on low-impedance nodes,
+which keeps the answer to 2.8 mV of overdrive near 20 ns.} -400 -220 0 0 0.25 0.25 {}
+C {iopin.sym} -380 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -70 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -380 -20 0 0 {name=p3 lab=inp}
+C {ipin.sym} -380 10 0 0 {name=p4 lab=inn}
+C {ipin.sym} -380 40 0 0 {name=p5 lab=vbn}
+C {opin.sym} -340 90 0 0 {name=p6 lab=out}
+
+T {Tail bias from vbn} -60 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 20 170 2 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 230 2 0 {name=l13 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 200 2 0 {name=l14 sig_type=std_logic lab=VDD}
-T {MB2 W=4u L=1u ng=1: PMOS diode: moderate inversion, V_SD,sat near 0.1 V for the tail} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 2 0 {name=l2 sig_type=std_logic lab=VDD}
+N 20 30 20 50 {lab=pb}
+N 20 50 20 70 {lab=pb}
+N -20 0 -40 0 {lab=pb}
+N -40 0 -40 50 {lab=pb}
+N -40 50 20 50 {lab=pb}
+C {lab_pin.sym} -40 50 0 0 {name=l3 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=17.36u pd=17.36u}
-C {lab_pin.sym} 20 370 2 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l16 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 430 2 0 {name=l17 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 400 2 0 {name=l18 sig_type=std_logic lab=VDD}
-T {MT W=12u L=1u ng=3: tail 30 uA (3 fingers of the diode): V_SD about 0.11 V at ss_cold with inputs at 0.38 V} 40 380 0 0 0.2 0.2 {}
-T {5T OTA: PMOS pair on an NMOS mirror; out rises when inp > inn. The pair n-well sits on VDD: its higher V_SG gives the pair more V_SD (lower gds) at the inverter trip point} 700 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M1 l=3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} -20 100 0 0 {name=l4 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 130 2 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 2 0 {name=l6 sig_type=std_logic lab=VSS}
+T {MB1 1u/1u: 10 uA, one unit of the vbn diode.
+MB2 4u/1u: the PMOS diode that MT copies} -160 150 0 0 0.2 0.2 {}
+
+T {Input pair and diode loads} 120 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5p ad=6.8p ps=53.4u pd=42.72u}
-C {lab_pin.sym} 720 -30 2 0 {name=l19 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 680 0 0 0 {name=l20 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 720 30 2 0 {name=l21 sig_type=std_logic lab=x}
-C {lab_pin.sym} 720 0 2 0 {name=l22 sig_type=std_logic lab=VDD}
-T {M1 W=40u L=3u ng=8: input inp, gm/Id near 10 at 15 uA; L=3u for output resistance, 120 um2 for matching} 740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M2 l=3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+C {lab_pin.sym} 220 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=pb}
+T {MT 8u/1u: tail 20 uA; V_SD 0.1 V at ss_cold
+with the inputs at 0.49 V} 240 -40 0 0 0.2 0.2 {}
+N 220 30 220 60 {lab=tail}
+N 220 60 160 60 {lab=tail}
+N 160 60 160 70 {lab=tail}
+N 220 60 280 60 {lab=tail}
+N 280 60 280 70 {lab=tail}
+C {lab_pin.sym} 220 60 2 0 {name=l10 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 100 0 0 {name=M1 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.5p ad=6.8p ps=53.4u pd=42.72u}
-C {lab_pin.sym} 1420 -30 2 0 {name=l23 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1380 0 0 0 {name=l24 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1420 30 2 0 {name=l25 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1420 0 2 0 {name=l26 sig_type=std_logic lab=VDD}
-T {M2 W=40u L=3u ng=8: input inn, twin of M1} 1440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=M3 l=8u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=10.88p ad=8.16p ps=66.72u pd=50.04u}
+C {lab_pin.sym} 120 100 0 0 {name=l11 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 160 100 2 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 1 {name=M2 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.88p ad=8.16p ps=66.72u pd=50.04u}
+C {lab_pin.sym} 320 100 2 0 {name=l13 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=VDD}
+T {M1, M2 48u/0.5u: weak inversion for gm/I near 22;
+24 um2 each gives 0.64 mV of pair offset at 1 sigma.
+L=0.5u because gate charge, not current, sets the delay} 340 40 0 0 0.2 0.2 {}
+N 160 130 160 160 {lab=xa}
+N 160 160 160 190 {lab=xa}
+N 120 220 100 220 {lab=xa}
+N 100 220 100 160 {lab=xa}
+N 100 160 160 160 {lab=xa}
+C {lab_pin.sym} 100 160 0 0 {name=l15 sig_type=std_logic lab=xa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 220 0 0 {name=M3 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 720 270 2 0 {name=l27 sig_type=std_logic lab=x}
-C {lab_pin.sym} 680 300 0 0 {name=l28 sig_type=std_logic lab=x}
-C {lab_pin.sym} 720 330 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 300 2 0 {name=l30 sig_type=std_logic lab=VSS}
-T {M3 W=3u L=8u ng=1: load diode: V_GS near 0.67 V at 15 uA puts the balanced out next to the sg13g2_inv_1 trip point (0.61 V at 1.2 V)} 740 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M4 l=8u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 160 250 2 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 220 2 0 {name=l17 sig_type=std_logic lab=VSS}
+N 280 130 280 160 {lab=xb}
+N 280 160 280 190 {lab=xb}
+N 320 220 340 220 {lab=xb}
+N 340 220 340 160 {lab=xb}
+N 340 160 280 160 {lab=xb}
+C {lab_pin.sym} 340 160 2 0 {name=l18 sig_type=std_logic lab=xb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 1 {name=M4 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {lab_pin.sym} 1420 270 2 0 {name=l31 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1380 300 0 0 {name=l32 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1420 330 2 0 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 300 2 0 {name=l34 sig_type=std_logic lab=VSS}
-T {M4 W=3u L=8u ng=1: load mirror, L=8u for output resistance (gain 36 dB at tt)} 1440 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 250 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 220 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=M3X l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 480 190 2 0 {name=l21 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 440 220 0 0 {name=l22 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 480 250 2 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 220 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M4X l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 620 190 2 0 {name=l25 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 580 220 0 0 {name=l26 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 620 250 2 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 220 2 0 {name=l28 sig_type=std_logic lab=VSS}
+T {M3, M4 3u/1u diodes with M3X, M4X 2u/1u cross-coupled: two fifths of each side's
+current flows in the cross pair, which lifts the first stage's gain 1.7 times (+4.4 dB).
+The loop gain stays at 0.67, so there is no hysteresis.} 100 290 0 0 0.2 0.2 {}
+
+T {Output mirror} 700 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=M7 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.04p ps=25.36u pd=12.68u}
+C {lab_pin.sym} 780 -30 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 0 2 0 {name=l30 sig_type=std_logic lab=VDD}
+N 780 30 780 50 {lab=zp}
+N 780 50 780 70 {lab=zp}
+N 740 0 720 0 {lab=zp}
+N 720 0 720 50 {lab=zp}
+N 720 50 780 50 {lab=zp}
+C {lab_pin.sym} 720 50 0 0 {name=l31 sig_type=std_logic lab=zp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=M5 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.02p ps=13.36u pd=6.68u}
+C {lab_pin.sym} 740 100 0 0 {name=l32 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 780 130 2 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 100 2 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=M8 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.04p ps=25.36u pd=12.68u}
+C {lab_pin.sym} 940 -30 2 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 0 2 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 0 0 0 {name=l37 sig_type=std_logic lab=zp}
+N 940 30 940 50 {lab=out}
+N 940 50 940 70 {lab=out}
+N 940 50 1000 50 {lab=out}
+C {lab_pin.sym} 1000 50 2 0 {name=l38 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 100 0 0 {name=M6 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=1.02p ps=13.36u pd=6.68u}
+C {lab_pin.sym} 900 100 0 0 {name=l39 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 940 130 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 100 2 0 {name=l41 sig_type=std_logic lab=VSS}
+T {M5, M6 6u/1u: twice the diode M3, M4, so 12 uA in each output branch.
+M7, M8 12u/1u: V_SG near 0.6 V leaves M5 its V_DS at 1.08 V.
+All at L=1u: longer devices add gain but slow the diode nodes more than they help} 700 170 0 0 0.2 0.2 {}

@@ -1,139 +1,214 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {vco_pkdet: amplitude detector (followers, hold node, replica and threshold)} 0 -200 0 0 0.3 0.3 {}
-T {Typed out by xschem/gen/pkdet.py: edit the script, then run it again.} 0 -160 0 0 0.2 0.2 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 30 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 60 0 0 {name=p3 lab=outp}
-C {ipin.sym} -400 90 0 0 {name=p4 lab=outn}
-C {ipin.sym} -400 120 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -400 150 0 0 {name=p6 lab=ithr}
-C {opin.sym} -400 180 0 0 {name=p7 lab=vdet}
-C {opin.sym} -400 210 0 0 {name=p8 lab=vthr}
-T {Bias node vb = V_GS(MD) + 10 uA * RB: the followers and the replica sit on it (RB, about 15 kohm, puts the replica source near 0.17 V and vdet, vthr near 0.38 V at tt, inside the comparator input range at ss_cold)} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {vco_pkdet: AC-coupled follower peak detector, replica follower and resistor-referred threshold} -400 -260 0 0 0.4 0.4 {}
+T {vdet = vb + A/(2n) - V_GS of the followers. vthr = vb - V_GS of the replica + ithr R_T, which trips near 500 mV of A at tt.
+ithr R_T = 0.5 V R_T/R_ref with the radio's V/R reference, so R_T keeps the reference's width (0.5 um) and its sheet spread cancels.} -400 -220 0 0 0.25 0.25 {}
+C {iopin.sym} -380 -100 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -380 -70 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -380 -20 0 0 {name=p3 lab=outp}
+C {ipin.sym} -380 10 0 0 {name=p4 lab=outn}
+C {ipin.sym} -380 40 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -380 70 0 0 {name=p6 lab=ithr}
+C {opin.sym} -340 120 0 0 {name=p7 lab=vdet}
+C {opin.sym} -340 150 0 0 {name=p8 lab=vthr}
+
+T {Bias} -40 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 2 0 {name=l2 sig_type=std_logic lab=VDD}
+N 20 30 20 50 {lab=nb1}
+N 20 50 20 70 {lab=nb1}
+N -20 0 -40 0 {lab=nb1}
+N -40 0 -40 50 {lab=nb1}
+N -40 50 20 50 {lab=nb1}
+C {lab_pin.sym} -40 50 0 0 {name=l3 sig_type=std_logic lab=nb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MB1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 -30 2 0 {name=l9 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 2 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {MB1 W=1u L=1u ng=1: 10 uA from vbn (unit of 1 um at 10 uA/um)} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} -20 100 0 0 {name=l4 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 130 2 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 2 0 {name=l6 sig_type=std_logic lab=VSS}
+T {MB1 1u/1u: 10 uA, one unit of the vbn diode (10 uA/um at L=1u)} -160 150 0 0 0.2 0.2 {}
+T {MB2, MB3 4u/1u: V_SD,sat near 0.15 V,
+so MB3 holds 10 uA with vbc at 0.9 V (ss_cold)} -160 170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 170 2 0 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 20 230 2 0 {name=l15 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {MB2 W=2u L=1u ng=1: diode of the 10 uA feed, L=1u for matching} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 180 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 0 0 0 {name=l9 sig_type=std_logic lab=nb1}
+N 180 30 180 50 {lab=vbc}
+N 180 50 180 70 {lab=vbc}
+C {lab_pin.sym} 180 50 2 0 {name=l10 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/rppd.sym} 180 100 0 0 {name=RC w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RC 15.6 kohm: vbc = vb + 0.16 V biases the cascode MC,
+so MI3 sits near the V_DS of MI1} 260 60 0 0 0.2 0.2 {}
+N 180 130 180 170 {lab=vb}
+C {sg13g2_pr/rppd.sym} 180 200 0 0 {name=RB w=0.5u l=65u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB 34 kohm: vb = V_GS(MD) + 10 uA RB (0.63 V at tt),
+which puts the replica source near 0.33 V} 260 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 170 0 0 {name=l11 sig_type=std_logic lab=vb}
+N 180 170 260 170 {lab=vb}
+N 180 230 180 250 {lab=nd}
+N 180 250 180 270 {lab=nd}
+N 140 300 120 300 {lab=nd}
+N 120 300 120 250 {lab=nd}
+N 120 250 180 250 {lab=nd}
+C {lab_pin.sym} 120 250 0 0 {name=l53 sig_type=std_logic lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 300 0 0 {name=MD l=0.6u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 370 2 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 20 430 2 0 {name=l19 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 20 400 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {MB3 W=2u L=1u ng=1: copies 10 uA into vb; keeps V_SD > 0.3 V at 1.08 V} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RB w=0.5u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 2 0 {name=l21 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 0 630 2 0 {name=l22 sig_type=std_logic lab=nd}
-T {RB rppd 0.5u x 28u: about 15 kohm: lifts vb by 10 uA * R so the replica sinks keep V_DS near 0.17 V} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MD l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+C {lab_pin.sym} 180 330 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 300 2 0 {name=l13 sig_type=std_logic lab=VSS}
+T {MD 8u/0.6u: two replica fingers at about its density, so V_GS(MD) tracks V_GS(MR)} 40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=CB model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 230 2 0 {name=l14 sig_type=std_logic lab=VSS}
+T {CB 0.5 pF: vb quiet under the gate resistors} 280 240 0 0 0.2 0.2 {}
+
+T {Followers and hold node} 380 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=outp}
+N 420 30 420 100 {lab=gp}
+N 420 100 440 100 {lab=gp}
+N 420 100 420 130 {lab=gp}
+C {lab_pin.sym} 420 100 0 0 {name=l54 sig_type=std_logic lab=gp}
+C {sg13g2_pr/rppd.sym} 420 160 0 0 {name=RGP w=0.5u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 190 0 0 {name=l16 sig_type=std_logic lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 100 0 0 {name=MFP l=0.6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 20 770 2 0 {name=l23 sig_type=std_logic lab=nd}
-C {lab_pin.sym} -20 800 0 0 {name=l24 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 20 830 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 800 2 0 {name=l26 sig_type=std_logic lab=VSS}
-T {MD W=2.5u L=0.26u ng=1: twin of the replica finger: vb tracks the followers V_GS} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CB model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 2 0 {name=l27 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 0 1030 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {CB cmim 18u x 18u: about 0.5 pF keeps vb quiet under the gate resistors} 40 980 0 0 0.2 0.2 {}
-T {Followers: AC-coupled full-wave peak detector on the hold node vdet} 700 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 2 0 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 700 30 2 0 {name=l30 sig_type=std_logic lab=gp}
-T {CCP cmim 11.5u x 11.5u: about 0.2 pF, top plate on the tank, about 20x the follower gate: the tank sees 15.5 fF a side} 740 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RGP w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 170 2 0 {name=l31 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 700 230 2 0 {name=l32 sig_type=std_logic lab=gp}
-T {RGP rppd 0.5u x 96u: about 50 kohm: gate bias from vb, corner 16 MHz, 58 kohm a side of loss at 1.2 GHz} 740 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MFP l=0.26u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+C {lab_pin.sym} 480 70 2 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 100 2 0 {name=l18 sig_type=std_logic lab=VSS}
+N 480 130 480 180 {lab=vdet}
+C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CCN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=outn}
+N 620 30 620 100 {lab=gn}
+N 620 100 640 100 {lab=gn}
+N 620 100 620 130 {lab=gn}
+C {lab_pin.sym} 620 100 0 0 {name=l55 sig_type=std_logic lab=gn}
+C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RGN w=0.5u l=38.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 190 0 0 {name=l20 sig_type=std_logic lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 100 0 0 {name=MFN l=0.6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.55p ad=1.7p ps=17.04u pd=11.36u}
-C {lab_pin.sym} 720 370 2 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 680 400 0 0 {name=l34 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 720 430 2 0 {name=l35 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 720 400 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {MFP W=10u L=0.26u ng=4: weak inversion at 4.5 uA mean, about 30 uA at the peak; L=0.26u for matching} 740 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CCN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 2 0 {name=l37 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1400 30 2 0 {name=l38 sig_type=std_logic lab=gn}
-T {CCN cmim 11.5u x 11.5u: about 0.2 pF, top plate on the tank, about 20x the follower gate: the tank sees 15.5 fF a side} 1440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RGN w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 170 2 0 {name=l39 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1400 230 2 0 {name=l40 sig_type=std_logic lab=gn}
-T {RGN rppd 0.5u x 96u: about 50 kohm: gate bias from vb, corner 16 MHz, 58 kohm a side of loss at 1.2 GHz} 1440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MFN l=0.26u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.55p ad=1.7p ps=17.04u pd=11.36u}
-C {lab_pin.sym} 1420 370 2 0 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 400 0 0 {name=l42 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1420 430 2 0 {name=l43 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 1420 400 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {MFN W=10u L=0.26u ng=4: weak inversion at 4.5 uA mean, about 30 uA at the peak; L=0.26u for matching} 1440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MSB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 570 2 0 {name=l45 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 680 600 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 720 630 2 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 600 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {MSB W=1u L=1u ng=1: bleed 10 uA: with CH, tau = CH*U_T/I near 6 ns (one-LSB step settles in about 21 ns)} 740 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=CH model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 770 2 0 {name=l49 sig_type=std_logic lab=vdet}
-C {lab_pin.sym} 700 830 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {CH cmim 36u x 36u: hold 2 pF: ripple 0.9 mV p-p at vdet (2.5 mV of amplitude)} 740 780 0 0 0.2 0.2 {}
-T {Replica: one follower finger at about 7 uA, some 6x the followers mean current density (not 1/7: its V_GS must exceed theirs by the rectification shortfall), its source lifted by ithr * RT to vthr. ithr flows INTO the ithr pin (bench source 10 uA), through RI and RT into the replica source, where MSR2 takes it back} 2100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MR l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 2120 -30 2 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 0 0 0 {name=l52 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2120 30 2 0 {name=l53 sig_type=std_logic lab=nrs}
-C {lab_pin.sym} 2120 0 2 0 {name=l54 sig_type=std_logic lab=VSS}
-T {MR W=2.5u L=0.26u ng=1: one follower finger: 2.8 uA/um against 0.45 uA/um mean in MFP/MFN; ln(6) U_T cancels the shortfall} 2140 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MSR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+C {lab_pin.sym} 680 70 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 100 2 0 {name=l22 sig_type=std_logic lab=VSS}
+N 680 130 680 180 {lab=vdet}
+N 480 180 580 180 {lab=vdet}
+N 580 180 680 180 {lab=vdet}
+N 680 180 760 180 {lab=vdet}
+T {CCP, CCN 0.39 pF: nine tenths of the swing reaches the gate
+past its 48 fF; the tank sees 43 fF a side} 380 -80 0 0 0.2 0.2 {}
+T {RGP, RGN 20 kohm: gate bias from vb, corner near 20 MHz.
+At 50 kohm a step of the tank's common mode left vdet 1 mV off for 100 ns} 300 200 0 0 0.2 0.2 {}
+T {MFP, MFN 24u/0.6u (14.4 um2): gate area for
+3 mV of A at 1 sigma; weak inversion at 5 uA mean} 480 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 210 0 0 {name=MSB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2120 170 2 0 {name=l55 sig_type=std_logic lab=nrs}
-C {lab_pin.sym} 2080 200 0 0 {name=l56 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 230 2 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 200 2 0 {name=l58 sig_type=std_logic lab=VSS}
-T {MSR1 W=1u L=1u ng=1: replica sink unit, 10 uA nominal (about 7 uA at its 0.17 V of V_DS, net of ithr)} 2140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MSR2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 540 210 0 0 {name=l23 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 240 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 210 2 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 210 0 0 {name=CH model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 240 2 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 180 2 0 {name=l27 sig_type=std_logic lab=vdet}
+T {MSB 1u/1u bleed 10 uA and CH 2 pF: a falling amplitude
+is followed at 5 mV/ns (3 at ss_hot); the ripple is 1 mV} 440 260 0 0 0.2 0.2 {}
+
+T {Replica and threshold} 880 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 100 0 0 {name=MR l=0.6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2120 370 2 0 {name=l59 sig_type=std_logic lab=nrs}
-C {lab_pin.sym} 2080 400 0 0 {name=l60 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 430 2 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 400 2 0 {name=l62 sig_type=std_logic lab=VSS}
-T {MSR2 W=1u L=1u ng=1: takes back the 10 uA of ithr that flows in through RT} 2140 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RT w=0.5u l=45.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 570 2 0 {name=l63 sig_type=std_logic lab=vthr}
-C {lab_pin.sym} 2100 630 2 0 {name=l64 sig_type=std_logic lab=nrs}
-T {RT rppd 0.5u x 45.6u: about 23.5 kohm: ithr * RT (about 0.22 V) sets the trip at 504 mV peak differential at tt in the macro (follower gain is 1/n, about 0.71; the positive peaks of the tank waveform stand 2 percent above half the differential swing, so 1.7 kohm more than the sine bench asked)} 2140 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 800 0 0 {name=RI w=0.5u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 770 2 0 {name=l65 sig_type=std_logic lab=ithr}
-C {lab_pin.sym} 2100 830 2 0 {name=l66 sig_type=std_logic lab=vthr}
-T {RI rppd 0.5u x 4u: separates the ithr pin (bench current in) from the comparator input} 2140 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1000 0 0 {name=CT model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 970 2 0 {name=l67 sig_type=std_logic lab=vthr}
-C {lab_pin.sym} 2100 1030 2 0 {name=l68 sig_type=std_logic lab=VSS}
-T {CT cmim 18u x 18u: about 0.5 pF: filters vthr, like vdet on the other comparator input} 2140 980 0 0 0.2 0.2 {}
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+C {lab_pin.sym} 940 70 2 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 100 0 0 {name=l29 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 940 100 2 0 {name=l30 sig_type=std_logic lab=VSS}
+N 940 130 940 170 {lab=nrs}
+N 940 170 940 210 {lab=nrs}
+N 940 170 1040 170 {lab=nrs}
+C {lab_pin.sym} 940 170 0 0 {name=l56 sig_type=std_logic lab=nrs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 240 0 0 {name=MSR l=1u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.748p ad=0.748p ps=5.08u pd=5.08u}
+C {lab_pin.sym} 900 240 0 0 {name=l31 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 940 270 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 240 2 0 {name=l33 sig_type=std_logic lab=VSS}
+T {MR 24u/0.6u: a follower's twin. MSR 2.2u/1u sinks 22 uA,
+4.4 times the followers' mean density. The trip is flat
+within 2 mV from -40 to 125 C at this density.} 780 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 40 0 0 {name=MP2 l=8u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.2p ad=8.16p ps=63.4u pd=50.72u}
+C {lab_pin.sym} 1040 10 2 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 40 2 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 40 0 0 {name=l36 sig_type=std_logic lab=np}
+N 1040 70 1040 90 {lab=vthr}
+N 1040 90 1040 110 {lab=vthr}
+N 1040 90 1120 90 {lab=vthr}
+C {sg13g2_pr/rppd.sym} 1040 140 0 0 {name=RT w=0.5u l=37u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1040 170 1040 210 {lab=nrs}
+C {sg13g2_pr/cap_cmim.sym} 1120 120 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 150 2 0 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 90 2 0 {name=l38 sig_type=std_logic lab=vthr}
+T {RT 19.4 kohm, 0.5 um wide: ithr R_T near 0.19 V sets the trip at 500 mV} 1060 150 0 0 0.2 0.2 {}
+T {CT 2 pF: the comparator's kick-back
+on vthr stays under 0.3 mV} 1140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=MI2 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+C {lab_pin.sym} 1000 240 0 0 {name=l39 sig_type=std_logic lab=ithr}
+C {lab_pin.sym} 1040 270 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 240 2 0 {name=l41 sig_type=std_logic lab=VSS}
+T {MP2 feeds ithr into RT and MI2 takes it back at nrs,
+so MSR alone sets the replica's current} 1040 290 0 0 0.2 0.2 {}
+
+T {ithr: own diode and copies} 1180 -120 0 0 0.3 0.3 {}
+N 1240 210 1240 190 {lab=ithr}
+N 1240 190 1240 170 {lab=ithr}
+N 1200 240 1180 240 {lab=ithr}
+N 1180 240 1180 190 {lab=ithr}
+N 1180 190 1240 190 {lab=ithr}
+C {lab_pin.sym} 1240 170 2 0 {name=l42 sig_type=std_logic lab=ithr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 240 0 0 {name=MI1 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+C {lab_pin.sym} 1240 270 2 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 240 2 0 {name=l44 sig_type=std_logic lab=VSS}
+T {MI1 16u/16u: ithr's own path, so the pin stays
+at 0.42 V (tt) also while vbn is held at VSS.
+256 um2 each in MI1, MI2, MI3 for 0.2% matching} 1140 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 240 0 0 {name=MI3 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+C {lab_pin.sym} 1340 240 0 0 {name=l45 sig_type=std_logic lab=ithr}
+C {lab_pin.sym} 1380 270 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 240 2 0 {name=l47 sig_type=std_logic lab=VSS}
+N 1380 210 1380 170 {lab=nq}
+C {lab_pin.sym} 1380 170 2 0 {name=l57 sig_type=std_logic lab=nq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=MC l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.1p ad=3.4p ps=32.04u pd=21.36u}
+C {lab_pin.sym} 1340 140 0 0 {name=l48 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1380 140 2 0 {name=l49 sig_type=std_logic lab=VSS}
+T {MC 20u/0.5u cascode: without it MI3's V_DS
+follows VDD and the copy drifts 4% over the corners.
+It also turns the copies off with vbn.} 1420 120 0 0 0.2 0.2 {}
+N 1380 110 1380 90 {lab=np}
+N 1380 90 1380 70 {lab=np}
+N 1340 40 1320 40 {lab=np}
+N 1320 40 1320 90 {lab=np}
+N 1320 90 1380 90 {lab=np}
+C {lab_pin.sym} 1320 90 0 0 {name=l50 sig_type=std_logic lab=np}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 40 0 0 {name=MP1 l=8u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=10.2p ad=8.16p ps=63.4u pd=50.72u}
+C {lab_pin.sym} 1380 10 2 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 40 2 0 {name=l52 sig_type=std_logic lab=VDD}
+T {MP1, MP2 48u/8u: L=8u keeps the copy within 0.8%
+for the 0.25 V of V_SD that VDD adds to MP2} 1420 -20 0 0 0.2 0.2 {}
