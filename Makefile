@@ -11,13 +11,24 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim sim test unit review signoff crossings
-all: netlists cosim
+.PHONY: all netlists cosim sim test unit review signoff crossings extracted
+all: netlists cosim extracted
 
 SIGNOFF    := signoff
 CONFIG     := signoff/vco.toml
 
 netlists: $(NETLISTS)
+
+# Drawn blocks (layout/layout.mk), and their extracted netlists with the
+# parallel fingers merged, which every bench simulates in place of Magic's
+# one device a finger (about six times faster, same capacitance).
+include layout/layout.mk
+EXTRACTED  := $(DRAWN_BLOCKS:%=build/extracted/%_merged.spice)
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.mag build/xschem/%.spice layout/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { echo "signoff extract failed for $*: see build/layout/$*.extract.log"; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # xschem needs a ~/.xschem folder (CI runs with an empty HOME), and runs that
 # start together need the in-memory undo store.
@@ -50,12 +61,12 @@ build/cosim/bracket_cosim.so: benches/bracket_cosim.sv rtl/sar_cal.sv
 	@test -s $@ || { echo "vlnggen made no $@: see build/cosim/vlnggen_bracket.log"; exit 1; }
 
 # The whole circuit calibrating at typical: amplitude, frequency, LO swing, power.
-sim: netlists cosim
+sim: netlists cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
 
 # What CI runs: the extractors' tests, the design review's own benches, then the
 # whole sign-off. Its last line is the verdict: only SIGNOFF PASS is signed off.
-test: netlists cosim
+test: netlists cosim extracted
 	$(MAKE) unit
 	$(MAKE) review
 	$(MAKE) signoff
@@ -78,7 +89,7 @@ REVIEW_RUNS := \
 	"tank_noise --corner tt" \
 	"sar_smoke --corner tt"
 
-review: netlists cosim
+review: netlists cosim extracted
 	@for run in $(REVIEW_RUNS); do \
 	    start=$$(date +%s); \
 	    echo "== review: $(SIGNOFF) sim $(CONFIG) $$run"; \
@@ -86,8 +97,14 @@ review: netlists cosim
 	    echo "time: $$run: $$(( $$(date +%s) - start )) s"; \
 	done
 
-signoff: netlists cosim
-	$(SIGNOFF) run $(CONFIG); status=$$?; sh tests/bench_times.sh build/signoff/vco; exit $$status
+signoff: netlists cosim extracted
+	status=0; \
+	for config in $(CONFIG) $(DRAWN_BLOCKS:%=signoff/%.toml); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    sh tests/bench_times.sh build/signoff/$$name; \
+	done; \
+	exit $$status
 
 # The crossings: each block's shortest bench and the cal bench at the supply,
 # temperature and passive extremes apart from the sign-off corners; the cal
@@ -97,7 +114,7 @@ CROSSINGS  := signoff/crossings.toml
 CROSS_AT   := ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot
 CROSS_BENCHES := startup tank_noise idac_dc pkdet_level cmp_sweep buf_lo cal
 
-crossings: netlists cosim
+crossings: netlists cosim extracted
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_AT) --out build/crossings/extremes
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_hot,ff_cold --samples 20 --out build/crossings/mismatch
 	$(SIGNOFF) sim $(CROSSINGS) tune --corner ss_cold --at coil_c=50f --out build/crossings/coil

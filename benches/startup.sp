@@ -3,16 +3,12 @@ camber-tune startup: time from enable to 100 mV of differential swing, DAC at mi
 * The oscillator starts from the tank's own thermal noise, injected as a seeded
 * gaussian current, never from an initial condition.
 .include ../spice/vco_top.spice
+.include ../benches/refs.spice
 
 * ---- Sources -----------------------------------------------------------------
 Vdd VDD 0 {vdd}
-* References: 20 uA into iref and 10 uA into ithr, each a Norton source of 1 Mohm.
-* iref runs always;
-Iref VDD iref 20u
-Rref VDD iref 1meg
-* ithr wakes with en (see benches/cal.sp).
-Ithr 0 ithr pwl(0 0 5n 0 5.1n 10u)
-Rthr ithr 0 1meg
+* iref and the V/R ithr, on from the start
+XREF VDD iref ithr bench_refs
 * Tuning: Vtune mid-range through 1 kohm; band 0, coarse trim 3 (mid-band at tt).
 Vtune vt_s 0 0.6
 Rtune vt_s vtune 1k

@@ -4,14 +4,15 @@
 * instance is removed from vco_top when its block is drawn and extracted.
 * Each load is to VSS; numbers are 0.1 fF/um of wire.
 
-* Core: tank nets about 250 um each (shared with the tank, coil and taps),
-* vbp 200 um from the DAC, tail 100 um to the coil terminal.
-.subckt wl_vco_core VSS outp outn vbp tail
-XCP outp VSS cparasitic c=25f
-XCN outn VSS cparasitic c=25f
+* Routes of the macro level outside the drawn core: tank nets about 100 um
+* each from the core's pins to the tank and coil, vbp 200 um from the DAC,
+* tail 100 um to the coil terminal.
+.subckt wl_core_routes VSS outp outn vbp tail
+XCP outp VSS cparasitic c=10f
+XCN outn VSS cparasitic c=10f
 XCB vbp VSS cparasitic c=20f
 XCT tail VSS cparasitic c=10f
-.ends wl_vco_core
+.ends wl_core_routes
 
 * Tank: its own run along the capacitor array, vtune and the four controls.
 .subckt wl_vco_tank VSS outp outn vtune band trim0 trim1 trim2
