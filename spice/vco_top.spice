@@ -30,8 +30,12 @@ XTANK VDD VSS outp outn vtune band_i trim0_i trim1_i trim2_i vco_tank
 XLT outp outn coil_tank
 XLTAIL tail VSS coil_tail
 
-* Amplitude detector and comparator (inp = threshold, inn = detected level)
-XPK VDD VSS outp outn vbn ithr vdet vthr vco_pkdet
+* Amplitude detector and comparator (inp = threshold, inn = detected level).
+* The detector is biased from the iref diode itself, which stays on while en
+* is low, so that its threshold has settled when a search starts (from vbn,
+* which en switches, it took some 500 ns at ss_hot). It draws about 70 uA in
+* standby for this.
+XPK VDD VSS outp outn iref ithr vdet vthr vco_pkdet
 XCMP VDD VSS vthr vdet vbn cmpo vco_cmp
 
 * LO buffer to the mixer input
