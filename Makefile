@@ -27,7 +27,7 @@ EXTRACTED  := $(DRAWN_BLOCKS:%=build/extracted/%_merged.spice)
 extracted: $(EXTRACTED)
 
 build/extracted/%_merged.spice: build/layout/%.mag build/xschem/%.spice layout/merge_fingers.tcl
-	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { echo "signoff extract failed for $*: see build/layout/$*.extract.log"; exit 1; }
+	$(SIGNOFF) extract layout/extract.toml $* > build/layout/$*.extract.log 2>&1 || { echo "signoff extract failed for $*: see build/layout/$*.extract.log"; exit 1; }
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # xschem needs a ~/.xschem folder (CI runs with an empty HOME), and runs that

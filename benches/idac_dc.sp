@@ -3,6 +3,9 @@
 * source), its drain held 0.2 V below VDD through a 0 V sensor and fed from
 * its own supply, so Vdd carries the block's current alone. iref is a 20 uA
 * bench current with 1 Mohm across it; en and d0..d4 are DC logic levels.
+* At code 31 it also reads the headroom of the DAC units and the fold, and the
+* drop that the units' gate leakage makes across the bias filter; a last
+* operating point with en low gives the standby current.
 
 Vdd VDD 0 {vdd}
 Vddt VDDT 0 {vdd}
@@ -41,15 +44,21 @@ while c < 32
   op
   set it = "$&i(vsense)"
   set idd = "$&i(vdd)"
-  set vub = "$&v(xdut.ub)"
   set vvbp = "$&v(vbp)"
+  set vfold = "$&v(xdut.fold)"
+  set vsb = "$&v(xdut.sb)"
+  set vdrop = "$&v(xdut.vbpf)"
+  set vdiode = "$&v(xdut.vbpd)"
   setplot const
   let itail[c] = $it
   if c = 16
     let idd16 = -$idd
   end
   if c = 31
-    let vsd_dac31 = vsup - $vub
+    let vsd_unit31 = $vsb - $vfold
+    let vdeg31 = vsup - $vsb
+    let vfold31 = $vfold
+    let vfilt31 = $vdrop - $vdiode
     let vds_fold31 = $vvbp
     let vsg_top31 = vsup - $vvbp
     alter vtd dc = vsup - 0.15
@@ -71,8 +80,11 @@ let idd_ma_c16 = idd16 * 1e3
 let vsd_top_mv = 200
 let vsg_top_mv_c31 = vsg_top31 * 1e3
 let itail_loss_pct_vsd150 = (1 - itail31_150 / itail[31]) * 100
-let vsd_dac_mv_c31 = vsd_dac31 * 1e3
 let vds_fold_mv_c31 = vds_fold31 * 1e3
+let vsd_unit_mv_c31 = vsd_unit31 * 1e3
+let vdeg_mv_c31 = vdeg31 * 1e3
+let vgs_fold_mv_c31 = vfold31 * 1e3
+let filter_drop_mv = vfilt31 * 1e3
 echo "itail_ma_c0 = $&itail_ma_c0"
 echo "itail_ma_c16 = $&itail_ma_c16"
 echo "itail_ma_c31 = $&itail_ma_c31"
@@ -82,7 +94,18 @@ echo "idd_ma_c16 = $&idd_ma_c16"
 echo "vsd_top_mv = $&vsd_top_mv"
 echo "vsg_top_mv_c31 = $&vsg_top_mv_c31"
 echo "itail_loss_pct_vsd150 = $&itail_loss_pct_vsd150"
-echo "vsd_dac_mv_c31 = $&vsd_dac_mv_c31"
 echo "vds_fold_mv_c31 = $&vds_fold_mv_c31"
+echo "vsd_unit_mv_c31 = $&vsd_unit_mv_c31"
+echo "vdeg_mv_c31 = $&vdeg_mv_c31"
+echo "vgs_fold_mv_c31 = $&vgs_fold_mv_c31"
+echo "filter_drop_mv = $&filter_drop_mv"
+
+* standby: en low, the code left at 31
+alter ven dc = 0
+op
+set idd = "$&i(vdd)"
+setplot const
+let istandby_ua = -$idd * 1e6
+echo "istandby_ua = $&istandby_ua"
 .endc
 .end

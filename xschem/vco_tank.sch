@@ -16,11 +16,11 @@ C {ipin.sym} -20 -490 0 0 {name=p6 lab=band}
 C {ipin.sym} -20 -460 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -20 -430 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -20 -400 0 0 {name=p9 lab=trim2}
-T {Fixed: 2 x 1.47 pF (31u x 31.5u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim.} 100 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=30.4u l=30.85u m=1 spiceprefix=X}
+T {Fixed: 2 x 1.27 pF (29u x 29u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim with the drawn core (about 0.25 pF more).} 100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 140 -590 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 140 -530 0 0 {name=l2 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=30.4u l=30.85u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -590 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 240 -530 0 0 {name=l4 lab=outp}
 T {Varactors (modified I-MOS, reference Section 2.1): W=540u (270 x 2u) L=0.5u a side, gate on the tank, source and drain on vs.

@@ -2,12 +2,12 @@
 # Writes xschem/vco_idac.sch: tclsh xschem/gen/idac.tcl xschem/vco_idac.sch ?name value ...?
 
 array set P {
-    wu 24   lu 1    ngu 6   ru_l 17
-    nbase 21
-    wb 8    ngb 2   rb_l 51
-    wsw 4
-    wf 960  lf 6    ngf 96
-    nr 2    lr 10   ncap 14 capw 70
+    wu 13.2 lu 0.5  ngu 3   ru_w 2  ru_l 38
+    nbase 13        ratio 3
+    wsw 8   wd 1
+    wf 560  lf 4    ngf 56
+    nr 2    rf_l 338    ncap 14 capw 70
+    ffw 17.5
 }
 foreach {name value} [lrange $argv 1 end] {
     set P($name) $value
@@ -94,8 +94,8 @@ proc cap {name x y top bottom w l {comment ""}} {
     note $name $comment [expr {$x + 40}] [expr {$y - 10}]
 }
 
-proc res {name x y plus minus w l {comment ""}} {
-    emit "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=[fmt $w]u l=[fmt $l]u model=rppd body=VSS spiceprefix=X b=0 m=1}"
+proc res {name x y plus minus w l {comment ""} {model rppd}} {
+    emit "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name w=[fmt $w]u l=[fmt $l]u model=$model body=VSS spiceprefix=X b=0 m=1}"
     lab $plus $x [expr {$y - 30}]
     lab $minus $x [expr {$y + 30}]
     note $name $comment [expr {$x + 40}] [expr {$y - 10}]
@@ -111,14 +111,17 @@ foreach {kind net} {io VDD io VSS in iref in en in d0 in d1 in d2 in d3 in d4 ou
 set x0 0
 set y0 200
 text "Enable: enb from an inverter. NAND(d_k, en) drives the PMOS switch of bit k (low is on)." $x0 [expr {$y0 - 80}] 0.3
-mos pmos MEP $x0 $y0 enb en VDD VDD 2 0.13 1 "drives the gates of the switches and the gate of the vbn TG"
-mos nmos MEN $x0 [expr {$y0 + 100}] enb en VSS VSS 1 0.13
+mos pmos MEP $x0 $y0 enb en VDD VDD 8 0.13 1 "drives the base switch and the gate of the vbn TG"
+mos nmos MEN $x0 [expr {$y0 + 100}] enb en VSS VSS 4 0.13
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {$x0 + 600 + 500 * $k}]
-    mos pmos MNPA$k $x $y0 sw$k d$k VDD VDD 1 0.13
-    mos pmos MNPB$k [expr {$x + 200}] $y0 sw$k en VDD VDD 1 0.13
-    mos nmos MNNA$k $x [expr {$y0 + 100}] sw$k d$k x$k VSS 1 0.13
-    mos nmos MNNB$k $x [expr {$y0 + 200}] x$k en VSS VSS 1 0.13
+    set wp [expr {1 << $k}]
+    set wn [expr {1 << $k}]
+    set comment [expr {$k == 4 ? "NAND scaled with the bit, so that a bit that turns off moves as fast as one that turns on, even at ss_hot" : ""}]
+    mos pmos MNPA$k $x $y0 sw$k d$k VDD VDD $wp 0.13 1 $comment
+    mos pmos MNPB$k [expr {$x + 200}] $y0 sw$k en VDD VDD $wp 0.13
+    mos nmos MNNA$k $x [expr {$y0 + 100}] sw$k d$k x$k VSS $wn 0.13
+    mos nmos MNNB$k $x [expr {$y0 + 200}] x$k en VSS VSS $wn 0.13
 }
 
 # Reference and vbn
@@ -131,23 +134,33 @@ mos nmos MVN [expr {$x0 + 1400}] $y1 vbn enb VSS VSS 1 0.13
 
 # Degenerated reference diode and the filter
 set rsheet 260.0
-set iunit 60
-set vdeg [expr {$rsheet * $P(ru_l) * $iunit * 1e-6}]
+set iunit [expr {20 * $P(ratio)}]
+set runit [expr {$rsheet * $P(ru_l) / $P(ru_w)}]
+set vdeg [expr {$runit * $iunit * 1e-6}]
 set cfilt [expr {$P(ncap) * $P(capw) * $P(capw) * 1.5e-3}]
+set rfilt [expr {$P(nr) * 1360.0 * $P(rf_l) / 0.46 / 1e6}]
 set y2 [expr {$y1 + 400}]
-text "DAC bias: a 20 uA leg, on also while en is low so that the filter stays charged, and an RC low-pass of about [format %.0f $cfilt] pF." $x0 [expr {$y2 - 80}] 0.3
-mos nmos MBS $x0 [expr {$y2 + 250}] vbpd iref VSS VSS 2 1 1 "copy of MREF"
-mos pmos MSR [expr {$x0 - 400}] $y2 tbp VSS VDD VDD [expr {$P(wsw) / 2.0}] 0.13 1 "replica of a unit's switch, always on"
-res RBP [expr {$x0 - 200}] $y2 tbp sbp 1 $P(rb_l)
-mos pmos MBP $x0 $y2 vbpd vbpd sbp VDD $P(wb) $P(lu) $P(ngb) "a third of a DAC unit, with three times its resistor"
+text "DAC bias: the 20 uA reference is copied to the degenerated replica MBP through a sink MBU in weak inversion, because MBP's drain sits only about 0.2 V above VSS at 1.08 V and 125 C, where a copy of MREF's density would be in triode. These legs stay on while en is low so that the filter stays charged." $x0 [expr {$y2 - 120}] 0.3
+text "Filter: about [format %.1f $rfilt] Mohm of rhigh and [format %.0f $cfilt] pF of cmim, a pole near [format %.1f [expr {1e-3 / (2 * 3.14159 * $rfilt * 1e6 * $cfilt * 1e-12)}]] kHz. rhigh falls with temperature, so the drop that the units' gate leakage makes stays small at 125 C, and it carries no leakage of its own as MOS resistors do." $x0 [expr {$y2 - 80}] 0.3
+mos nmos MBS $x0 [expr {$y2 + 250}] vbq iref VSS VSS 2 1 1 "copy of MREF, drain near VDD - 0.6 V as MREF's"
+mos pmos MBQ [expr {$x0 - 600}] [expr {$y2 + 250}] vbq vbq VDD VDD 16 1 2 "wide, so that MBS sees about the drain voltage of MREF"
+mos pmos MBR [expr {$x0 - 600}] [expr {$y2 + 450}] vbt vbq VDD VDD 8 1 1 "half of MBQ, 10 uA"
+mos nmos MBT [expr {$x0 - 200}] [expr {$y2 + 450}] vbt vbt VSS VSS 80 4 8 "weak inversion, so that MBU saturates near 0.1 V"
+mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 146 4 16 "1.825 times MBT, 18.3 uA, which puts the top current per code at tt where the first cut had it"
+set wbp [expr {double($P(wu)) / $P(ratio)}]
+mos pmos MBP $x0 $y2 vbpd vbpd sbp sbp $wbp $P(lu) 1 "1/$P(ratio) of a DAC unit over $P(ratio) unit resistors in series, in its own n-well as the units"
+mos pmos MSR [expr {$x0 - 400}] $y2 tbp VSS VDD VDD [expr {double($P(wsw)) / $P(ratio)}] 0.13 1 "replica of a unit's switch, always on"
+set top tbp
+for {set i 1} {$i <= $P(ratio)} {incr i} {
+    set bottom [expr {$i == $P(ratio) ? "sbp" : "rb$i"}]
+    set comment [expr {$i == 1 ? "each the same as a unit's resistor, so the contact resistance scales too" : ""}]
+    res RBP$i [expr {$x0 - 200 - 150 * ($i - 1)}] [expr {$y2 + 100}] $top $bottom $P(ru_w) $P(ru_l) $comment
+    set top $bottom
+}
 set prev vbpd
 for {set i 1} {$i <= $P(nr)} {incr i} {
     set next [expr {$i == $P(nr) ? "vbpf" : "rf$i"}]
-    set comment ""
-    if {$i == 1} {
-        set comment "W=0.15u L=$P(lr)u each, gate at VDD (triode at Vds = 0), about 0.7 Mohm each. Few in series because the DAC's gate leakage flows here and must drop under 5 mV at 125 C."
-    }
-    mos nmos MR$i [expr {$x0 + 700 + 250 * ($i - 1)}] $y2 $prev VDD $next VSS 0.15 $P(lr) 1 $comment
+    res RF$i [expr {$x0 + 700 + 250 * ($i - 1)}] $y2 $prev $next 0.5 $P(rf_l) "" rhigh
     set prev $next
 }
 for {set i 1} {$i <= $P(ncap)} {incr i} {
@@ -160,16 +173,20 @@ for {set i 1} {$i <= $P(ncap)} {incr i} {
 
 # DAC: degenerated units, switched at the supply
 set y3 [expr {$y2 + 600}]
-text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$rsheet * $P(ru_l) / 1000.0}]] kohm, about $iunit uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
+text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about $iunit uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
 text "Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back." $x0 [expr {$y3 - 40}] 0.3
 set column 0
 foreach {bit n} [list B $P(nbase) 0 1 1 2 2 4 3 8 4 16] {
     set x [expr {$x0 + 600 * $column}]
     set gate [expr {$bit eq "B" ? "enb" : "sw$bit"}]
-    set comment [expr {$bit eq "B" ? "$n units, on whenever en is high" : "$n unit[expr {$n > 1 ? "s" : ""}]"}]
+    set comment [expr {$bit eq "B" ? "$n units, on whenever en is high. Each bit has its own n-well tied to its sources: the body effect would add some 50 mV to the gate drive, and the replica's sink needs that headroom at 1.08 V and 125 C." : "$n unit[expr {$n > 1 ? "s" : ""}]"}]
     mos pmos MS$bit $x $y3 t$bit $gate VDD VDD [expr {$P(wsw) * $n}] 0.13 $n
-    res RU$bit [expr {$x - 200}] [expr {$y3 + 100}] t$bit s$bit [expr {$n * 1.0}] $P(ru_l)
-    mos pmos MU$bit $x [expr {$y3 + 200}] fold vbpf s$bit VDD [expr {$P(wu) * $n}] $P(lu) [expr {$P(ngu) * $n}] $comment
+    res RU$bit [expr {$x - 200}] [expr {$y3 + 100}] t$bit s$bit [expr {$n * $P(ru_w)}] $P(ru_l)
+    mos pmos MU$bit $x [expr {$y3 + 200}] fold vbpf s$bit s$bit [expr {$P(wu) * $n}] $P(lu) [expr {$P(ngu) * $n}] $comment
+    if {$P(wd) > 0} {
+        set comment [expr {$bit eq "B" ? "ties an idle unit's source to its drain, so it stops at once instead of draining its source node into the fold for some 30 ns" : ""}]
+        mos nmos MD$bit [expr {$x + 250}] [expr {$y3 + 200}] s$bit $gate fold VSS [expr {$P(wd) * $n}] 0.13 1 $comment
+    }
     incr column
 }
 
@@ -181,6 +198,15 @@ mos nmos MF2 [expr {$x0 + 700}] $y4 vbp fold VSS VSS $P(wf) $P(lf) $P(ngf)
 mos pmos MVP1 [expr {$x0 + 1400}] $y4 vbp vbp VDD VDD 2560 2 256 "same as XMT1 and XMT2 in vco_core"
 mos pmos MVP2 [expr {$x0 + 2100}] $y4 vbp vbp VDD VDD 2560 2 256
 mos pmos MVU [expr {$x0 + 2800}] $y4 vbp en VDD VDD 2 0.13 1 "vbp to VDD while en is low"
+
+# Feed-forward of each bit onto vbp
+set y5 [expr {$y4 + 300}]
+text "Feed-forward: the switch drive of bit k steps vbp through 2^k cmim units of [fmt $P(ffw)]u x [fmt $P(ffw)]u, so vbp's own pole (some 7 ns) only has to close what is left. vbp moves by n kT/q per e-fold of current, so one size is short at 125 C and long at -40 C. It is set so that the down step settles in about the same time at ss_hot and at ss_cold." $x0 [expr {$y5 - 80}] 0.3
+if {$P(ffw) > 0} {
+    for {set k 0} {$k < 5} {incr k} {
+        cap CFF$k [expr {$x0 + 400 * $k}] $y5 sw$k vbp $P(ffw) [expr {$P(ffw) * (1 << $k)}]
+    }
+}
 
 # Write the schematic
 set out [open [lindex $argv 0] w]
