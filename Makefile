@@ -75,14 +75,15 @@ unit:
 	tclsh tests/all.tcl
 
 # The design review's benches (docs/review.md), each at the corners its finding
-# names; each run is timed (B5). A bench that fails to run fails the target.
+# names, run side by side, each in its own folder and timed (B5). A bench that
+# fails to run fails the target.
 REVIEW_RUNS := \
 	"pkdet_level --corner tt --at temp=-40,27,125" \
 	"pkdet_level --corner ss_cold" \
-	"cmp_sweep --corner tt" \
-	"cmp_sweep --corner ss_cold" \
+	"cmp_sweep --corner tt,ss_hot,ss_cold,ff_cold" \
 	"idac_dc --corner tt" \
 	"idac_dc --corner ss_cold" \
+	"idac_step --corner tt,ss_hot,ss_cold,ff_cold" \
 	"buf_lo --corner tt" \
 	"buf_lo --corner ss_cold" \
 	"bias_op --corner ss_cold" \
@@ -90,12 +91,23 @@ REVIEW_RUNS := \
 	"sar_smoke --corner tt"
 
 review: netlists cosim extracted
-	@for run in $(REVIEW_RUNS); do \
-	    start=$$(date +%s); \
-	    echo "== review: $(SIGNOFF) sim $(CONFIG) $$run"; \
-	    $(SIGNOFF) sim $(CONFIG) $$run || { echo "review bench failed: $$run"; exit 1; }; \
-	    echo "time: $$run: $$(( $$(date +%s) - start )) s"; \
-	done
+	@rm -rf build/review; mkdir -p build/review; \
+	pids=""; n=0; \
+	for run in $(REVIEW_RUNS); do \
+	    n=$$((n + 1)); \
+	    ( start=$$(date +%s); \
+	      $(SIGNOFF) sim $(CONFIG) $$run --out build/review/$$n > build/review/$$n.log 2>&1; rc=$$?; \
+	      echo "time: $$run: $$(( $$(date +%s) - start )) s" >> build/review/$$n.log; exit $$rc ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; n=0; \
+	for pid in $$pids; do \
+	    n=$$((n + 1)); \
+	    wait $$pid; rc=$$?; \
+	    echo "== review $$n"; cat build/review/$$n.log; \
+	    [ $$rc -eq 0 ] || { echo "review bench failed: see build/review/$$n.log"; status=1; }; \
+	done; \
+	exit $$status
 
 signoff: netlists cosim extracted
 	status=0; \

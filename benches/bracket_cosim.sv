@@ -44,7 +44,7 @@ module bracket_cosim (
 endmodule
 
 module bracket_hold #(
-    parameter int HOLD_CYCLES = 6   // three trials of two cycles
+    parameter int HOLD_CYCLES = 9   // three trials of three cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -65,25 +65,25 @@ XCWN lon 0 cparasitic c=20f
 
 Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
-* ---- Analysis: done near 0.73 us, both holds over by 1.38 us ------------------------
+* ---- Analysis: done near 0.98 us, both holds over by 1.88 us ------------------------
 .option xtrtol=7
 .control
 save done sat finished cmp_final cmp_next d0 d1 d2 d3 d4 cmp clk VDD xdut.vdet xdut.vthr
-tran 20p 1400n 0 20p
+tran 20p 1950n 0 20p
 let half = v(VDD)[0]/2
-meas tran fin_v find v(finished) at=1400n
+meas tran fin_v find v(finished) at=1950n
 if fin_v lt half
   echo "error: the hold never finished"
   quit 1
 end
-meas tran cf_v find v(cmp_final) at=1400n
-meas tran cn_v find v(cmp_next) at=1400n
+meas tran cf_v find v(cmp_final) at=1950n
+meas tran cn_v find v(cmp_next) at=1950n
 * the searched code: the held code before the next one is tried
-meas tran d0_v find v(d0) at=1000n
-meas tran d1_v find v(d1) at=1000n
-meas tran d2_v find v(d2) at=1000n
-meas tran d3_v find v(d3) at=1000n
-meas tran d4_v find v(d4) at=1000n
+meas tran d0_v find v(d0) at=1200n
+meas tran d1_v find v(d1) at=1200n
+meas tran d2_v find v(d2) at=1200n
+meas tran d3_v find v(d3) at=1200n
+meas tran d4_v find v(d4) at=1200n
 let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt half) + 16*(d4_v gt half)
 let cmp_at_code = cf_v gt half
 let cmp_at_next = cn_v gt half

@@ -10,10 +10,11 @@
 // at 31 or 0, the only ways to reach a rail.
 
 module sar_cal #(
-    // Two cycles (100 ns at 20 MHz) cover the loop's settling budget. Three
-    // are needed if the loop-step bench shows a settled cmp later than 60 ns
-    // after a DAC step at any corner.
-    parameter int TRIAL_CYCLES = 2,
+    // Three cycles (150 ns at 20 MHz). Two cover the loop-step bench's
+    // 8-code steps (settled cmp within 34 ns), but near a tie the DAC's and
+    // the detector's last millivolt takes longer: at ss_hot a two-cycle trial
+    // decided 1.4 mV short of the settled level and ended one LSB high.
+    parameter int TRIAL_CYCLES = 3,
     parameter int START_CYCLES = 3
 ) (
     input  logic       clk,

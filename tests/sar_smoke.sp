@@ -37,7 +37,7 @@ Rcmp  cmp_s cmp 200
 .control
 set noaskquit
 save clk en done sat d0 d1 d2 d3 d4 code VDD
-tran 0.2n 1000n
+tran 0.2n 1300n
 let n = length(time) - 1
 let half = v(VDD)[n] / 2
 let code_f = (v(d0)[n] gt half) + 2*(v(d1)[n] gt half) + 4*(v(d2)[n] gt half) + 8*(v(d3)[n] gt half) + 16*(v(d4)[n] gt half)
