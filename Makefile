@@ -17,7 +17,13 @@ all: netlists cosim extracted
 SIGNOFF    := signoff
 CONFIG     := signoff/vco.toml
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/gen/vco_idac.sch
+
+# The DAC's schematic is typed out by its generator; signoff's rebuilt check
+# compares the committed one with this fresh copy.
+build/gen/vco_idac.sch: xschem/gen/idac.tcl
+	@mkdir -p build/gen
+	tclsh $< $@
 
 # Drawn blocks (layout/layout.mk), and their extracted netlists with the
 # parallel fingers merged, which every bench simulates in place of Magic's
@@ -88,6 +94,7 @@ REVIEW_RUNS := \
 	"buf_lo --corner ss_cold" \
 	"bias_op --corner ss_cold" \
 	"tank_noise --corner tt" \
+	"noise_shares --corner tt,ff_cold --schematic" \
 	"sar_smoke --corner tt"
 
 review: netlists cosim extracted

@@ -61,6 +61,10 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 * XSPICE devices make ngspice cut trtol from 7 to 1, which triples the steps of an
 * oscillator already held by its own truncation error; keep the analog default.
 .option xtrtol=7
+* Trapezoidal integration: at tt it gave 1.23067 GHz and +0.44 mV of margin
+* where gear gave 1.22885 GHz and +0.93 mV, against 1.23113 GHz and +0.61 mV
+* from gear at reltol 2e-5, in 264 s where gear took 476 s.
+.option method=trap
 .control
 save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 cmp clk VDD vdd#branch xdut.vdet xdut.vthr
 tran 20p 1150n 0 20p

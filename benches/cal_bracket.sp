@@ -67,6 +67,10 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
 * ---- Analysis: done near 0.98 us, both holds over by 1.88 us ------------------------
 .option xtrtol=7
+* Trapezoidal integration: at tt it gave 1.23067 GHz and +0.44 mV of margin
+* where gear gave 1.22885 GHz and +0.93 mV, against 1.23113 GHz and +0.61 mV
+* from gear at reltol 2e-5, in 264 s where gear took 476 s.
+.option method=trap
 .control
 save done sat finished cmp_final cmp_next d0 d1 d2 d3 d4 cmp clk VDD xdut.vdet xdut.vthr
 tran 20p 1950n 0 20p

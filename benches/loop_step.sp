@@ -1,7 +1,8 @@
 camber-tune loop_step: the calibration loop's settling after a DAC step, macro at static codes
 * The macro as in the cal bench, with no search: the DAC code is driven from
-* the bench and stepped 16 to 24 at 300 ns, back to 16 at 500 ns and 16 to 8
-* at 700 ns. For each step we read the time to 1% of the final top current
+* the bench and stepped 16 to 24 at 300 ns, back to 16 at 500 ns, 16 to 8
+* at 700 ns and 8 to 0 at 900 ns, so that some step crosses the threshold
+* wherever it lies between codes 0 and 24. For each step we read the time to 1% of the final top current
 * (the tail coil carries all of it) and the time to the last change of cmp,
 * which is when a sample of cmp would first be right.
 .include ../spice/vco_top.spice
@@ -25,7 +26,7 @@ Rt2 lo_s trim2 100
 Rd0 lo_s d0 100
 Rd1 lo_s d1 100
 Rd2 lo_s d2 100
-Vd3 d3_s 0 pwl(0 0 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0 700n 0 700.1n {vdd})
+Vd3 d3_s 0 pwl(0 0 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0 700n 0 700.1n {vdd} 900n {vdd} 900.1n 0)
 Rd3 d3_s d3 100
 Vd4 d4_s 0 pwl(0 {vdd} 700n {vdd} 700.1n 0)
 Rd4 d4_s d4 100
@@ -53,16 +54,17 @@ Btop itop 0 V = 1e3 * v(xdut.xltail.c1) / 1.96
 
 .control
 save cmp itop xdut.outp xdut.outn VDD
-tran 20p 900n 0 20p
+tran 20p 1100n 0 20p
 let half = v(VDD)[0]/2
-let steps = vector(3)
+let steps = vector(4)
 let steps[0] = 300n
 let steps[1] = 500n
 let steps[2] = 700n
+let steps[3] = 900n
 let t_cmp_worst = -1
 let flips = 0
 let k = 0
-while k < 3
+while k < 4
   let t0 = steps[k]
   let t_end = t0 + 200n
   let t_before = t0 - 1n

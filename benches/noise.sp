@@ -6,9 +6,6 @@ camber-tune noise: output noise current of the top source at 100 kHz, DAC code 3
 * carries the top source's current alone. A CCCS copies it into a noiseless
 * 1 ohm resistor: v(nout) in V/rtHz reads as A/rtHz. The noise of the DAC,
 * fold and vbp diode reaches the output through the mirror, as in operation.
-* Each device group's share is printed after the total: top source, vbp
-* diode, fold, DAC (units, their rppd and switches) and the reference path
-* (iref's source resistor, the 20 uA leg and the bias filter).
 .include ../spice/vco_top.spice
 
 Vdd VDD 0 {vdd}
@@ -70,32 +67,11 @@ print all
 let in_pa = onoise_spectrum*1e12
 echo "in_pa = $&in_pa"
 
-* shares at the output by device group (pA/rtHz), root sum square within each
-let diode2 = onoise_n.xidacb.xmvp1.nsg13_lv_pmos^2 + onoise_n.xidacb.xmvp2.nsg13_lv_pmos^2
-let fold2 = onoise_n.xidacb.xmf1.nsg13_lv_nmos^2 + onoise_n.xidacb.xmf2.nsg13_lv_nmos^2
-let unit2 = onoise_n.xidacb.xmub.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu0.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu1.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu2.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu3.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu4.nsg13_lv_pmos^2
-let res2 = onoise_n.xidacb.xrub.nr1^2 + onoise_n.xidacb.xru0.nr1^2 + onoise_n.xidacb.xru1.nr1^2 + onoise_n.xidacb.xru2.nr1^2 + onoise_n.xidacb.xru3.nr1^2 + onoise_n.xidacb.xru4.nr1^2
-let switch2 = onoise_n.xidacb.xmsb.nsg13_lv_pmos^2 + onoise_n.xidacb.xms0.nsg13_lv_pmos^2 + onoise_n.xidacb.xms1.nsg13_lv_pmos^2 + onoise_n.xidacb.xms2.nsg13_lv_pmos^2 + onoise_n.xidacb.xms3.nsg13_lv_pmos^2 + onoise_n.xidacb.xms4.nsg13_lv_pmos^2 + onoise_n.xidacb.xmdb.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd0.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd1.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd2.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd3.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd4.nsg13_lv_nmos^2
-let leg2 = onoise_rrefb^2 + onoise_n.xidacb.xmref.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbs.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbq.nsg13_lv_pmos^2 + onoise_n.xidacb.xmbr.nsg13_lv_pmos^2 + onoise_n.xidacb.xmbt.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbu.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbp.nsg13_lv_pmos^2 + onoise_n.xidacb.xmsr.nsg13_lv_pmos^2 + onoise_n.xidacb.xrbp1.nr1^2 + onoise_n.xidacb.xrbp2.nr1^2 + onoise_n.xidacb.xrbp3.nr1^2
-let filter2 = onoise_n.xidacb.xrf1.nr1^2 + onoise_n.xidacb.xrf2.nr1^2
-* the core's share is the rest: its device names differ once it is extracted
-let idac2 = diode2 + fold2 + unit2 + res2 + switch2 + leg2 + filter2
-let share_top_pa = sqrt(onoise_spectrum^2 - idac2)*1e12
-let share_vbp_diode_pa = sqrt(diode2)*1e12
-let share_fold_pa = sqrt(fold2)*1e12
-let share_dac_pa = sqrt(unit2 + res2 + switch2)*1e12
-let share_dac_mos_pa = sqrt(unit2)*1e12
-let share_dac_rppd_pa = sqrt(res2)*1e12
-let share_dac_switch_pa = sqrt(switch2)*1e12
-let share_ref_pa = sqrt(leg2 + filter2)*1e12
-let share_ref_filter_pa = sqrt(filter2)*1e12
-echo "share_top_pa = $&share_top_pa"
-echo "share_vbp_diode_pa = $&share_vbp_diode_pa"
-echo "share_fold_pa = $&share_fold_pa"
-echo "share_dac_pa = $&share_dac_pa"
-echo "share_dac_mos_pa = $&share_dac_mos_pa"
-echo "share_dac_rppd_pa = $&share_dac_rppd_pa"
-echo "share_dac_switch_pa = $&share_dac_switch_pa"
-echo "share_ref_pa = $&share_ref_pa"
-echo "share_ref_filter_pa = $&share_ref_filter_pa"
+* The drawn core and DAC carry Magic's device names, so only the bench's own
+* reference resistor is named; the device groups' shares are printed by the
+* noise_shares bench on the schematic.
+let share_ref_resistor_pa = abs(onoise_rrefb)*1e12
+let share_blocks_pa = sqrt(onoise_spectrum^2 - onoise_rrefb^2)*1e12
+echo "share_ref_resistor_pa = $&share_ref_resistor_pa"
+echo "share_blocks_pa = $&share_blocks_pa"
 .endc

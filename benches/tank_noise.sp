@@ -1,5 +1,5 @@
 camber-tune tank_noise: the tank's own thermal noise current, which sizes the startup bench's noise source
-* vco_tank (band 0, trim 3, Vtune 0.6 V) with the tank coil and its wire loads,
+* vco_tank (band 0, trim 3, Vtune 0.6 V) with the tank coil, drawn and extracted,
 * no core (so it resonates above the carrier, where rp_ohm is read). .noise at
 * the 1.2 GHz carrier, referred to an AC test current across outp-outn, is the
 * noise current of every loss in the tank (coil, rppd, switches, varactor
@@ -17,7 +17,6 @@ Rt1 hi_s trim1 100
 Rt2 lo_s trim2 100
 XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank
 XLT outp outn coil_tank
-XWTANK 0 outp outn vtune band trim0 trim1 trim2 wl_vco_tank
 Iin outp outn dc 0 ac 1
 
 .control

@@ -50,6 +50,8 @@ proc simulate {band trim code vtune stop {what freq}} {
     puts $f "* tune run $name"
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
+    # trapezoidal, as the cal bench: closer in frequency than gear at reltol 1e-4
+    puts $f ".option method=trap"
     puts $f ".include [file join $root spice vco_top.spice]"
     puts $f ".include [file join $root benches refs.spice]"
     puts $f "Vdd VDD 0 $vdd"

@@ -9,6 +9,8 @@ PYTHON_EXE ?= python3
 RULES_DIR  ?= build/layout/rules
 
 DRAWN_BLOCKS += vco_core
+DRAWN_BLOCKS += vco_tank
+DRAWN_BLOCKS += vco_idac
 
 .PHONY: layout layout-rules $(DRAWN_BLOCKS:%=layout-rules-%)
 

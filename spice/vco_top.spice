@@ -41,11 +41,10 @@ XCMP VDD VSS vthr vdet vbn cmpo vco_cmp
 * LO buffer to the mixer input
 XBUF VDD VSS outp outn vbn lop lon vco_buf
 
-* Estimated wire loads of the blocks not drawn yet, and the routes from the
-* drawn core
+* Estimated wire loads of the blocks not drawn yet, and the routes between
+* the drawn core, tank and DAC and the other blocks
 XWROUTE VSS outp outn vbp tail wl_core_routes
-XWTANK VSS outp outn vtune band_i trim0_i trim1_i trim2_i wl_vco_tank
-XWIDAC VSS iref en_i d0_i d1_i d2_i d3_i d4_i vbp vbn wl_vco_idac
+XWMACRO VSS iref vbn vtune en_i band_i trim0_i trim1_i trim2_i d0_i d1_i d2_i d3_i d4_i wl_macro_routes
 XWPK VSS outp outn ithr vdet vthr wl_vco_pkdet
 XWCMP VSS cmpo wl_vco_cmp
 XWBUF VSS outp outn lop lon wl_vco_buf

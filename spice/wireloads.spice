@@ -14,29 +14,24 @@ XCB vbp VSS cparasitic c=20f
 XCT tail VSS cparasitic c=10f
 .ends wl_core_routes
 
-* Tank: its own run along the capacitor array, vtune and the four controls.
-.subckt wl_vco_tank VSS outp outn vtune band trim0 trim1 trim2
-XCP outp VSS cparasitic c=25f
-XCN outn VSS cparasitic c=25f
-XCV vtune VSS cparasitic c=10f
-XCB band VSS cparasitic c=5f
-XC0 trim0 VSS cparasitic c=5f
-XC1 trim1 VSS cparasitic c=5f
-XC2 trim2 VSS cparasitic c=5f
-.ends wl_vco_tank
-
-* DAC: vbn runs to three blocks (500 um), vbp 200 um, logic 50 um each.
-.subckt wl_vco_idac VSS iref en d0 d1 d2 d3 d4 vbp vbn
+* Routes of the macro level between the drawn tank and DAC and the other
+* blocks: vbn 500 um to three blocks, iref 100 um from its pin, vtune 100 um,
+* each logic line 50 um from its kit buffer.
+.subckt wl_macro_routes VSS iref vbn vtune en band trim0 trim1 trim2 d0 d1 d2 d3 d4
 XCI iref VSS cparasitic c=10f
-XCE en VSS cparasitic c=5f
-XC0 d0 VSS cparasitic c=5f
-XC1 d1 VSS cparasitic c=5f
-XC2 d2 VSS cparasitic c=5f
-XC3 d3 VSS cparasitic c=5f
-XC4 d4 VSS cparasitic c=5f
-XCB vbp VSS cparasitic c=20f
 XCN vbn VSS cparasitic c=50f
-.ends wl_vco_idac
+XCV vtune VSS cparasitic c=10f
+XCE en VSS cparasitic c=5f
+XCB band VSS cparasitic c=5f
+XT0 trim0 VSS cparasitic c=5f
+XT1 trim1 VSS cparasitic c=5f
+XT2 trim2 VSS cparasitic c=5f
+XD0 d0 VSS cparasitic c=5f
+XD1 d1 VSS cparasitic c=5f
+XD2 d2 VSS cparasitic c=5f
+XD3 d3 VSS cparasitic c=5f
+XD4 d4 VSS cparasitic c=5f
+.ends wl_macro_routes
 
 * Detector: taps on the tank nets (100 um), short outputs to the comparator.
 .subckt wl_vco_pkdet VSS outp outn ithr vdet vthr
