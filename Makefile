@@ -11,7 +11,8 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cosim sim test unit review signoff crossings extracted
+.PHONY: all netlists cosim sim test unit review signoff extracted \
+        crossings crossings-extremes crossings-mismatch crossings-coil
 all: netlists cosim extracted
 
 SIGNOFF    := signoff
@@ -128,12 +129,19 @@ signoff: netlists cosim extracted
 # The crossings: each block's shortest bench and the cal bench at the supply,
 # temperature and passive extremes apart from the sign-off corners; the cal
 # bench's 20 mismatch samples at ss_hot and ff_cold; the tune bench at ss_cold
-# with 50 fF a side of coil capacitance. Outside CI: about an hour on 8 cores.
+# with 50 fF a side of coil capacitance. Outside CI: `make -j3 crossings` runs
+# the three side by side, about an hour on 8 cores.
 CROSSINGS  := signoff/crossings.toml
 CROSS_AT   := ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot
 CROSS_BENCHES := startup tank_noise idac_dc pkdet_level cmp_sweep buf_lo cal
 
-crossings: netlists cosim extracted
+crossings: crossings-extremes crossings-mismatch crossings-coil
+
+crossings-extremes: netlists cosim extracted
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_AT) --out build/crossings/extremes
+
+crossings-mismatch: netlists cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner ss_hot,ff_cold --samples 20 --out build/crossings/mismatch
+
+crossings-coil: netlists cosim extracted
 	$(SIGNOFF) sim $(CROSSINGS) tune --corner ss_cold --at coil_c=50f --out build/crossings/coil

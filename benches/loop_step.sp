@@ -86,12 +86,16 @@ while k < 4
   end
   let k = k + 1
 end
+* flips counts the steps that moved cmp within their 200 ns (row
+* loop_crossed); with none, the settling is not seen and t_cmp_ns is not
+* printed, so row loop_settle is not measured either.
+echo "flips = $&flips"
 if flips > 0
   if t_cmp_worst > 0
     echo "t_cmp_ns = $&t_cmp_worst"
   end
 else
-  echo "error: no step moved cmp, so the loop's settling was not seen"
+  echo "no step moved cmp, so the loop's settling was not seen"
 end
 set wr_singlescale
 set wr_vecnames

@@ -14,104 +14,158 @@ Sankararaju and Dharmar, "Design of low power CMOS LC VCO for direct
 conversion transceiver" (Turkish Journal of Electrical Engineering and
 Computer Sciences 24(4), 2016), Sections 2.1 to 2.3.
 
-This is the first cut of the whole circuit at the typical corner: six leaf
-blocks as transistors, the search as SystemVerilog in ngspice's d_cosim. It is
-not drawn yet; no block is polished. What is open is listed in
-`signoff/pending`, which CI prints.
+The core, the tank and the DAC are drawn in Magic and every bench simulates
+them extracted (C only); the detector, comparator and buffer are schematics
+with junction areas and estimated wire loads, and the search is
+SystemVerilog in ngspice's d_cosim. What is still open (the real-number
+model, the logic's own bench, reset test and flow, the Leeson estimate and
+the datasheet) is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
   iref ──► vco_idac ──vbp──► vco_core ◄── VDD               en, d[4:0] ─► vco_top
- (bench)   5-bit DAC, fold   top PMOS source (x2 of the     ▲  (kit buffers)
-           vbp diode, en     vbp diode) + filter C          │
+ (bench)   5-bit DAC, fold   top PMOS source (1:1 with the  ▲  (kit buffers)
+  (drawn)  vbp diode, en     vbp diode) + filter C (drawn)  │
            ──vbn──► (bias)   PMOS pair ═╗                    │ d[4:0], done, sat
                                         ║ outp/outn ══ coil 3.26 nH (lumped, Q 7.7)
   vtune, band, trim[2:0] ──► vco_tank ══╣                  sar_cal (SV, d_cosim)
                              PMOS varactors, band and       ▲ en (synchronised), start
-                             trim cap_cmim (NMOS switches)  │
+                             trim cap_cmim (drawn)          │
                              NMOS pair ═╝──tail── coil 1 nH ∥ cap_cmim (2f0)
                                         ║                   │ cmp (kit inverter)
   ithr ──► vco_pkdet: AC-coupled followers ──vdet─┐          │
- (bench)   replica + ithr·R_rppd ─────────vthr─┴─► vco_cmp (5T OTA) ─┘
+ (bench)   replica + ithr·R_T (bias from iref) ─vthr─┴─► vco_cmp (two-stage OTA) ─┘
                                         ║
                              vco_buf (CML, AC-coupled) ══ lop/lon ══► mixer input (bench load)
 ```
 
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | -40 to 125 C |
+| iref | 20 uA into the iref pin, on whenever VDD is (the benches give it 1 Mohm of source resistance) |
+| ithr | of the V/R kind: 0.5 V across an rppd 0.5 um wide (R_T's width), 96 um long, copied into the pin (benches/refs.spice) |
+| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 1.06 ms after iref starts at tt, 1.14 ms at ss_hot, 1.69 ms at ss_cold, 0.83 ms at ff_cold (`S idac_step --corner C`, schematic) |
+| standby (en low) | the DAC's bias legs draw 50.6 uA at tt (`S idac_dc --corner tt`), so that its filter stays charged; the detector draws about 70 uA (`S pkdet_level --corner tt`: 71.5 uA), since it is biased from iref's diode and its threshold is then settled before the search |
+| clk | 20 MHz; a trial takes three cycles (150 ns) |
+| calibration | starts on each rise of en (or a start pulse); done rises 890 ns after en |
+
 ## Results
 
-Every figure below is from the schematic (with junction areas and estimated
-wire loads); nothing is extracted yet, and the real-number model does not
-exist yet. Limits are the specification's (`signoff/vco.limits.toml`, an exact
-copy of the locked file). Each figure is from the runs of 2026-12-24 on this repository (the whole of CI,
-and the command in the last column run alone, which gave the same figures), where `S` stands for
-`signoff sim signoff/vco.toml` and C for each corner named. The margin is to
-the nearer limit at the worst corner; a negative margin is a miss, listed in
-`signoff/pending`.
+Every figure below is from one clean-clone CI run of 2026-12-25 (`bash
+.ci/run`, commit 25ac84b), where vco_core, vco_tank and vco_idac are drawn and
+simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
+schematics with junction areas and estimated wire loads. Limits are the
+specification's (`signoff/vco.limits.toml`, an exact copy of the locked
+file). `S` stands for `signoff sim signoff/vco.toml` and C for each corner
+named; the same figures come from that command run alone. The margin is to
+the nearer limit at the worst corner.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | kind | run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 504.6 | | | | +204.6 | schematic | `S cal --corner tt --samples 0` |
-| function | the same at every corner (mV) | >= 300 | 504.6 | 547.5 | 530.6 | 466.5 | +166.5 | schematic | `S cal --corner C --samples 0` |
-| cal_amp | tank amplitude after calibration (mV) | 400 to 600 | 481.9 (code 7) | 604.45 (code 24) | 553.8 (code 17) | 446.1 (code 0, sat) | -4.45 | schematic | `S cal --corner C --samples 0` |
-| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 435.4 to 508.6 | | | | +35.4 | schematic | `S cal --corner tt --samples 20` |
-| power | supply power at the calibrated code (mW) | <= 9 | 6.01 | | | | +2.99 | schematic | `S cal --corner tt --samples 0` |
-| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 43.1 | 53.9 | 57.3 | 35.0 | +42.7 | schematic | `S startup --corner C` |
-| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 196.0 | 168.4 | 164.9 | 198.3 | -118.3 | schematic | `S noise --corner C` |
-| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1069 | 1.1075 | 1.1138 | 1.0997 | +0.0162 | schematic; the row asks extracted | `S tune --corner C` |
-| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2233 | 1.2152 | 1.2042 | 1.2210 | +0.0042 | schematic; the row asks extracted | `S tune --corner C` |
-| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1693 | 1.1754 | 1.1854 | 1.1656 | +0.0046 | schematic; the row asks extracted | `S tune --corner C` |
-| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2967 | 1.2941 | 1.2833 | 1.3019 | +0.0133 | schematic; the row asks extracted | `S tune --corner C` |
+| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 498.8 | | | | +198.8 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| function | the same at every corner (mV) | >= 300 | 498.8 | 507.1 | 521.4 | 469.0 | +169.0 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 466.2 (14) | 457.1 (22) | 439.6 (22) | 457.8 (7) | +39.6 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 449.5 to 482.2 | | | | +49.5 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
+| power | supply power at the calibrated code (mW) | <= 9 | 7.97 | | | | +1.03 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 46.0 | 61.1 | 71.1 | 34.5 | +28.9 | extracted core, tank, DAC | `S startup --corner C` |
+| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 68.1 | 60.9 | 57.5 | 73.0 | +7.0 | extracted core, tank, DAC | `S noise --corner C` |
+| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.0992 | 1.1039 | 1.1141 | 1.0952 | +0.0159 | extracted core, tank, DAC | `S tune --corner C` |
+| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2271 | 1.2194 | 1.2128 | 1.2373 | +0.0128 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1535 | 1.1641 | 1.1739 | 1.1533 | +0.0161 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2972 | 1.2919 | 1.2854 | 1.3178 | +0.0154 | extracted core, tank, DAC | `S tune --corner C` |
 | model_freq | model against the extracted core (%) | <= 1 | not built | | | | | model | |
 | phase_noise (stretch) | Leeson estimate at 1 MHz (dBc/Hz) | <= -120 | not built | | | | | estimate | |
+| sar_bench, sar_reset, sar_setup, sar_hold, sar_route | the logic's bench, reset test and flow | | not built | | | | | | |
 
-The trim codes chosen by the tune bench: band 0 at 3 (tt), 1 (ss_hot), 2
-(ss_cold), 6 (ff_cold); band 1 at 3, 1, 2, 5. The tune bench runs at DAC code
-16; running it at each corner's calibrated code is listed open.
+The tune bench holds, for each band and corner, the DAC code that gives 600
+mV (band 0 at 24, 31, 31, 16 and band 1 at 19, 28, 27, 12 at tt, ss_hot,
+ss_cold, ff_cold), which bounds the calibrated code's coverage from below.
+Once at tt against the searched code (14): `TUNE_CODE=14 S tune --corner tt`
+gave 32.7 / 31.3 MHz of margin in band 0 and 38.0 / 30.9 in band 1, against
+30.8 / 27.1 and 36.5 / 27.2 at the 600 mV codes. The trim codes chosen:
+band 0 at 2, 0, 1, 4 and band 1 at 2, 0, 1, 3.
 
-Run times (2026-12-24): a cal run alone on one thread took 2 min 7 s (`time S
-cal --corner tt --samples 0`), within the 3 minutes asked. The whole of CI
-(`bash .ci/run` in a clean clone, with an empty HOME) took 712 s on 8 cores,
-within the 30 minutes asked; its log ends with each bench run's time (design
-review B5): under the load of eight runs at once a cal run took 142 to 187 s,
-tune 170 to 207 s, startup 67 to 86 s, noise 16 to 26 s.
+The project's own rows, from the same run:
+
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
+|---|---|---|---|---|---|---|---|
+| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 14.9 | 51.8 | 51.9 | 6.6 | +38.1 |
+| cal_settled | cmp at the end of the search | 0 | 0 | 0 | 0 | 0 | met |
+| cal_settled_mismatch | the same, 20 samples at tt | 0 | 0 in every sample | | | | met |
+| cal_bracketed | 0 at the final code, 1 at the next | 1 | 1 | 1 | 1 | 1 | met |
+| varactor_swing | tank C swing over Vtune at 600 mV (pF) | >= 1.05 | 1.161 | 1.087 | 1.103 | 1.248 | +0.037 |
+| case_enable_after_reset_code, _done | search after reset, then en (logic in d_cosim) | 20, 1 | 20, 1 | | | | met |
+
+The DAC's range brackets the target: the search ends at least 7 codes from
+each rail, and from the tune bench's runs at codes 16 and 31 (band 0, trim 3,
+Vtune 0.6 V) the amplitude at code 31 is 564.4 mV at ss_hot and 567.5 at
+ss_cold, 107 and 128 mV over the amplitudes found there, and at code 0 at
+ff_cold about 402 mV (extrapolated along 13.2 mV a code), 56 mV under the
+457.8 mV found there.
+
+Each drawn block's own configuration (`signoff run signoff/BLOCK.toml`):
+zero DRC errors in the kit's deck, an LVS match, and its row on the
+extracted block. FIGURES_DRAWN
+
+RUNTIMES
 
 ## Using it
 
 Two commands do all the set-up on a fresh machine of this project's kind:
 
 - `make sim`: the whole circuit calibrating at typical; prints the amplitude
-  (amp_mv), frequency (f_ghz), LO swing (lo_mv), power (p_mw), the final code
-  and sat.
-- `make test`: what CI runs: the extractors' tests (`tclsh tests/all.tcl`), the
-  design review's own benches (`make review`), then the whole sign-off
-  (`signoff run signoff/vco.toml`) and each bench's run time.
+  (amp_mv), frequency (f_ghz), LO swing (lo_mv), power (p_mw), the final code,
+  sat, cmp_end and vthr_minus_vdet_mv, and a line for each clock edge of the
+  search (code, cmp and vthr - vdet).
+- `make test`: what CI runs: the extractors' and layout script's tests
+  (`tclsh tests/all.tcl`), the design review's own benches side by side
+  (`make review`), then the whole sign-off of the macro and of each drawn
+  block, and each bench run's time.
 
-`make netlists` writes the six leaves' netlists from xschem into build/xschem;
-`make cosim` builds the search for d_cosim with `ngspice vlnggen`.
+`make netlists` writes the six leaves' netlists from xschem into
+build/xschem; `make layout` draws the three blocks into build/layout;
+`make extracted` extracts them and merges their parallel fingers into
+build/extracted; `make cosim` builds the search for d_cosim with
+`ngspice vlnggen`. `make crossings` runs the crossings once, outside CI
+(docs/crossings.md).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this machine
 (`signoff help`). `signoff run signoff/vco.toml` runs every bench at every
-corner and the mismatch samples and holds each figure to the specification.
-Its last line is the verdict: only a last line of `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is on the pending list;
-it is not a sign-off.
+corner and the mismatch samples and holds each figure to the specification;
+`signoff run signoff/vco_core.toml` (and vco_tank, vco_idac) checks a drawn
+block's DRC, LVS and its own row on the extracted block. The last line of a
+run is its verdict: only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list; it
+is not a sign-off.
 
 ## Files
 
-- `xschem/`: the six leaf blocks, one a file. `vco_core` and `vco_tank` are
-  hand-written; `vco_idac`, `vco_buf`, `vco_pkdet` and `vco_cmp` are typed out
-  by the scripts in `xschem/gen/` (each says so in its title), from a device
-  list that carries each size's reason.
+- `xschem/`: the six leaf blocks, one a file, drawn by hand, except
+  `vco_idac.sch`, which `xschem/gen/idac.tcl` types out (its title says so).
+- `layout/`: one Magic script a drawn block (`vco_core.tcl`, `vco_tank.tcl`,
+  `vco_idac.tcl`), `layout.mk`, `extract.toml` (the extraction run),
+  `merge_fingers.tcl`, and `rules.py`, the KLayout script that measures the
+  latch-up tie distance (LU.a, LU.b) and the wide-metal spaces.
 - `spice/`: hand-written levels above: `vco_top.spice` (the macro),
   `coils.spice`, `wireloads.spice`, `sar_cal_dig.spice` (the d_cosim bridges).
 - `rtl/`: `sar_cal.sv` (the search) and `sar_cosim.sv` (its d_cosim wrapper).
-- `benches/`: plain ngspice decks and the Tcl trim-search bench.
+- `benches/`: plain ngspice decks, the Tcl trim-search bench, the bracket
+  bench's own d_cosim wrapper, and `refs.spice` (the bench references).
 - `extract/`: `freq.tcl` and `amp.tcl`, the frequency and amplitude
-  extractors (product code), tested by `tests/extract.test`.
-- `signoff/`: `vco.toml` (the configuration), `vco.limits.toml` (locked copy),
+  extractors, tested by `tests/extract.test`.
+- `signoff/`: `vco.toml` (the macro's configuration, with the project's own
+  rows and planted faults), `vco_benches.toml` (cells and benches, shared
+  with `crossings.toml`), `vco_core.toml`, `vco_tank.toml`, `vco_idac.toml`
+  (the drawn blocks), the locked limits (`*.limits.toml`, exact copies), and
   `pending` (open items).
+- `tests/`: the Tcl tests, the d_cosim smoke deck, and `faults/`, the planted
+  faults' patches.
 - `docs/`: `review.md` (each design-review finding, its test and status),
-  `failures.md` (design failures met, cause and fix).
+  `failures.md` (design failures met, cause and fix), `crossings.md`, and a
+  PNG of each layout.

@@ -181,3 +181,34 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
 - Cause: Magic writes one device a finger (hundreds of small devices).
 - Fix: layout/merge_fingers.tcl merges parallel fingers into one device each,
   keeping every capacitance; the benches simulate the merged netlist.
+
+## Magic's rppd was no device (vco_tank, vco_idac layouts)
+- Seen: LVS of the first tank layout found none of its ten rppd.
+- Cause: Magic writes rppd without SalBlock (28/0) and EXTBlock (111/0), and
+  rhigh without nSD (7/0); the kit's GDS-layer technology has no SalBlock
+  output either.
+- Fix: each script writes the resistor layers that Magic leaves out into a
+  small GDS cell, reads it back with `gds readonly true` and places it, as
+  the kit's PCell draws them (SalBlock 0.2 um beside the body, EXTBlock 0.18
+  um around the poly).
+
+## Metal2 of the kit's MOS generator too close to its gate strap (M2.b)
+- Seen: 1104 M2.b errors in the tank's varactor unit (2 um fingers, L 0.5
+  um) and 1790 in the DAC's 2, 4.4 and 10 um fingers.
+- Cause: with full via coverage the generator runs the source and drain
+  Metal2 to 0.105 to 0.15 um from the gate strap.
+- Fix: via coverage of 80 to 90 % (`viasrc`, `viadrn`), which leaves 0.25 um.
+
+## Small Metal2 pieces (M2.d) and the tank's Metal1 spacing (M1.b)
+- Seen: M2.d on single 0.13 um fingers' gate straps and on resistor and rhigh
+  contact pads (0.133 um2 against 0.144); M1.b between the VSS via stack and
+  the narrow switch rings of the tank.
+- Fix: a Metal2 pad over each such piece; tie rings of at least 8 um
+  half-width around the tank's switches.
+
+## Integer division shorted the DAC's ports (vco_idac layout)
+- Seen: the first extraction shorted VDD, VSS, iref, en, d0 and vbn.
+- Cause: a finger width given as an integer string made Tcl's `expr` divide
+  as integers (1/2 = 0), so the source, drain and gate straps of 1 and 2 um
+  fingers were drawn on top of each other.
+- Fix: the width is made a double before any arithmetic.
