@@ -56,7 +56,7 @@ the datasheet) is listed in `signoff/pending`, which CI prints.
 ## Results
 
 Every figure below is from one clean-clone CI run of 2026-12-25 (`bash
-.ci/run`, commit 25ac84b), where vco_core, vco_tank and vco_idac are drawn and
+.ci/run`, commit b9958f6; an earlier run at 25ac84b gave the same figures), where vco_core, vco_tank and vco_idac are drawn and
 simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
 schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
@@ -94,6 +94,7 @@ The project's own rows, from the same run:
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|---|
 | loop_settle | DAC step to a settled cmp (ns) | <= 90 | 14.9 | 51.8 | 51.9 | 6.6 | +38.1 |
+| loop_crossed | steps that moved cmp within 200 ns | >= 1 | 1 | 2 | 2 | 1 | met |
 | cal_settled | cmp at the end of the search | 0 | 0 | 0 | 0 | 0 | met |
 | cal_settled_mismatch | the same, 20 samples at tt | 0 | 0 in every sample | | | | met |
 | cal_bracketed | 0 at the final code, 1 at the next | 1 | 1 | 1 | 1 | 1 | met |
@@ -109,9 +110,31 @@ ff_cold about 402 mV (extrapolated along 13.2 mV a code), 56 mV under the
 
 Each drawn block's own configuration (`signoff run signoff/BLOCK.toml`):
 zero DRC errors in the kit's deck, an LVS match, and its row on the
-extracted block. FIGURES_DRAWN
+extracted block:
 
-RUNTIMES
+| block | area (um2) | wiring (fF) | its row, extracted | tt | ss_hot | ss_cold | ff_cold | latch-up tie margin (um) | wide-metal margin (um) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vco_core | 35867 | 3795 | startup (ns, <= 100) | 43.9 | 58.1 | 62.9 | 31.8 | 13.12 | 0.26 | SIGNOFF PASS |
+| vco_tank | 20102 | 968 | startup (ns, <= 100) | 42.1 | 57.9 | 59.3 | 30.1 | 10.37 | 0.08 | SIGNOFF PASS |
+| vco_idac | 342244 | 7755 | noise (pA/rtHz, <= 80) | 68.1 | 61.0 | 57.7 | 73.0 | 9.07 | 0.15 | SIGNOFF PASS |
+
+In each block's own startup or noise bench the other blocks are
+schematics. The DAC's layout is a first cut: its bounding box holds much
+empty space beside the device rows. The planted layout faults (a substrate
+tie moved out of reach in the core and in the tank) are caught by the
+project's latch-up script (rows lu_tie); the planted circuit fault (the
+detector's hold capacitor ten times too large) by loop_crossed.
+
+Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
+HOME, 8 cores) took 5032 s (84 minutes) at commit b9958f6, with the crossings
+of docs/crossings.md running beside it for its first 25 minutes, and 78
+minutes at 25ac84b with nothing else running; both are far over the 30
+minutes asked (listed as ci-time in signoff/pending). In the run at 25ac84b,
+under the load of eight runs at once, the longest bench was tune at 631 to
+769 s a corner; a cal run took 420 to 607 s (24 of them, with the 20
+samples), cal_bracket 788 to 961 s, loop_step 599 to 959 s, startup 182 to
+207 s, noise 48 to 75 s, and the design review's benches, run side by side,
+about 100 s in all. The log of `make test` ends with each run's time.
 
 ## Using it
 

@@ -212,3 +212,29 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   as integers (1/2 = 0), so the source, drain and gate straps of 1 and 2 um
   fingers were drawn on top of each other.
 - Fix: the width is made a double before any arithmetic.
+
+## The planted hold-capacitor fault gave no figure at ss_hot (CI, faults)
+- Seen: the first clean-clone CI run failed its faults check: with the
+  hold capacitor ten times too large, no step of the loop-step bench moved
+  cmp at ss_hot, so the bench stopped with an error and loop_settle had no
+  value there, which is no catch; at the other corners t_cmp stayed under 90
+  ns with the three drawn blocks extracted (with the schematic tank and DAC
+  it had read 152.5 ns at ss_hot and 96.1 ns at ss_cold).
+- Cause: the threshold sits near code 22 at ss_hot, so the fault's slow vdet
+  never crossed it within a step's 200 ns, and the bench treated that as a
+  failure to run.
+- Fix: the bench prints flips (the steps that moved cmp) and row
+  loop_crossed needs at least one at every corner; the fault is aimed at it
+  (flips = 0 at ss_hot; t_cmp 160.1 ns at ss_cold).
+
+## CI takes far longer than 30 minutes
+- Seen: the first clean-clone CI run took 78 minutes on 8 cores.
+- Cause: the cal bench simulates the whole macro for 1.15 us (three-cycle
+  trials) with the three drawn blocks extracted, 420 to 610 s a run under
+  the load of eight; the sign-off runs it 24 times (four corners, 20 samples),
+  the bracket bench (1.95 us, 790 to 960 s) four times, and the loop-step
+  bench (1.1 us, 600 to 960 s) eight times with its fault. Trapezoidal
+  integration took the cal run from 476 to 264 s alone at tt; larger time
+  steps changed nothing (the oscillation's truncation error sets them), and
+  reltol 3e-4 moved vthr - vdet by 1 mV.
+- Fix: not found in this session; listed in signoff/pending as ci-time.
