@@ -13,8 +13,12 @@ CI, on 2026-12-25 with vco_core, vco_tank and vco_idac drawn and extracted
 - `make crossings-coil`, that is `signoff sim signoff/crossings.toml tune
   --corner ss_cold --at coil_c=50f` (50 fF a side of coil capacitance).
 
-The 20 mismatch samples of the cal bench at ss_hot and at ff_cold (`make
-crossings-mismatch`) were not run in this session; they are listed in
+- the cal bench's 20 mismatch samples at ss_hot alone, `signoff sim
+  signoff/vco.toml cal --corner ss_hot --samples 20` (half of `make
+  crossings-mismatch`): amp_mv 446.5 to 475.6 (cal_amp's 400 to 600 held
+  with 46.5 mV of margin), cmp_end 0 in every sample, final codes 21 to 24.
+
+The 20 samples at ff_cold were not run in this session; they are listed in
 signoff/pending.
 
 | crossing | devices | VDD (V) | temperature (C) | passives |
