@@ -1,0 +1,391 @@
+# camber-tune model: the real-number model against the extracted VCO, from block runs at this corner
+#
+# MODEL_RECORDS=1 in the environment makes the records too long for CI
+# instead (make model-records): the model at every trim code of both bands,
+# and the calibrated swing's drift across both bands after a search at band
+# 0, Vtune 0.6 V, against a 500 mV threshold, each checked against one run of
+# the extracted VCO.
+
+set root [pwd]
+source [file join $root extract amp.tcl]
+source [file join $root extract fund.tcl]
+
+foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($var)]} {
+        puts stderr "model.tcl: $var is not set: run it through signoff"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+cd $dir
+
+# Compared points: a coarse code near the centre of each band's trim range
+set pairs {0:2 1:2}
+set records [expr {[info exists env(MODEL_RECORDS)] && $env(MODEL_RECORDS) eq "1"}]
+if {$records} {
+    set pairs {}
+    foreach band {0 1} { for {set trim 0} {$trim < 8} {incr trim} { lappend pairs $band:$trim } }
+}
+set vt_points {0.1 0.35 0.6 0.85 1.1}
+set code 16
+
+# Block-run grids: Vtune 0.1 to 1.1 V in 0.05 V steps; x 0 to 0.8 V in 0.05 V
+set vt_grid {}
+for {set i 0} {$i <= 20} {incr i} { lappend vt_grid [format %.2f [expr {0.1 + 0.05 * $i}]] }
+set x_grid {}
+for {set i 0} {$i <= 16} {incr i} { lappend x_grid [format %.3f [expr {0.05 * $i}]] }
+
+# The coil as the specification gives it: 3.26 nH differential, Q 7.7 at
+# 1.2 GHz. It is not read from spice/coils.spice, so that a slip in the
+# lumped coil shows as a disagreement.
+set coil_l 3.26e-9
+set coil_rs [expr {2 * 3.14159265358979 * 1.2e9 * $coil_l / 7.7}]
+
+# vco_top without its tank and coil: the core's supply on its own pin VDDC,
+# and the loads on outp_l and outn_l so that a sensor can part them.
+proc write_rest {name} {
+    global root
+    set f [open [file join $root spice vco_top.spice]]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    set seen {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        switch -glob -- $first {
+            .include {
+                lappend out ".include [file join $root spice [lindex $words 1]]"
+                continue
+            }
+            .subckt {
+                lappend out "[string map {vco_top vco_top_rest} $line] VDDC outp outn outp_l outn_l"
+                continue
+            }
+            XTANK - XLT { lappend seen $first; continue }
+            XCORE {
+                lappend seen $first
+                lappend out [join [lreplace $words 1 1 VDDC] " "]
+                continue
+            }
+            XPK - XBUF - XWPK - XWBUF - XWROUTE {
+                lappend seen $first
+                set words [lmap w $words {string map {outp outp_l outn outn_l} $w}]
+                lappend out [join $words " "]
+                continue
+            }
+        }
+        lappend out $line
+    }
+    foreach needed {XTANK XLT XCORE XPK XBUF XWPK XWBUF XWROUTE} {
+        if {$needed ni $seen} { error "model.tcl: $needed not found in spice/vco_top.spice" }
+    }
+    set f [open $name w]
+    puts $f [join $out \n]
+    close $f
+}
+
+proc ngspice_failed {log} {
+    set f [open $log]; set text [read $f]; close $f
+    return [regexp -line {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector} $text]
+}
+
+proc run_deck {name text} {
+    global dir
+    set f [open $name.sp w]
+    puts $f $text
+    close $f
+    # stdout alone is parsed: ngspice's warnings on stderr would split its lines
+    if {[catch {exec ngspice -b $name.sp > $name.log 2> $name.err}] || [ngspice_failed $name.log] || [ngspice_failed $name.err]} {
+        puts stderr "model.tcl: ngspice failed on $name; see [file join $dir $name.log]"
+        exit 1
+    }
+    set f [open $name.log]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Static logic levels through 100 ohm, as the tune bench drives them
+proc logic_sources {band trim code} {
+    set s "Vlo lo_s 0 0\nVhi hi_s 0 {vdd}\n"
+    append s "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100\n"
+    for {set i 0} {$i < 3} {incr i} { append s "Rt$i [expr {($trim >> $i) & 1 ? "hi_s" : "lo_s"}] trim$i 100\n" }
+    for {set i 0} {$i < 5} {incr i} { append s "Vd$i d${i}_s 0 [expr {($code >> $i) & 1 ? "{vdd}" : 0}]\nRd$i d${i}_s d$i 100\n" }
+    append s "Ren hi_s en 100\n"
+    return $s
+}
+
+proc header {title} {
+    global root vdd
+    return "* $title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.param vdd=$vdd\nVdd VDD 0 $vdd\n"
+}
+
+# ---- 1. The rest of the macro at DC: common mode and the core's current ------
+# The model never sees the oscillator runs of step 6.
+write_rest vco_top_rest.spice
+set rest_instance "XREF VDD iref ithr bench_refs\nVsc VDD VDDC 0\nVtune vtune 0 0.6\n"
+append rest_instance "XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon VDDC outp outn outp_l outn_l vco_top_rest\n"
+append rest_instance "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1\nXCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f\n"
+append rest_instance "Vpl outp outp_l 0\nVnl outn outn_l 0\n"
+
+set deck [header "model block run: core current at every DAC code"]
+append deck ".include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
+append deck [logic_sources 0 0 0] $rest_instance
+# the coil closes outp to outn at DC
+append deck "Rcoil outp outn $coil_rs\n"
+# loop counters live in the const plot, since each op makes a new plot
+append deck ".control\nset num_threads=1\nsetplot const\n"
+append deck "let c = 0\nwhile c < 32\n"
+for {set i 0} {$i < 5} {incr i} {
+    append deck "  alter vd$i dc = (floor(c / [expr {1 << $i}]) % 2) * $vdd\n"
+}
+append deck "  op\n  let ic = i(vsc)\n  let vo = v(outp)\n  set ic = \"\$&ic\"\n  set vo = \"\$&vo\"\n"
+append deck "  setplot const\n  echo \"core_current \$&c \$ic\"\n  if c = 16\n    echo \"common_mode \$vo\"\n  end\n"
+append deck "  destroy all\n  let c = c + 1\nend\n.endc\n.end"
+set log [run_deck rest_dc $deck]
+set vcm ""
+regexp -line {^common_mode\s+(\S+)} $log -> vcm
+set currents [regexp -all -line -inline {^core_current\s+(\S+)\s+(\S+)} $log]
+if {$vcm eq "" || ![::extract::is_number $vcm] || [llength $currents] != 96} {
+    puts stderr "model.tcl: rest_dc gave no common mode or not 32 currents"
+    exit 1
+}
+
+# ---- 2. The core and loads driven by a sine of peak A ----------------------
+# The rest of the macro between two sine sources at 1.2 GHz. The common mode
+# is moved until the sources carry no mean common-mode current (the coil
+# carries none), by the secant method. From the last four cycles: the
+# fundamental's in-phase part gives G, its quadrature part C.
+set period [expr {1 / 1.2e9}]
+set w [expr {2 * 3.14159265358979 * 1.2e9}]
+set drives 0
+proc drive {a vcm} {
+    global dir root code period w rest_instance drives
+    incr drives
+    set name [format "drive_%d" $drives]
+    set deck [header "model block run: core and loads driven at $a V peak, common mode $vcm V"]
+    append deck ".include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
+    append deck [logic_sources 0 0 $code] $rest_instance
+    append deck "Vp outp 0 sin($vcm [expr {$a / 2}] 1.2g)\nVn outn 0 sin($vcm [expr {-$a / 2}] 1.2g)\n"
+    append deck ".control\nset num_threads=1\ntran 2p [expr {8 * $period}] [expr {4 * $period}]\nlinearize\n"
+    append deck "let itot = -(i(vp) - i(vn)) / 2\nlet iload = (i(vpl) - i(vnl)) / 2\nlet icm = -(i(vp) + i(vn))\n"
+    append deck "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt itot iload icm\n.endc\n.end"
+    run_deck $name $deck
+    set parts [::extract::fundamental $name.txt 1.2e9 [expr {4 * $period}] {itot iload icm}]
+    lassign [dict get $parts itot] ts tc
+    lassign [dict get $parts iload] ls lc
+    set icm [expr {[lindex [dict get $parts icm] 2] / 2}]
+    # core = total less loads
+    return [list [expr {($ts - $ls) / $a}] [expr {($tc - $lc) / ($w * $a)}] \
+                 [expr {$ls / $a}] [expr {$lc / ($w * $a)}] $icm]
+}
+
+set a_grid {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+set drive_rows {}
+# Newton steps on the last slope of the mean current against the common mode
+# (first guess 50 mA/V), from the common mode extrapolated along the last two
+# amplitudes; 50 uA is under 1 mV of common mode.
+set slope 0.05
+set cm_prev {}
+foreach a $a_grid {
+    if {[llength $cm_prev] == 2} {
+        set v [expr {2 * [lindex $cm_prev 1] - [lindex $cm_prev 0]}]
+    } elseif {[llength $cm_prev] == 1} {
+        set v [lindex $cm_prev 0]
+    } else {
+        set v $vcm
+    }
+    set r [drive $a $v]
+    for {set k 0} {$k < 6 && abs([lindex $r 4]) >= 50e-6} {incr k} {
+        set v_next [expr {$v - [lindex $r 4] / $slope}]
+        set r_next [drive $a $v_next]
+        if {[lindex $r_next 4] != [lindex $r 4]} {
+            set slope [expr {([lindex $r_next 4] - [lindex $r 4]) / ($v_next - $v)}]
+        }
+        set v $v_next
+        set r $r_next
+    }
+    if {abs([lindex $r 4]) >= 50e-6} {
+        puts stderr "model.tcl: no common mode found at $a V peak (mean current [lindex $r 4] A)"
+        exit 1
+    }
+    lappend drive_rows [list $a $v {*}[lrange $r 0 3]]
+    set cm_prev [lrange [concat $cm_prev $v] end-1 end]
+}
+
+# ---- 3. The tank at each band and trim, common mode, Vtune and offset -------
+# Small-signal drive of 1 V differential (0.5 V a side): Y = (i_p - i_n) / 2.
+set cms [lsort -real [lmap row $drive_rows {lindex $row 1}]]
+set cm_low [expr {[lindex $cms 0] - 0.01}]
+set cm_high [expr {max([lindex $cms end] + 0.01, $cm_low + 0.04)}]
+set cm_grid [list [format %.4f $cm_low] [format %.4f [expr {($cm_low + $cm_high) / 2}]] [format %.4f $cm_high]]
+
+proc grid_vector {name values} {
+    set s "let $name = vector([llength $values])\n"
+    set i 0
+    foreach v $values { append s "let $name\[$i\] = $v\n"; incr i }
+    return $s
+}
+
+set tank_lines {}
+foreach pair $pairs {
+    lassign [split $pair :] band trim
+    set deck [header "model block run: vco_tank, band $band trim $trim"]
+    append deck [logic_sources $band $trim 0]
+    append deck "Vtune vt_s 0 0.6\nRtune vt_s vtune 1k\n"
+    append deck "XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank\n"
+    append deck "Vp outp 0 dc 0.5 ac 0.5\nVn outn 0 dc 0.5 ac 0.5 180\n"
+    # counters live in the const plot, since each ac makes a new plot
+    append deck ".control\nset num_threads=1\nsetplot const\n"
+    append deck [grid_vector cms $cm_grid] [grid_vector vts $vt_grid] [grid_vector xs $x_grid]
+    append deck "let im = 0\nwhile im < [llength $cm_grid]\n"
+    append deck "let iv = 0\nwhile iv < [llength $vt_grid]\n  alter vtune dc = vts\[iv\]\n"
+    append deck "let ix = 0\nwhile ix < [llength $x_grid]\n"
+    append deck "  alter vp dc = cms\[im\] + xs\[ix\] / 2\n  alter vn dc = cms\[im\] - xs\[ix\] / 2\n"
+    append deck "  ac lin 1 1.2g 1.2g\n  let yt = -(i(vp) - i(vn)) / 2\n  let ct = imag(yt) / $w\n  let gt = real(yt)\n"
+    append deck "  set ct = \"\$&ct\"\n  set gt = \"\$&gt\"\n  setplot const\n"
+    append deck "  echo \"tank \$&im \$&iv \$&ix \$ct \$gt\"\n  destroy all\n  let ix = ix + 1\nend\n"
+    append deck "  let iv = iv + 1\nend\n  let im = im + 1\nend\n.endc\n.end"
+    set log [run_deck tank_b${band}_t$trim $deck]
+    set rows [regexp -all -line -inline {^tank\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log]
+    set expected [expr {[llength $cm_grid] * [llength $vt_grid] * [llength $x_grid]}]
+    if {[llength $rows] != 6 * $expected} {
+        puts stderr "model.tcl: tank run b$band t$trim gave [expr {[llength $rows] / 6}] points of $expected"
+        exit 1
+    }
+    foreach {- im iv ix c g} $rows {
+        lappend tank_lines [format "3 %d %d %d %d %d %.6e %.6e" $band $trim [expr {int($im)}] [expr {int($iv)}] [expr {int($ix)}] $c $g]
+    }
+}
+
+# ---- 4. The model's parameter file ------------------------------------------
+set f [open params.txt w]
+puts $f "# vco_model parameters at corner $env(SIGNOFF_CORNER), generated by benches/model.tcl from its block runs (make model-params copies the tt file to model/params_tt.txt)"
+puts $f "# DC common mode [format %.4f $vcm] V; core and loads at DAC code $code"
+puts $f [format "1 0 0 0 0 0 %.6e %.6e" $coil_l $coil_rs]
+foreach {- c i} $currents { puts $f [format "2 %d 0 0 0 0 %.6e 0" [expr {int($c)}] [expr {abs($i)}]] }
+set ia 0
+foreach row $drive_rows {
+    lassign $row a cm gc cc gl cl
+    puts $f [format "8 0 0 0 0 %d %.4f %.5f" $ia $a $cm]
+    puts $f [format "4 0 0 0 0 %d %.6e %.6e" $ia $cc $gc]
+    puts $f [format "5 0 0 0 0 %d %.6e %.6e" $ia $cl $gl]
+    incr ia
+}
+foreach line $tank_lines { puts $f $line }
+set i 0
+foreach v $vt_grid { puts $f "6 0 0 0 $i 0 $v 0"; incr i }
+set i 0
+foreach x $x_grid { puts $f "7 0 0 0 0 $i $x 0"; incr i }
+set i 0
+foreach v $cm_grid { puts $f "9 $i 0 0 0 0 $v 0"; incr i }
+close $f
+
+# ---- 5. The model at the compared points (Icarus) ---------------------------
+set f [open model_points.sv w]
+puts $f "module model_points;\n  real vtune, f, a;\n  logic band;\n  logic \[2:0\] trim;\n  logic \[4:0\] code;\n  int calibrated = 0;"
+puts $f "  vco_model #(.PARAMS(\"params.txt\")) dut (.vtune(vtune), .band(band), .trim(trim), .code(code), .en(1'b1), .f_hz(f), .amp_v(a));"
+puts $f "  initial begin"
+foreach pair $pairs {
+    lassign [split $pair :] band trim
+    foreach v $vt_points {
+        puts $f "    band = 1'b$band; trim = 3'd$trim; vtune = $v; code = 5'd$code; #1;"
+        puts $f "    \$display(\"point $band $trim $v %.6e %.6e\", f, a);"
+    }
+}
+if {$records} {
+    # the search's result at band 0, trim 2, Vtune 0.6 V, then that code held
+    puts $f "    band = 1'b0; trim = 3'd2; vtune = 0.6;"
+    puts $f "    for (int c = 0; c < 32; c++) begin\n      code = c; #1;\n      \$display(\"ampcode %0d %.6e\", c, a);\n      if (a <= 0.5) calibrated = c;\n    end"
+    puts $f "    code = calibrated;"
+    puts $f "    for (int b = 0; b < 2; b++)\n      for (int k = 0; k <= 10; k++) begin"
+    puts $f "        band = b; vtune = 0.1 + 0.1 * k; #1;\n        \$display(\"drift %0d %0d %.2f %.6e %.6e\", b, calibrated, vtune, f, a);\n      end"
+}
+puts $f "    \$finish;\n  end\nendmodule"
+close $f
+if {[catch {exec iverilog -g2012 -o model_points.vvp model_points.sv [file join $root model vco_model.sv] 2>@1} msg]} {
+    puts stderr "model.tcl: iverilog failed: $msg"
+    exit 1
+}
+if {[catch {exec vvp -n model_points.vvp} out]} {
+    puts stderr "model.tcl: vvp failed: $out"
+    exit 1
+}
+set model_points [regexp -all -line -inline {^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out]
+if {[llength $model_points] != 6 * [llength $pairs] * [llength $vt_points]} {
+    puts stderr "model.tcl: the model gave [expr {[llength $model_points] / 6}] points"
+    exit 1
+}
+
+# ---- 6. The extracted VCO at the same points --------------------------------
+proc oscillate {band trim vtune code} {
+    global root
+    set name [format "osc_b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
+    set deck [header "model check: macro at band $band trim $trim Vtune $vtune code $code"]
+    append deck ".option method=trap\n"
+    append deck ".include [file join $root spice vco_top.spice]\n.include [file join $root benches refs.spice]\n"
+    append deck "XREF VDD iref ithr bench_refs\nVtune vt_s 0 $vtune\nRtune vt_s vtune 1k\n"
+    append deck [logic_sources $band $trim $code]
+    append deck "XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top\n"
+    append deck "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1\nXCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f\n"
+    append deck "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)\n"
+    append deck ".control\nset num_threads=1\nsave xdut.outp xdut.outn\ntran 10p 40n 0 10p\n"
+    append deck "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(xdut.outp) v(xdut.outn)\n.endc\n.end"
+    run_deck $name $deck
+    set f [::extract::freq $name.txt -p v(xdut.outp) -n v(xdut.outn) -from 30e-9]
+    set a [::extract::amp $name.txt -p v(xdut.outp) -n v(xdut.outn) -from 30e-9]
+    return [list [expr {$f * 1e9}] [expr {$a * 1e-3}]]
+}
+
+proc compare {band trim vt code fm am} {
+    lassign [oscillate $band $trim $vt $code] fx ax
+    set err [expr {100.0 * ($fm - $fx) / $fx}]
+    set aerr [expr {100.0 * ($am - $ax) / $ax}]
+    puts [format "# band %d trim %d Vtune %.2f code %d: extracted %.5f GHz %.1f mV, model %.5f GHz %.1f mV, error %+.3f %% (amplitude %+.1f %%)" \
+              $band $trim $vt $code [expr {$fx * 1e-9}] [expr {$ax * 1e3}] [expr {$fm * 1e-9}] [expr {$am * 1e3}] $err $aerr]
+    return [list $err $aerr]
+}
+
+if {$records} {
+    foreach {- band trim vt fm am} $model_points {
+        puts [format "# record frequency: band %d trim %d Vtune %.2f code %d: %.5f GHz %.1f mV" $band $trim $vt $code [expr {$fm * 1e-9}] [expr {$am * 1e3}]]
+    }
+    foreach {- c am} [regexp -all -line -inline {^ampcode\s+(\S+)\s+(\S+)} $out] {
+        puts [format "# record amplitude: band 0 trim 2 Vtune 0.60 code %d: %.1f mV" $c [expr {$am * 1e3}]]
+    }
+    set drift [regexp -all -line -inline {^drift\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out]
+    if {[llength $drift] != 6 * 22} {
+        puts stderr "model.tcl: the model gave [expr {[llength $drift] / 6}] drift points"
+        exit 1
+    }
+    foreach {- band c vt fm am} $drift {
+        puts [format "# record drift: band %d trim 2 Vtune %.2f code %d: %.5f GHz %.1f mV" $band $vt $c [expr {$fm * 1e-9}] [expr {$am * 1e3}]]
+        if {$band == 1 && $vt == 1.1} { set drift_check [list $c $fm $am] }
+    }
+    # one transistor run for each record
+    foreach {- band trim vt fm am} $model_points {
+        if {$band == 1 && $trim == 5 && $vt == 0.6} { set freq_check [list $fm $am] }
+    }
+    lassign [compare 1 5 0.6 $code {*}$freq_check] err aerr
+    puts [format "record_freq_err_pct = %.4f" $err]
+    lassign $drift_check c fm am
+    lassign [compare 1 2 1.1 $c $fm $am] err aerr
+    puts [format "record_drift_amp_err_pct = %.2f" $aerr]
+    puts "calibrated_code = $c"
+    exit 0
+}
+
+set worst 0.0
+set worst_amp 0.0
+foreach {- band trim vt fm am} $model_points {
+    lassign [compare $band $trim $vt $code $fm $am] err aerr
+    if {abs($err) > abs($worst)} { set worst $err }
+    if {abs($aerr) > abs($worst_amp)} { set worst_amp $aerr }
+}
+puts [format "err_pct = %.4f" [expr {abs($worst)}]]
+puts [format "signed_err_pct = %.4f" $worst]
+puts [format "amp_err_pct = %.2f" $worst_amp]
+puts [format "vcm_dc_v = %.4f" $vcm]
+puts "drive_runs = $drives"

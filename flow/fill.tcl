@@ -1,0 +1,3 @@
+# fill before detailed routing
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -238,3 +238,51 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   steps changed nothing (the oscillation's truncation error sets them), and
   reltol 3e-4 moved vthr - vdet by 1 mV.
 - Fix: not found in this session; listed in signoff/pending as ci-time.
+
+## The model read only eight of eleven Vtune points (model bench)
+- Seen: the first model run at tt (`S model --corner tt`, scratch) gave the same
+  frequency at Vtune 0.85 and 1.1 V, 7.2 % under the extracted VCO at 0.85.
+- Cause: model/vco_model.sv sized its Vtune table for 8 points; the bench wrote
+  11, and the last three fell outside the array unnoticed.
+- Fix: the model stops on any index outside its tables (`$fatal`), and the
+  tables are sized for the bench's grids.
+
+## A quasi-static core made the model 2 to 3 % low (model bench)
+- Seen: with the core and loads averaged over the swing like the tank (a
+  small-signal run at each DC offset), the model read 1.8 to 2.9 % under the
+  extracted VCO at tt, and its swing 15 to 29 % low.
+- Cause: forced to a DC offset, the core's top node and tail settle to new DC
+  values, so the pair's capacitance rose from 1.05 pF to 1.7 pF. In the
+  oscillator these nodes sit on the filter capacitor and the 2f0 resonator and
+  do not follow. The DC common mode (0.448 V at tt) was also wrong: the swing
+  pulls it down to 0.355 V at 0.5 V peak.
+- Fix: the core and loads are driven by a full 1.2 GHz sine at eight amplitudes
+  and the common mode is moved until the sources carry no mean common-mode
+  current, as the coil carries none; the fundamental gives C and G (a
+  describing function), and the tank's C-V is taken at that common mode. The
+  model then agrees within 0.62 % at tt (`S model --corner tt`, scratch run),
+  and its swing within 5 %.
+
+## A finer Vtune grid did not bring the model nearer (model bench)
+- Seen: Vtune steps of 0.05 V in place of 0.1 V moved the worst error from
+  0.77 % (ff_cold) to 0.86 % (ss_hot, band 1 at Vtune 0.85 V) in
+  `S model --corner C`; the aim of 0.5 % is missed at three corners.
+- Cause: the error is not the interpolation. It is largest where the
+  varactor's C-V is steepest, which points at what the model leaves out: the
+  tank's common mode also swings at 2f0, and the harmonics of the current
+  through the nonlinear capacitance pull the frequency.
+- Fix: none yet; the finer grid is kept since it is the truer C-V. The row
+  (at most 1 %) is met at every corner.
+
+## The logic bench could not read the model's parameters (sar_tb)
+- Seen: under Verilator the model stopped with "lacks the coil", although the
+  file was complete; Icarus read it.
+- Cause: `$fgets` into a wide reg leaves the line right-aligned behind NUL
+  bytes, and Verilator's `$sscanf` then scans nothing.
+- Fix: the line is read into a `string`, which both simulators scan.
+
+## The model's swing stopped at its lowest grid point (model, sar_tb)
+- Seen: `S sar_tb` printed amp_code0_v = 0.2: at codes under about 3 the
+  bisection sat on the lowest amplitude of the core's table.
+- Cause: the core was driven from 0.2 V peak only.
+- Fix: the drive grid starts at 0.1 V.

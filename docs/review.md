@@ -18,18 +18,18 @@ part that will answer it.
 | O1 | CML buffer has no headroom on the tank common mode | vco_buf AC-coupled, gates on its own 0.9 V bias; `S bias_op --corner ss_cold`: buffer tail V_DS 0.298 V mean, 0.214 V least over the cycle (>= 0.1 V); `S buf_lo --corner ss_cold`: 273 mV (246 least) | met at ss_cold |
 | O2 | noise and power asked for opposite mirror ratios | first cut: 196.0 pA/rtHz at tt with a ratio-2 mirror. Attempt 2 (R3 below): ratio 1, degenerated DAC units; `S noise --corner C`, 2026-12-25: 68.1 pA/rtHz at tt (extracted), power 7.97 mW at tt (`S cal --corner tt --samples 0`) | met: noise at every corner, power within 9 mW |
 | O3 | replica at ground, ithr can cut it off | first cut: replica sink carried I_bleed + ithr. Now the replica has its own sink (MSR) and ithr its own diode and mirror; `S pkdet_level --corner C`, 2026-12-25: replica 21.59 uA at tt, 20.86 at ss_cold, moving 4.6 to 10.2 nA for ithr 10 % low | met at every corner |
-| O4 | model from small-signal C-V against a large-signal VCO | the model and its bench (swing-averaged C-V, series-R term) | later: model not built (listed) |
+| O4 | model from small-signal C-V against a large-signal VCO | model/vco_model.sv averages the tank's C-V over the swing at the common mode that the swing leaves, takes the core and loads from runs driven by a full sine, and applies the coil's series-R term; all at DAC code 16. `S model --corner C` against the extracted VCO at five Vtune points a band: MODEL_ERR (row model_freq, at most 1 %) | met at every corner; the aim of 0.5 % is not (docs/failures.md) |
 | O5 | 5T comparator fits neither its bias port nor the kit inverter | first cut: 35.6 dB, -12 mV at ss_hot. Now a two-stage OTA (R6 below) whose output balance sits at the kit inverter's trip; `S cmp_sweep --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-25: gain 44.2 / 42.4 / 43.8 / 45.7 dB | met: over 40 dB at every corner |
 
 ## Limits, errors and mode changes
 
 | # | finding (short) | test or run | status |
 |---|---|---|---|
-| L1 | the stack does not fit 1.08 V at ss_cold | `S bias_op --corner ss_cold`: top source V_SD 0.208 V mean, 0.195 V least at code 16; `S startup --corner ss_cold`: 57.3 ns to 100 mV (once the operating point converges, see docs/failures.md); sar_cal raises sat at a rail (scratch runs of the smoke deck with a never-rising cmp end at 31 with sat 1) | met at ss_cold (schematic); the logic bench's never-rising cmp is listed with the logic bench |
+| L1 | the stack does not fit 1.08 V at ss_cold | `S bias_op --corner ss_cold`: top source V_SD 0.208 V mean, 0.195 V least at code 16; `S startup --corner ss_cold`: 57.3 ns to 100 mV (once the operating point converges, see docs/failures.md); sar_cal raises sat at a rail: the logic bench drives a cmp that never rises (code 31, sat 1) and one always high (code 0, sat 1), `S sar_tb` (row sar_bench: failures 0) | met |
 | L2 | amplitude budget cannot close with the kit's rppd | ithr of the V/R kind (R2 below); `S pkdet_level --corner C`, 2026-12-25: trip 501.1 / 487.7 / 485.0 / 514.7 mV at tt / ss_hot / ss_cold / ff_cold; in the macro see R2 | met at every corner |
 | L3 | tank common mode leaves no room for the stages hung on it | same fix as O1 and O3; `S bias_op --corner ss_cold` | met at ss_cold |
-| L4 | near-tie leaves the inverter mid-rail at the clock edge | the adc_bridge has one threshold (spice/sar_cal_dig.spice); cmp reaches only the bit under trial (rtl/sar_cal.sv); `S cmp_sweep`: hysteresis about 0.9 mV at tt. The logic bench with random near-tie cmp is not built | partly: bridge and logic built; logic bench later (listed) |
-| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the in-band drift is a datasheet figure from the model | later: model and datasheet (listed) |
+| L4 | near-tie leaves the inverter mid-rail at the clock edge | the adc_bridge has one threshold (spice/sar_cal_dig.spice); cmp reaches only the bit under trial (rtl/sar_cal.sv); `S cmp_sweep`: hysteresis about 0.9 mV at tt. The logic bench (tests/sar_tb.sv, Verilator, around the model) draws cmp at random whenever the model's swing is within one LSB of the threshold, 48 runs (12 thresholds, 4 seeds): every search ends within one LSB of the ideal code, 35 of them one LSB off, `S sar_tb` (failures 0) | met |
+| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the swing's drift across both bands at the code found at band 0, Vtune 0.6 V, is a datasheet record from the model (`make model-records`), checked against one transistor run. At code 14 (found at band 0, Vtune 0.6 V, 496 mV) the swing runs from 503 to 397 mV across band 0 and from 566 to 446 mV across band 1 (model, `make model-records`, 2026-12-25); at band 1, Vtune 1.1 V the extracted VCO gives 426.6 mV where the model gives 446.0 | recorded in the datasheet, with the advice to pulse start once the synthesiser has settled |
 
 ## Budgets
 
@@ -37,7 +37,7 @@ part that will answer it.
 |---|---|---|---|
 | B1 | eta near 1 cannot be reached | replica at about 6 times the followers' mean density (not 1/7: see docs/failures.md); `S pkdet_level --corner tt --at temp=-40,27,125`: trip 549.9 / 550.0 / 559.9 mV, drift +10 / -0.1 mV about 27 C | met for temperature (within +-15 mV) |
 | B2 | DAC-and-mirror power broke the noise share | as O2: mirror ratio 1, no RC on vbp; the shares are printed by `S noise_shares --corner tt --schematic` | met, as O2 |
-| B3 | a model from small-signal C-V cannot hold 1 % | the model (swing-averaged C_eff, f = f0 sqrt(1 - 1/Q^2)) | later: model not built (listed) |
+| B3 | a model from small-signal C-V cannot hold 1 % | the model: f = f0 sqrt(1 - 1/Q^2) with the swing-averaged C_eff, as O4 | met, as O4 |
 | B4 | the rppd term is +62/-55 mV, not +-55 | ithr of the V/R kind removes the rppd term (R2 below) | met, as L2 |
 | B5 | CI did not fit 30 minutes | first cut: 712 s. With three-cycle trials, the bracket and loop-step benches and three drawn blocks: see R9 below | missed, see R9 |
 
@@ -45,7 +45,7 @@ part that will answer it.
 
 | case | what held | fix, test or run | status |
 |---|---|---|---|
-| 1 | the search could run with the oscillator disabled, and nothing restarted it when en rose | sar_cal takes en through two flops, idles at code 16 with done and sat low while en is low, and searches after each rise of en (rtl/sar_cal.sv). Rows case_enable_after_reset_code and _done in signoff/vco.toml run `S sar_smoke --corner tt` (reset released at 60 ns, en at 100 ns): code 20, done 1. The cal bench enables the macro and the search together, after reset | fixed; the logic bench's reset-before-enable case is listed with the logic bench |
+| 1 | the search could run with the oscillator disabled, and nothing restarted it when en rose | sar_cal takes en through two flops, idles at code 16 with done and sat low while en is low, and searches after each rise of en (rtl/sar_cal.sv). Rows case_enable_after_reset_code and _done in signoff/vco.toml run `S sar_smoke --corner tt` (reset released at 60 ns, en at 100 ns): code 20, done 1. The cal bench enables the macro and the search together, after reset | fixed; the logic bench runs the same case around the model (`S sar_tb`, failures 0), and the Icarus reset test finds no unknown output (`S sar_reset`, unknowns 0) |
 | 2 | band coverage was measured at code 16, not at the calibrated code | the tune bench holds, for each band and corner, the code that gives 600 mV (found by its own short runs), which bounds the calibrated code's coverage (P4 below) | met: see R4 |
 
 ## Second round: the first cut's review (R) and the revised plan's (P)
