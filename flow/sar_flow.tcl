@@ -110,6 +110,7 @@ dict for {corner liberty} $corners {
       fail "no constrained $kind path at $corner"
     }
     puts stderr "sar_flow: $corner $kind slack $slack ns"
+    puts [format "${kind}_slack_${corner}_ns = %.3f" $slack]
     set variable ${kind}_worst
     if {[set $variable] eq "" || $slack < [set $variable]} {
       set $variable $slack

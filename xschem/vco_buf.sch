@@ -47,11 +47,9 @@ as=28.8p ad=28.8p ps=180.8u pd=180.8u}
 C {lab_pin.sym} 80 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 230 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {RLP, RLN 2u x 2.3u, about 300 ohm: 0.75 mA gives 225 mV a side,
-450 mV peak differential when the pair switches fully} -60 260 0 0 0.2 0.2 {}
-T {MP, MN 30u/0.13u: 25 uA/um at 0.75 mA, gm/Id about 9,
-fully switched at about 0.28 V differential} -60 300 0 0 0.2 0.2 {}
-T {MT 150u/1u, 75 fingers: 75 units of the 2u/1u vbn diode, 1.5 mA} -60 340 0 0 0.2 0.2 {}
+T {RLP, RLN 300 ohm: 450 mV differential at full switching} -60 260 0 0 0.2 0.2 {}
+T {MP, MN 30u/0.13u: fully switched at 0.28 V} -60 300 0 0 0.2 0.2 {}
+T {MT 150u/1u: 75 vbn units, 1.5 mA} -60 340 0 0 0.2 0.2 {}
 
 T {Coupling and gate bias} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
@@ -66,8 +64,7 @@ N 520 30 520 60 {lab=gn}
 C {lab_pin.sym} 520 60 2 0 {name=l17 sig_type=std_logic lab=gn}
 C {sg13g2_pr/rppd.sym} 520 90 0 0 {name=RBN w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 120 2 0 {name=l18 sig_type=std_logic lab=vb}
-T {CCP, CCN 0.2 pF: in series with the pair's gate (about 60 fF)
-the tank sees under 60 fF a side, and three quarters of the swing passes} 380 160 0 0 0.2 0.2 {}
+T {CCP, CCN 0.2 pF: under 60 fF on the tank, 3/4 of the swing} 380 160 0 0 0.2 0.2 {}
 T {RBP, RBN 50 kohm from vb: high-pass near 15 MHz} 380 200 0 0 0.2 0.2 {}
 
 T {Gate bias vb} 660 -120 0 0 0.3 0.3 {}
@@ -109,7 +106,6 @@ N 880 150 880 170 {lab=rs}
 C {lab_pin.sym} 880 150 2 0 {name=l30 sig_type=std_logic lab=rs}
 C {sg13g2_pr/rppd.sym} 880 200 0 0 {name=RS w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 230 2 0 {name=l31 sig_type=std_logic lab=VSS}
-T {vb is a replica of the pair at its density on top of 20 uA in RS,
-so the tail keeps about 0.25 V of V_DS at every corner} 640 270 0 0 0.2 0.2 {}
-T {MBS 2u/1u: 20 uA from vbn. MBD, MBM 8u/1u: 2.5 uA/um, V_SD,sat near 0.2 V} 640 310 0 0 0.2 0.2 {}
+T {vb: the pair's replica over RS, so the tail keeps 0.25 V of V_DS} 640 270 0 0 0.2 0.2 {}
+T {MBS 2u/1u: 20 uA. MBD, MBM 8u/1u: V_SD,sat 0.2 V} 640 310 0 0 0.2 0.2 {}
 T {MREP 0.8u/0.13u: 25 uA/um like the pair. RS 12.5 kohm: 0.25 V at 20 uA} 640 330 0 0 0.2 0.2 {}

@@ -5,9 +5,7 @@ V {}
 S {}
 E {}
 T {vco_cmp: PMOS-input OTA with diode loads and a current-mirror output; out rises when inp > inn} -400 -260 0 0 0.4 0.4 {}
-T {Only out is a high-impedance node, and its balance point (about V_GS of M3) sits within 0.1 V of the sg13g2_inv_1 trip,
-so 45 dB of gain keeps the offset at the inverter's trip under 1 mV. The big input gates sit on low-impedance nodes,
-which keeps the answer to 2.8 mV of overdrive near 20 ns.} -400 -220 0 0 0.25 0.25 {}
+T {Gain over 40 dB at the kit inverter's trip keeps the offset under 1 mV.} -400 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -70 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -380 -20 0 0 {name=p3 lab=inp}
@@ -33,8 +31,8 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -20 100 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 2 0 {name=l6 sig_type=std_logic lab=VSS}
-T {MB1 1u/1u: 10 uA, one unit of the vbn diode.
-MB2 4u/1u: the PMOS diode that MT copies} -160 150 0 0 0.2 0.2 {}
+T {MB1 1u/1u: one vbn unit, 10 uA
+MB2 4u/1u: diode for MT} -160 150 0 0 0.2 0.2 {}
 
 T {Input pair and diode loads} 120 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -43,8 +41,7 @@ as=2.72p ad=1.36p ps=17.36u pd=8.68u}
 C {lab_pin.sym} 220 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=pb}
-T {MT 8u/1u: tail 20 uA; V_SD 0.1 V at ss_cold
-with the inputs at 0.49 V} 240 -40 0 0 0.2 0.2 {}
+T {MT 8u/1u: 20 uA tail, V_SD 0.1 V at ss_cold} 240 -40 0 0 0.2 0.2 {}
 N 220 30 220 60 {lab=tail}
 N 220 60 160 60 {lab=tail}
 N 160 60 160 70 {lab=tail}
@@ -61,9 +58,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=10.88p ad=8.16p ps=66.72u pd=50.04u}
 C {lab_pin.sym} 320 100 2 0 {name=l13 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=VDD}
-T {M1, M2 48u/0.5u: weak inversion for gm/I near 22;
-24 um2 each gives 0.64 mV of pair offset at 1 sigma.
-L=0.5u because gate charge, not current, sets the delay} 340 40 0 0 0.2 0.2 {}
+T {M1, M2 48u/0.5u: weak inversion,
+0.64 mV offset at 1 sigma} 340 40 0 0 0.2 0.2 {}
 N 160 130 160 160 {lab=xa}
 N 160 160 160 190 {lab=xa}
 N 120 220 100 220 {lab=xa}
@@ -100,9 +96,8 @@ C {lab_pin.sym} 620 190 2 0 {name=l25 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 580 220 0 0 {name=l26 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 620 250 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 220 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {M3, M4 3u/1u diodes with M3X, M4X 2u/1u cross-coupled: two fifths of each side's
-current flows in the cross pair, which lifts the first stage's gain 1.7 times (+4.4 dB).
-The loop gain stays at 0.67, so there is no hysteresis.} 100 290 0 0 0.2 0.2 {}
+T {M3, M4 3u/1u diodes; M3X, M4X 2u/1u cross pair:
++4.4 dB of gain, loop gain 0.67 (no hysteresis)} 100 290 0 0 0.2 0.2 {}
 
 T {Output mirror} 700 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 0 0 0 {name=M7 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -138,6 +133,5 @@ as=2.04p ad=1.02p ps=13.36u pd=6.68u}
 C {lab_pin.sym} 900 100 0 0 {name=l39 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 940 130 2 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 100 2 0 {name=l41 sig_type=std_logic lab=VSS}
-T {M5, M6 6u/1u: twice the diode M3, M4, so 12 uA in each output branch.
-M7, M8 12u/1u: V_SG near 0.6 V leaves M5 its V_DS at 1.08 V.
-All at L=1u: longer devices add gain but slow the diode nodes more than they help} 700 170 0 0 0.2 0.2 {}
+T {M5, M6 6u/1u: 12 uA a branch
+M7, M8 12u/1u: headroom for M5 at 1.08 V} 700 170 0 0 0.2 0.2 {}

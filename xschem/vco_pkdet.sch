@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {vco_pkdet: AC-coupled follower peak detector, replica follower and resistor-referred threshold} -400 -260 0 0 0.4 0.4 {}
-T {vdet = vb + A/(2n) - V_GS of the followers. vthr = vb - V_GS of the replica + ithr R_T, which trips near 500 mV of A at tt.
-ithr R_T = 0.5 V R_T/R_ref with the radio's V/R reference, so R_T keeps the reference's width (0.5 um) and its sheet spread cancels.} -400 -220 0 0 0.25 0.25 {}
+T {vdet = vb + A/(2n) - V_GS(MFP), vthr = vb - V_GS(MR) + ithr R_T} -400 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -70 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -380 -20 0 0 {name=p3 lab=outp}
@@ -34,9 +33,8 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -20 100 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 2 0 {name=l6 sig_type=std_logic lab=VSS}
-T {MB1 1u/1u: 10 uA, one unit of the vbn diode (10 uA/um at L=1u)} -160 150 0 0 0.2 0.2 {}
-T {MB2, MB3 4u/1u: V_SD,sat near 0.15 V,
-so MB3 holds 10 uA with vbc at 0.9 V (ss_cold)} -160 170 0 0 0.2 0.2 {}
+T {MB1 1u/1u: one vbn unit, 10 uA} -160 150 0 0 0.2 0.2 {}
+T {MB2, MB3 4u/1u: V_SD,sat 0.15 V} -160 170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MB3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -48,12 +46,10 @@ N 180 30 180 50 {lab=vbc}
 N 180 50 180 70 {lab=vbc}
 C {lab_pin.sym} 180 50 2 0 {name=l10 sig_type=std_logic lab=vbc}
 C {sg13g2_pr/rppd.sym} 180 100 0 0 {name=RC w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RC 15.6 kohm: vbc = vb + 0.16 V biases the cascode MC,
-so MI3 sits near the V_DS of MI1} 260 60 0 0 0.2 0.2 {}
+T {RC 15.6 kohm: cascode bias, vb + 0.16 V} 260 60 0 0 0.2 0.2 {}
 N 180 130 180 170 {lab=vb}
 C {sg13g2_pr/rppd.sym} 180 200 0 0 {name=RB w=0.5u l=65u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB 34 kohm: vb = V_GS(MD) + 10 uA RB (0.63 V at tt),
-which puts the replica source near 0.33 V} 260 180 0 0 0.2 0.2 {}
+T {RB 34 kohm: vb 0.63 V at tt} 260 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 170 0 0 {name=l11 sig_type=std_logic lab=vb}
 N 180 170 260 170 {lab=vb}
 N 180 230 180 250 {lab=nd}
@@ -67,7 +63,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.72p ad=1.36p ps=17.36u pd=8.68u}
 C {lab_pin.sym} 180 330 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 300 2 0 {name=l13 sig_type=std_logic lab=VSS}
-T {MD 8u/0.6u: two replica fingers at about its density, so V_GS(MD) tracks V_GS(MR)} 40 350 0 0 0.2 0.2 {}
+T {MD 8u/0.6u: tracks the replica's V_GS} 40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 200 0 0 {name=CB model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 230 2 0 {name=l14 sig_type=std_logic lab=VSS}
 T {CB 0.5 pF: vb quiet under the gate resistors} 280 240 0 0 0.2 0.2 {}
@@ -104,12 +100,9 @@ N 680 130 680 180 {lab=vdet}
 N 480 180 580 180 {lab=vdet}
 N 580 180 680 180 {lab=vdet}
 N 680 180 760 180 {lab=vdet}
-T {CCP, CCN 0.39 pF: nine tenths of the swing reaches the gate
-past its 48 fF; the tank sees 43 fF a side} 380 -80 0 0 0.2 0.2 {}
-T {RGP, RGN 20 kohm: gate bias from vb, corner near 20 MHz.
-At 50 kohm a step of the tank's common mode left vdet 1 mV off for 100 ns} 300 200 0 0 0.2 0.2 {}
-T {MFP, MFN 24u/0.6u (14.4 um2): gate area for
-3 mV of A at 1 sigma; weak inversion at 5 uA mean} 480 -60 0 0 0.2 0.2 {}
+T {CCP, CCN 0.39 pF: 90 % of the swing, 43 fF on the tank} 380 -80 0 0 0.2 0.2 {}
+T {RGP, RGN 20 kohm: 20 MHz corner (50 kohm settled too slowly)} 300 200 0 0 0.2 0.2 {}
+T {MFP, MFN 24u/0.6u: 3 mV of A at 1 sigma} 480 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 210 0 0 {name=MSB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -119,8 +112,8 @@ C {lab_pin.sym} 580 210 2 0 {name=l25 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 760 210 0 0 {name=CH model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 240 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 180 2 0 {name=l27 sig_type=std_logic lab=vdet}
-T {MSB 1u/1u bleed 10 uA and CH 2 pF: a falling amplitude
-is followed at 5 mV/ns (3 at ss_hot); the ripple is 1 mV} 440 260 0 0 0.2 0.2 {}
+T {MSB 1u/1u, CH 2 pF: 10 uA bleed,
+5 mV/ns fall, 1 mV ripple} 440 260 0 0 0.2 0.2 {}
 
 T {Replica and threshold} 880 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 100 0 0 {name=MR l=0.6u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -139,9 +132,8 @@ as=0.748p ad=0.748p ps=5.08u pd=5.08u}
 C {lab_pin.sym} 900 240 0 0 {name=l31 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 940 270 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 240 2 0 {name=l33 sig_type=std_logic lab=VSS}
-T {MR 24u/0.6u: a follower's twin. MSR 2.2u/1u sinks 22 uA,
-4.4 times the followers' mean density. The trip is flat
-within 2 mV from -40 to 125 C at this density.} 780 300 0 0 0.2 0.2 {}
+T {MR 24u/0.6u: the followers' twin
+MSR 2.2u/1u: 22 uA, the density of a flat trip over temperature} 780 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 40 0 0 {name=MP2 l=8u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.2p ad=8.16p ps=63.4u pd=50.72u}
@@ -156,17 +148,16 @@ N 1040 170 1040 210 {lab=nrs}
 C {sg13g2_pr/cap_cmim.sym} 1120 120 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 150 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 90 2 0 {name=l38 sig_type=std_logic lab=vthr}
-T {RT 19.4 kohm, 0.5 um wide: ithr R_T near 0.19 V sets the trip at 500 mV} 1060 150 0 0 0.2 0.2 {}
-T {CT 2 pF: the comparator's kick-back
-on vthr stays under 0.3 mV} 1140 40 0 0 0.2 0.2 {}
+T {RT 19.4 kohm, 0.5u wide as the ithr reference: trip at 500 mV} 1060 150 0 0 0.2 0.2 {}
+T {CT 2 pF: kick-back under 0.3 mV} 1140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=MI2 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {lab_pin.sym} 1000 240 0 0 {name=l39 sig_type=std_logic lab=ithr}
 C {lab_pin.sym} 1040 270 2 0 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 240 2 0 {name=l41 sig_type=std_logic lab=VSS}
-T {MP2 feeds ithr into RT and MI2 takes it back at nrs,
-so MSR alone sets the replica's current} 1040 290 0 0 0.2 0.2 {}
+T {MP2 feeds ithr into RT, MI2 returns it,
+so MSR alone sets the replica current} 1040 290 0 0 0.2 0.2 {}
 
 T {ithr: own diode and copies} 1180 -120 0 0 0.3 0.3 {}
 N 1240 210 1240 190 {lab=ithr}
@@ -180,9 +171,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {lab_pin.sym} 1240 270 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 240 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {MI1 16u/16u: ithr's own path, so the pin stays
-at 0.42 V (tt) also while vbn is held at VSS.
-256 um2 each in MI1, MI2, MI3 for 0.2% matching} 1140 320 0 0 0.2 0.2 {}
+T {MI1, MI2, MI3 16u/16u: 0.2 % matching;
+MI1 biases the ithr pin in standby} 1140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 240 0 0 {name=MI3 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=2.72p ps=26.04u pd=17.36u}
@@ -196,9 +186,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=5.1p ad=3.4p ps=32.04u pd=21.36u}
 C {lab_pin.sym} 1340 140 0 0 {name=l48 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1380 140 2 0 {name=l49 sig_type=std_logic lab=VSS}
-T {MC 20u/0.5u cascode: without it MI3's V_DS
-follows VDD and the copy drifts 4% over the corners.
-It also turns the copies off with vbn.} 1420 120 0 0 0.2 0.2 {}
+T {MC 20u/0.5u cascode: copy flat over VDD, off with vbn} 1420 120 0 0 0.2 0.2 {}
 N 1380 110 1380 90 {lab=np}
 N 1380 90 1380 70 {lab=np}
 N 1340 40 1320 40 {lab=np}
@@ -210,5 +198,4 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=10.2p ad=8.16p ps=63.4u pd=50.72u}
 C {lab_pin.sym} 1380 10 2 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 40 2 0 {name=l52 sig_type=std_logic lab=VDD}
-T {MP1, MP2 48u/8u: L=8u keeps the copy within 0.8%
-for the 0.25 V of V_SD that VDD adds to MP2} 1420 -20 0 0 0.2 0.2 {}
+T {MP1, MP2 48u/8u: copy within 0.8 % over VDD} 1420 -20 0 0 0.2 0.2 {}
