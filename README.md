@@ -59,13 +59,18 @@ which CI prints.
 ## Results
 
 Every figure below is from one clean-clone CI run of 2026-12-25 (`bash
-.ci/run`, commit b9958f6; an earlier run at 25ac84b gave the same figures), where vco_core, vco_tank and vco_idac are drawn and
-simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
-schematics with junction areas and estimated wire loads. Limits are the
+.ci/run`, commit d6a150f; the runs at b9958f6 and 25ac84b gave the same
+figures for the rows they had), where vco_core, vco_tank and vco_idac are
+drawn and simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf
+are schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
 file). `S` stands for `signoff sim signoff/vco.toml` and C for each corner
 named; the same figures come from that command run alone. The margin is to
-the nearer limit at the worst corner.
+the nearer limit at the worst corner. The datasheet (`docs/datasheet.md`)
+gives the same figures with their conditions. In that run
+`signoff run signoff/vco.toml` and the three drawn blocks' configurations
+each ended SIGNOFF PASS; signoff/pending holds only the plan's two open
+items (the DAC filter's drop at one crossing, and CI's time).
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | kind | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -80,9 +85,13 @@ the nearer limit at the worst corner.
 | band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2271 | 1.2194 | 1.2128 | 1.2373 | +0.0128 | extracted core, tank, DAC | `S tune --corner C` |
 | band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1535 | 1.1641 | 1.1739 | 1.1533 | +0.0161 | extracted core, tank, DAC | `S tune --corner C` |
 | band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2972 | 1.2919 | 1.2854 | 1.3178 | +0.0154 | extracted core, tank, DAC | `S tune --corner C` |
-| model_freq | model against the extracted core (%) | <= 1 | not built | | | | | model | |
-| phase_noise (stretch) | Leeson estimate at 1 MHz (dBc/Hz) | <= -120 | not built | | | | | estimate | |
-| sar_bench, sar_reset, sar_setup, sar_hold, sar_route | the logic's bench, reset test and flow | | not built | | | | | | |
+| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.60 | 0.77 | 0.44 | 0.78 | +0.22 | model against extracted core, tank, DAC | `S model --corner C` |
+| phase_noise (stretch) | Leeson estimate at 1 MHz, code 16 (dBc/Hz) | <= -120 | -123.9 | -121.0 | -123.1 | -125.8 | +1.0 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
+| sar_bench | failures of the logic's Verilator bench around the model (53 cases) | 0 | 0 | | | | met | RTL and model at tt | `S sar_tb` |
+| sar_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | | met | RTL | `S sar_reset` |
+| sar_setup | worst setup slack, routed, slow and fast Liberty, 5 % derate (ns) | >= 0 | 9.098 | | | | +9.098 | routed layout | `S sar_flow` |
+| sar_hold | worst hold slack, as above (ns) | >= 0 | 0.127 | | | | +0.127 | routed layout | `S sar_flow` |
+| sar_route | routing and antenna violations | 0 | 0 | | | | met | routed layout | `S sar_flow` |
 
 The tune bench holds, for each band and corner, the DAC code that gives 600
 mV (band 0 at 24, 31, 31, 16 and band 1 at 19, 28, 27, 12 at tt, ss_hot,
@@ -125,19 +134,28 @@ In each block's own startup or noise bench the other blocks are
 schematics. The DAC's layout is a first cut: its bounding box holds much
 empty space beside the device rows. The planted layout faults (a substrate
 tie moved out of reach in the core and in the tank) are caught by the
-project's latch-up script (rows lu_tie); the planted circuit fault (the
-detector's hold capacitor ten times too large) by loop_crossed.
+project's latch-up script (rows lu_tie). In signoff/vco.toml, the planted
+circuit faults are the detector's hold capacitor ten times too large (caught
+by loop_crossed) and one half of the tank coil typed 1.36 nH for 1.63 nH
+(caught by model_freq, since the model takes the coil as specified), and the
+logic fault is the comparator's sense inverted in the search (caught by
+sar_bench).
 
 Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
-HOME, 8 cores) took 5032 s (84 minutes) at commit b9958f6, with the crossings
-of docs/crossings.md running beside it for its first 25 minutes, and 78
-minutes at 25ac84b with nothing else running; both are far over the 30
-minutes asked (listed as ci-time in signoff/pending). In the run at 25ac84b,
-under the load of eight runs at once, the longest bench was tune at 631 to
-769 s a corner; a cal run took 420 to 607 s (24 of them, with the 20
-samples), cal_bracket 788 to 961 s, loop_step 599 to 959 s, startup 182 to
-207 s, noise 48 to 75 s, and the design review's benches, run side by side,
-about 100 s in all. The log of `make test` ends with each run's time.
+HOME, 8 cores) took 7240 s (121 minutes) at commit d6a150f, with the cal
+bench's 20 mismatch samples at ff_cold (docs/crossings.md) running on three
+more cores beside it for its first 67 minutes. Without the model, the
+logic and the Leeson benches it took 78 minutes at 25ac84b with nothing else
+running. Both are far over the 30 minutes asked (listed as ci-time in
+signoff/pending). In the run at d6a150f, under the load of eight or more
+runs at once, the longest bench was tune at 1033 to 1259 s a corner; a cal
+run took 742 to 1017 s (24 of them, with the 20 samples), cal_bracket 870 to
+1002 s, loop_step 744 to 1070 s, model 777 to 888 s, startup 235 to 311 s,
+noise 78 to 129 s, leeson 62 to 101 s, sar_flow 117 s, sar_tb 33 s, and the
+design review's benches, run side by side, about 120 s in all. The planted
+faults took 1770 s, most of it the coil fault's four model runs and the
+hold-capacitor fault's four loop-step runs. The log of `make test` ends with
+each run's time.
 
 ## Using it
 
@@ -191,7 +209,12 @@ is not a sign-off.
   `coils.spice`, `wireloads.spice`, `sar_cal_dig.spice` (the d_cosim bridges).
 - `rtl/`: `sar_cal.sv` (the search) and `sar_cosim.sv` (its d_cosim wrapper).
 - `model/`: `vco_model.sv`, the real-number model, and `params_tt.txt`, its
-  parameters at tt, generated by the model bench (`make model-params`).
+  parameters at tt, generated by the model bench (`make model-params`). The
+  committed file was written by the bench of commit 3d77917; the bench of
+  d6a150f, whose drive runs are measured by `extract/fund.tcl`, settles each
+  drive's common mode along another path inside the same 50 uA tolerance
+  (0.3790 V in place of 0.3765 V at 0.4 V peak, for example), so a rerun
+  gives slightly different numbers and the same model_freq at tt (0.6049 %).
 - `flow/`: the OpenROAD flow of sar_cal (`config.mk`, `constraint.sdc`, the
   kit's track, routing and fill settings) and `sar_flow.tcl`, which runs it
   and times the routed block at the slow and fast corners.
@@ -200,7 +223,8 @@ is not a sign-off.
   `sar_reset.tcl`, which build the logic's bench and reset test), the bracket
   bench's own d_cosim wrapper, and `refs.spice` (the bench references).
 - `extract/`: `freq.tcl` and `amp.tcl`, the frequency and amplitude
-  extractors, tested by `tests/extract.test`.
+  extractors, tested by `tests/extract.test`, and `fund.tcl`, a driven
+  waveform's fundamental and mean, tested by `tests/fund.test`.
 - `signoff/`: `vco.toml` (the macro's configuration, with the project's own
   rows and planted faults), `vco_benches.toml` (cells and benches, shared
   with `crossings.toml`), `vco_core.toml`, `vco_tank.toml`, `vco_idac.toml`

@@ -18,8 +18,14 @@ CI, on 2026-12-25 with vco_core, vco_tank and vco_idac drawn and extracted
   crossings-mismatch`): amp_mv 446.5 to 475.6 (cal_amp's 400 to 600 held
   with 46.5 mV of margin), cmp_end 0 in every sample, final codes 21 to 24.
 
-The 20 samples at ff_cold were not run in this session; they are listed in
-signoff/pending.
+- the other half, the 20 samples at ff_cold, on 2026-12-25 from commit
+  3d77917 (the circuit as at b9958f6), `signoff sim signoff/vco.toml cal
+  --corner ff_cold --samples 20 -j 3`, 96 minutes beside other runs: amp_mv
+  448.2 to 483.6 (48.2 mV of margin), cmp_end 0 in every sample, final codes
+  6 to 9, power 8.03 to 8.54 mW. vthr_minus_vdet_mv ran from -3.2 to +6.3 mV:
+  where it is negative the sample's comparator offset holds cmp at 0 with
+  vdet up to 3.2 mV over vthr, inside the one LSB (about 13 mV at ff_cold)
+  that a near tie may cost.
 
 | crossing | devices | VDD (V) | temperature (C) | passives |
 |---|---|---|---|---|

@@ -68,7 +68,41 @@ the 20 fixed-seed mismatch samples at tt where the row says so. "Extracted"
 means vco_core, vco_tank and vco_idac from their layouts (C only), with the
 other blocks as schematics with junction areas and estimated wire loads.
 
-FIGURES_TABLE
+All figures are from the clean-clone CI run of 2026-12-25 at commit d6a150f
+(`bash .ci/run`), except where a row names another run. Limits are the
+specification's; a row marked "own" is the project's.
+
+| figure | condition | min | tt | max | limit | source | bench |
+|---|---|---|---|---|---|---|---|
+| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0952 | 1.0992 | 1.1141 | <= 1.13 | extracted | `S tune --corner C` |
+| band 0, highest frequency (GHz) | as above | 1.2128 | 1.2271 | 1.2373 | >= 1.20 | extracted | `S tune --corner C` |
+| band 1, lowest frequency (GHz) | as above | 1.1533 | 1.1535 | 1.1739 | <= 1.19 | extracted | `S tune --corner C` |
+| band 1, highest frequency (GHz) | as above | 1.2854 | 1.2972 | 1.3178 | >= 1.27 | extracted | `S tune --corner C` |
+| varactor swing (pF) | vco_tank, Vtune 0.1 to 1.1 V, 600 mV swing | 1.087 | 1.161 | 1.248 | >= 1.05 (own) | extracted | `S tank_cv --corner C` |
+| start-up time (ns) | en to 100 mV differential, DAC code 16 | 34.5 | 46.0 | 71.1 | <= 100 | extracted | `S startup --corner C` |
+| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 439.6 | 466.2 | 466.2 | 400 to 600 | extracted | `S cal --corner C` |
+| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 449.5 | | 482.2 | 400 to 600 | extracted | `S cal --corner tt --samples 20` |
+| calibrated DAC code | as the calibrated swing | 7 (ff_cold) | 14 | 22 (ss_hot, ss_cold) | | extracted | `S cal --corner C` |
+| calibration time (ns) | en to done, 20 MHz clock | | 890 | | | extracted | `S cal --corner C` (the same at every corner) |
+| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 469.0 | 498.8 | 521.4 | >= 300 | extracted | `S cal --corner C` |
+| supply power (mW) | whole macro at the calibrated code | 7.03 | 7.97 | 8.14 | <= 9 at tt | extracted | `S cal --corner C` |
+| top source noise (pA/rtHz) | 100 kHz, DAC code 31 | 57.5 | 68.1 | 73.0 | <= 80 | extracted | `S noise --corner C` |
+| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.44 | 0.60 | 0.78 | <= 1 | model | `S model --corner C` |
+| phase noise at 1 MHz (dBc/Hz) | DAC code 16, band 0, trim 3, Vtune 0.6 V | -125.8 | -123.9 | -121.0 | <= -120 (stretch) | estimate | `S leeson --corner C` |
+| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 16, 16 to 8, 8 to 0 | 6.6 | 14.9 | 51.9 | <= 90 (own) | extracted | `S loop_step --corner C` |
+| settled cmp at the calibrated code | every corner and the 20 samples | 0 | 0 | 0 | 0 (own) | extracted | `S cal --corner C` |
+| search bracketed (0 at the code, 1 at the next) | every corner | 1 | 1 | 1 | 1 (own) | extracted | `S cal_bracket --corner C` |
+| logic bench failures | 53 cases around the model: near ties, stuck cmp, reset before en, en toggled, start mid-search | | 0 | | 0 | model | `S sar_tb` |
+| unknown outputs after reset | Icarus, inputs unknown until reset | | 0 | | 0 | RTL | `S sar_reset` |
+| sar_cal setup slack (ns) | routed, 50 ns clock, 5 % derate: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty | 9.098 (slow) | | 9.623 (fast) | >= 0 | routed layout | `S sar_flow` |
+| sar_cal hold slack (ns) | as above | 0.127 (fast) | | 0.377 (slow) | >= 0 | routed layout | `S sar_flow` |
+| sar_cal routing and antenna violations | | | 0 | | 0 | routed layout | `S sar_flow` |
+
+Block areas: vco_core 35867 um2, vco_tank 20102 um2, vco_idac 342244 um2
+(Magic, `signoff run signoff/BLOCK.toml`), and sar_cal 103.5 um x 103.5 um
+with 1611 um2 of cells (ORFS, `S sar_flow`). Standby current with en low:
+50.6 uA in the DAC's bias legs (`S idac_dc --corner tt`) and 71.5 uA in the
+detector (`S pkdet_level --corner tt`), schematic.
 
 The calibrated swing holds at the Vtune and band where the search ran. At a
 held code it moves along each band with the coil's parallel resistance: see
@@ -83,8 +117,12 @@ corners: the extracted VCO (points) and the real-number model (lines).
 
 ![Amplitude against DAC code](amp_code.png)
 
-Tank amplitude against DAC code from the model at each corner's parameters,
-with the extracted VCO at code 16.
+Tank swing against DAC code from the model at each corner's parameters
+(band 0, trim 2, Vtune 0.6 V), with the extracted VCO at code 16, where the
+model reads 3 to 5 % high. The model holds its swing inside the grid of its
+core runs, 0.1 to 0.8 V: the flat start at ss_hot means that the model finds
+no balance above 0.1 V at codes 0 to 2, and ff_cold meets the 0.8 V end at
+code 30.
 
 ![One calibration at tt](cal_tt.png)
 
@@ -101,39 +139,41 @@ schematic at tt and ff_cold.
 Layouts: ![vco_core](vco_core_layout.png) ![vco_tank](vco_tank_layout.png)
 ![vco_idac](vco_idac_layout.png) ![sar_cal](sar_cal_layout.png)
 
-The PNGs of curves are generated by `docs/plots/plots.tcl` with gnuplot
-(`docs/plots/datasheet.gp`) from the run named in each plot's footer; the
-layout PNGs by the layout scripts (`make layout-png`) and by
-`flow/layout_png.py`.
+The curves are generated by `docs/plots/plots.tcl` with gnuplot
+(`docs/plots/datasheet.gp`, `make datasheet`) from the run named in each
+plot's footer, here the clean-clone CI run at d6a150f. The layout pictures
+are generated by `make layout-png` (KLayout through
+`docs/plots/layout_png.py`, captioned by `docs/plots/layout.gp`) from the
+layout scripts' GDS and the flow's routed sar_cal.
 
 ## The model's records
 
 Records too long for CI come from the model at tt, each checked against one
 run of the extracted VCO. The tables below are generated by
-`docs/plots/records.tcl` from the log of `make model-records` (run on
-2026-12-25 with the model and parameters of this commit's tree; model
-parameters from the bench's own block runs in that run).
+`docs/plots/records.tcl` from the log of `make model-records`, run on
+2026-12-25 from the tree of commit d6a150f; the model's parameters come from
+that run's own block runs at tt.
 
 Frequency (GHz) against Vtune at every trim code, DAC code 16:
 
 | band | trim | 0.10 V | 0.35 V | 0.60 V | 0.85 V | 1.10 V |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 1.25558 | 1.25417 | 1.24545 | 1.18379 | 1.12428 |
-| 0 | 1 | 1.24139 | 1.24002 | 1.23183 | 1.17177 | 1.11382 |
-| 0 | 2 | 1.22739 | 1.22607 | 1.21848 | 1.15987 | 1.10339 |
-| 0 | 3 | 1.21411 | 1.21282 | 1.20570 | 1.14858 | 1.09349 |
-| 0 | 4 | 1.20080 | 1.19955 | 1.19307 | 1.13718 | 1.08341 |
-| 0 | 5 | 1.18833 | 1.18712 | 1.18098 | 1.12651 | 1.07402 |
-| 0 | 6 | 1.17583 | 1.17464 | 1.16899 | 1.11595 | 1.06459 |
-| 0 | 7 | 1.16392 | 1.16276 | 1.15752 | 1.10586 | 1.05560 |
-| 1 | 0 | 1.32748 | 1.32584 | 1.31422 | 1.24689 | 1.17686 |
-| 1 | 1 | 1.31101 | 1.30942 | 1.29841 | 1.23257 | 1.16493 |
-| 1 | 2 | 1.29488 | 1.29333 | 1.28286 | 1.21825 | 1.15304 |
-| 1 | 3 | 1.27936 | 1.27787 | 1.26801 | 1.20483 | 1.14180 |
-| 1 | 4 | 1.26377 | 1.26233 | 1.25328 | 1.19097 | 1.13030 |
-| 1 | 5 | 1.24931 | 1.24792 | 1.23940 | 1.17847 | 1.11968 |
-| 1 | 6 | 1.23510 | 1.23375 | 1.22585 | 1.16642 | 1.10913 |
-| 1 | 7 | 1.22157 | 1.22026 | 1.21285 | 1.15493 | 1.09908 |
+| 0 | 0 | 1.25563 | 1.25421 | 1.24548 | 1.18419 | 1.12438 |
+| 0 | 1 | 1.24143 | 1.24006 | 1.23185 | 1.17208 | 1.11392 |
+| 0 | 2 | 1.22742 | 1.22609 | 1.21848 | 1.16023 | 1.10349 |
+| 0 | 3 | 1.21412 | 1.21284 | 1.20570 | 1.14896 | 1.09359 |
+| 0 | 4 | 1.20080 | 1.19956 | 1.19305 | 1.13763 | 1.08351 |
+| 0 | 5 | 1.18833 | 1.18712 | 1.18099 | 1.12699 | 1.07412 |
+| 0 | 6 | 1.17588 | 1.17468 | 1.16899 | 1.11647 | 1.06476 |
+| 0 | 7 | 1.16397 | 1.16281 | 1.15751 | 1.10641 | 1.05576 |
+| 1 | 0 | 1.32752 | 1.32587 | 1.31428 | 1.24700 | 1.17693 |
+| 1 | 1 | 1.31107 | 1.30949 | 1.29849 | 1.23273 | 1.16502 |
+| 1 | 2 | 1.29496 | 1.29341 | 1.28293 | 1.21848 | 1.15314 |
+| 1 | 3 | 1.27943 | 1.27793 | 1.26806 | 1.20511 | 1.14189 |
+| 1 | 4 | 1.26382 | 1.26238 | 1.25331 | 1.19134 | 1.13040 |
+| 1 | 5 | 1.24935 | 1.24796 | 1.23943 | 1.17878 | 1.11978 |
+| 1 | 6 | 1.23513 | 1.23378 | 1.22586 | 1.16675 | 1.10923 |
+| 1 | 7 | 1.22159 | 1.22028 | 1.21285 | 1.15530 | 1.09918 |
 
 The calibrated swing's drift (design review L5): the search's code at band 0,
 trim 2, Vtune 0.6 V against a 500 mV threshold (code 14), then held while
@@ -141,27 +181,30 @@ Vtune sweeps both bands at trim 2:
 
 | Vtune (V) | band 0 (GHz) | band 0 swing (mV) | band 1 (GHz) | band 1 swing (mV) |
 |---|---|---|---|---|
-| 0.10 | 1.22826 | 502.8 | 1.29579 | 565.9 |
-| 0.20 | 1.22771 | 502.3 | 1.29515 | 565.4 |
-| 0.30 | 1.22718 | 501.8 | 1.29454 | 564.9 |
-| 0.40 | 1.22667 | 501.3 | 1.29391 | 564.4 |
-| 0.50 | 1.22560 | 500.3 | 1.29201 | 562.9 |
-| 0.60 | 1.22017 | 496.1 | 1.28468 | 556.7 |
-| 0.70 | 1.20869 | 486.9 | 1.27192 | 545.6 |
-| 0.80 | 1.18233 | 466.0 | 1.24222 | 519.9 |
-| 0.90 | 1.13847 | 428.5 | 1.19332 | 479.4 |
-| 1.00 | 1.11167 | 403.3 | 1.16279 | 454.4 |
-| 1.10 | 1.10344 | 396.6 | 1.15313 | 446.0 |
+| 0.10 | 1.22826 | 505.5 | 1.29584 | 566.3 |
+| 0.20 | 1.22771 | 505.0 | 1.29520 | 565.8 |
+| 0.30 | 1.22718 | 504.5 | 1.29459 | 565.3 |
+| 0.40 | 1.22667 | 504.1 | 1.29396 | 564.9 |
+| 0.50 | 1.22559 | 503.1 | 1.29205 | 563.4 |
+| 0.60 | 1.22019 | 498.5 | 1.28472 | 557.4 |
+| 0.70 | 1.20874 | 490.0 | 1.27196 | 546.7 |
+| 0.80 | 1.18263 | 470.5 | 1.24243 | 522.1 |
+| 0.90 | 1.13918 | 435.8 | 1.19379 | 483.3 |
+| 1.00 | 1.11199 | 412.0 | 1.16308 | 459.7 |
+| 1.10 | 1.10359 | 404.2 | 1.15324 | 451.7 |
 
 Calibrated code: 14. Checks against the extracted VCO:
-- band 1 trim 5 Vtune 0.60 code 16: extracted 1.24318 GHz 539.7 mV, model 1.23940 GHz 553.0 mV, error -0.303 % (amplitude +2.5 %)
-- band 1 trim 2 Vtune 1.10 code 14: extracted 1.15120 GHz 426.6 mV, model 1.15313 GHz 446.0 mV, error +0.167 % (amplitude +4.6 %)
+- band 1 trim 5 Vtune 0.60 code 16: extracted 1.24318 GHz 539.7 mV, model 1.23943 GHz 553.8 mV, error -0.301 % (amplitude +2.6 %)
+- band 1 trim 2 Vtune 1.10 code 14: extracted 1.15120 GHz 426.6 mV, model 1.15324 GHz 451.7 mV, error +0.176 % (amplitude +5.9 %)
 
-The held code's swing falls from 503 to 397 mV across band 0 and from 566 to
-446 mV across band 1, since the coil's parallel resistance rises with
-frequency (R_p = (2 pi f L)^2 / R_s). A swing of 400 to 600 mV is therefore kept only
-near the Vtune where the search ran: the radio should pulse `start` once the
-synthesiser has settled on its channel, and after each band or trim change.
+The held code's swing falls from 506 to 404 mV across band 0 and from 566 to
+452 mV across band 1, since the coil's parallel resistance rises with
+frequency (R_p = (2 pi f L)^2 / R_s). The model reads the swing 6 % high at
+the check at band 1, Vtune 1.1 V, so on the transistors the low end of band 0
+would sit near 380 mV, under the 400 mV of the calibrated-swing row. A swing
+of 400 to 600 mV is therefore kept only near the Vtune where the search ran:
+the radio should pulse `start` once the synthesiser has settled on its
+channel, and after each band or trim change.
 
 ## Phase noise
 
@@ -181,7 +224,16 @@ V0^2 / (2 R); I_T, the top source's current, and f_c, its flicker corner, from
 gamma g_mbias from the top source's noise at 2 f0 times the share that passes
 the filter capacitor into the pairs.
 
-LEESON_TABLE
+| corner | f0 (GHz) | swing (mV) | R (ohm) | Q | P_sig (dBm) | I_T (mA) | F | f_c (kHz) | L(1 MHz) (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2074 | 504.2 | 187.8 | 7.47 | -1.70 | 1.821 | 4.52 | 119 | -123.9 |
+| ss_hot | 1.1694 | 384.7 | 173.7 | 7.13 | -3.71 | 1.564 | 4.20 | 99 | -121.0 |
+| ss_cold | 1.1779 | 365.1 | 177.7 | 7.24 | -4.26 | 1.352 | 3.84 | 112 | -123.1 |
+| ff_cold | 1.2355 | 613.2 | 197.8 | 7.70 | -0.22 | 2.196 | 5.34 | 140 | -125.8 |
+
+(CI run at d6a150f, `S leeson --corner C`; extracted core, tank and DAC.)
+The stretch row (-120 dBc/Hz or better) is met at every corner by this
+estimate, with 1.0 dB to spare at ss_hot.
 
 The filter capacitor's credit is worth about 6 dB: counted without it, the
 top source's term makes F 16 to 21 and the estimate -115 to -120 dBc/Hz. The

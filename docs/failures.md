@@ -265,8 +265,10 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
 
 ## A finer Vtune grid did not bring the model nearer (model bench)
 - Seen: Vtune steps of 0.05 V in place of 0.1 V moved the worst error from
-  0.77 % (ff_cold) to 0.86 % (ss_hot, band 1 at Vtune 0.85 V) in
-  `S model --corner C`; the aim of 0.5 % is missed at three corners.
+  0.77 % (ff_cold) to 0.86 % (ss_hot, band 1 at Vtune 0.85 V) in scratch runs
+  of `S model --corner C`. With the core's drive grid from 0.1 V as well, the
+  CI run at d6a150f gives 0.60 / 0.77 / 0.44 / 0.78 % at tt / ss_hot /
+  ss_cold / ff_cold, so the aim of 0.5 % is missed at three corners.
 - Cause: the error is not the interpolation. It is largest where the
   varactor's C-V is steepest, which points at what the model leaves out: the
   tank's common mode also swings at 2f0, and the harmonics of the current

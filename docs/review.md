@@ -18,7 +18,7 @@ part that will answer it.
 | O1 | CML buffer has no headroom on the tank common mode | vco_buf AC-coupled, gates on its own 0.9 V bias; `S bias_op --corner ss_cold`: buffer tail V_DS 0.298 V mean, 0.214 V least over the cycle (>= 0.1 V); `S buf_lo --corner ss_cold`: 273 mV (246 least) | met at ss_cold |
 | O2 | noise and power asked for opposite mirror ratios | first cut: 196.0 pA/rtHz at tt with a ratio-2 mirror. Attempt 2 (R3 below): ratio 1, degenerated DAC units; `S noise --corner C`, 2026-12-25: 68.1 pA/rtHz at tt (extracted), power 7.97 mW at tt (`S cal --corner tt --samples 0`) | met: noise at every corner, power within 9 mW |
 | O3 | replica at ground, ithr can cut it off | first cut: replica sink carried I_bleed + ithr. Now the replica has its own sink (MSR) and ithr its own diode and mirror; `S pkdet_level --corner C`, 2026-12-25: replica 21.59 uA at tt, 20.86 at ss_cold, moving 4.6 to 10.2 nA for ithr 10 % low | met at every corner |
-| O4 | model from small-signal C-V against a large-signal VCO | model/vco_model.sv averages the tank's C-V over the swing at the common mode that the swing leaves, takes the core and loads from runs driven by a full sine, and applies the coil's series-R term; all at DAC code 16. `S model --corner C` against the extracted VCO at five Vtune points a band: MODEL_ERR (row model_freq, at most 1 %) | met at every corner; the aim of 0.5 % is not (docs/failures.md) |
+| O4 | model from small-signal C-V against a large-signal VCO | model/vco_model.sv averages the tank's C-V over the swing at the common mode that the swing leaves, takes the core and loads from runs driven by a full sine, and applies the coil's series-R term; all at DAC code 16. `S model --corner C` against the extracted VCO at five Vtune points a band: largest error 0.60 / 0.77 / 0.44 / 0.78 % at tt / ss_hot / ss_cold / ff_cold in the CI run at d6a150f (row model_freq, at most 1 %) | met at every corner; the aim of 0.5 % is not (docs/failures.md) |
 | O5 | 5T comparator fits neither its bias port nor the kit inverter | first cut: 35.6 dB, -12 mV at ss_hot. Now a two-stage OTA (R6 below) whose output balance sits at the kit inverter's trip; `S cmp_sweep --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-25: gain 44.2 / 42.4 / 43.8 / 45.7 dB | met: over 40 dB at every corner |
 
 ## Limits, errors and mode changes
@@ -29,7 +29,7 @@ part that will answer it.
 | L2 | amplitude budget cannot close with the kit's rppd | ithr of the V/R kind (R2 below); `S pkdet_level --corner C`, 2026-12-25: trip 501.1 / 487.7 / 485.0 / 514.7 mV at tt / ss_hot / ss_cold / ff_cold; in the macro see R2 | met at every corner |
 | L3 | tank common mode leaves no room for the stages hung on it | same fix as O1 and O3; `S bias_op --corner ss_cold` | met at ss_cold |
 | L4 | near-tie leaves the inverter mid-rail at the clock edge | the adc_bridge has one threshold (spice/sar_cal_dig.spice); cmp reaches only the bit under trial (rtl/sar_cal.sv); `S cmp_sweep`: hysteresis about 0.9 mV at tt. The logic bench (tests/sar_tb.sv, Verilator, around the model) draws cmp at random whenever the model's swing is within one LSB of the threshold, 48 runs (12 thresholds, 4 seeds): every search ends within one LSB of the ideal code, 35 of them one LSB off, `S sar_tb` (failures 0) | met |
-| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the swing's drift across both bands at the code found at band 0, Vtune 0.6 V, is a datasheet record from the model (`make model-records`), checked against one transistor run. At code 14 (found at band 0, Vtune 0.6 V, 496 mV) the swing runs from 503 to 397 mV across band 0 and from 566 to 446 mV across band 1 (model, `make model-records`, 2026-12-25); at band 1, Vtune 1.1 V the extracted VCO gives 426.6 mV where the model gives 446.0 | recorded in the datasheet, with the advice to pulse start once the synthesiser has settled |
+| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the swing's drift across both bands at the code found at band 0, Vtune 0.6 V, is a datasheet record from the model (`make model-records`), checked against one transistor run. At code 14 (found at band 0, Vtune 0.6 V, 498.5 mV) the swing runs from 506 to 404 mV across band 0 and from 566 to 452 mV across band 1 (model, `make model-records` from the tree of d6a150f, 2026-12-25); at band 1, Vtune 1.1 V the extracted VCO gives 426.6 mV where the model gives 451.7, so the low end of band 0 would be near 380 mV on the transistors | recorded in the datasheet, with the advice to pulse start once the synthesiser has settled; not a row |
 
 ## Budgets
 
@@ -60,7 +60,7 @@ part that will answer it.
 | R6 | the comparator had 29 to 36 dB and -12 mV of offset at ss_hot | two-stage OTA, 48u/0.5u PMOS input pair in weak inversion, output balance at the kit inverter's trip. `S cmp_sweep --corner C`: offset -0.51 / -0.27 / +0.01 / -0.81 mV, gain 44.2 / 42.4 / 43.8 / 45.7 dB, delay at one LSB (2.8 mV) of overdrive 15.3 to 20.9 ns at tt / ss_hot / ss_cold / ff_cold | met: under 3 mV and 25 ns at every corner |
 | R7 | three open behaviours of the bias | the detector is biased from iref's diode node, which is on in standby, so ithr always has a path (pkdet-ithr-off-state mended). The DAC's standby current (50.6 uA at tt, `S idac_dc --corner tt`) and its filter's charge at power-up (1.06 ms at tt, 1.69 ms at ss_cold to 1 % of the top current, `S idac_step --corner C`) are stated in the README's operating conditions | mended or stated |
 | R8 | four of six schematics typed out by Python | vco_pkdet, vco_cmp and vco_buf are drawn by hand in xschem; vco_idac alone is generated, by xschem/gen/idac.tcl (its title says so), and signoff's rebuilt check compares it with a fresh copy | done |
-| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run: 5032 s at b9958f6 (with the crossings running beside it for 25 minutes) and 78 minutes at 25ac84b, against the 30 minutes of the plan; the longest bench is tune, 631 to 769 s a corner | missed: listed as ci-time in signoff/pending |
+| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run: 7240 s at d6a150f (with the model, logic and Leeson benches, and three cores of other runs beside it for 67 minutes), 5032 s at b9958f6 and 78 minutes at 25ac84b, against the 30 minutes of the plan; the longest bench is tune, 1033 to 1259 s a corner under load | missed: listed as ci-time in signoff/pending |
 | P1 | a longer noise chain slows the loop and the start-up | ratio-1 mirror; three-cycle trials (R1); `S startup --corner ss_cold` with the three blocks extracted: 71.1 ns (limit 100); `S idac_step --corner C` (schematic): DAC settles to 1 % in 25.1 / 34.6 / 23.5 / 23.1 ns after a step down at tt / ss_hot / ss_cold / ff_cold | met |
 | P2 | the V/R threshold uncovers the comparator's and the replica's drifts | comparator offset under 1 mV (R6); replica on its own sink (O3); followers and replica 24u/0.6u, 14.4 um2 of gate each; 20 mismatch samples at ss_hot and ff_cold in `make crossings` | met; mismatch at the crossings in docs/crossings.md |
 | P3 | a search that ends low passes the settled-state check | the cal_bracket bench (its own d_cosim hold of the final code and the next, three trial times each) and row cal_bracketed, met at every corner (R1). The circuit fault planted for this issue is tests/faults/hold_cap_m10.patch (the hold capacitor ten times too large), caught by loop_settle at ss_hot (152.5 ns) and ss_cold (96.1 ns). The first cut's one-cycle trial, applied to a copy (TRIAL_CYCLES = 1 in rtl/sar_cal.sv), run once with `S cal_bracket --corner tt,ss_hot,ss_cold,ff_cold` on 2026-12-25: bracketed 0 at ss_hot (code 25, cmp 1 at the final code), 1 elsewhere; it is not a CI fault, since four more bracket runs would add some 13 minutes | met; the one-cycle case caught once, outside CI |
