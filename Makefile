@@ -173,7 +173,6 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) sar_flow --corner tt --out build/flow_run
 
 # Layout pictures of the drawn blocks and of the routed sar_cal
-PYTHON_EXE ?= python3
 SAR_GDS    := build/flow/orfs/results/ihp-sg13g2/sar_cal/base/6_final.gds
 layout-png: layout
 	@mkdir -p build/plots

@@ -118,7 +118,7 @@ proc logic_sources {band trim code} {
 }
 
 proc header {title} {
-    global root vdd
+    global vdd
     return "* $title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.param vdd=$vdd\nVdd VDD 0 $vdd\n"
 }
 

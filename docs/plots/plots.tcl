@@ -45,7 +45,7 @@ foreach corner $corners {
 # trim 2, Vtune 0.6 V), in Icarus
 set tb [file join $out amp_code.sv]
 set f [open $tb w]
-puts $f "module amp_code;\n  real f, a;\n  logic \[4:0\] code;\n  string params;"
+puts $f "module amp_code;\n  real f, a;\n  logic \[4:0\] code;"
 puts $f "  vco_model #(.PARAMS(\"params.txt\")) dut (.vtune(0.6), .band(1'b0), .trim(3'd2), .code(code), .en(1'b1), .f_hz(f), .amp_v(a));"
 puts $f "  initial begin\n    for (int c = 0; c < 32; c++) begin\n      code = c; #1;\n      \$display(\"%0d %.4f %.6f\", c, a * 1e3, f * 1e-9);\n    end\n    \$finish;\n  end\nendmodule"
 close $f
