@@ -78,7 +78,7 @@ let unit2 = onoise_n.xidacb.xmub.nsg13_lv_pmos^2 + onoise_n.xidacb.xmu0.nsg13_lv
 let res2 = onoise_n.xidacb.xrub.nr1^2 + onoise_n.xidacb.xru0.nr1^2 + onoise_n.xidacb.xru1.nr1^2 + onoise_n.xidacb.xru2.nr1^2 + onoise_n.xidacb.xru3.nr1^2 + onoise_n.xidacb.xru4.nr1^2
 let switch2 = onoise_n.xidacb.xmsb.nsg13_lv_pmos^2 + onoise_n.xidacb.xms0.nsg13_lv_pmos^2 + onoise_n.xidacb.xms1.nsg13_lv_pmos^2 + onoise_n.xidacb.xms2.nsg13_lv_pmos^2 + onoise_n.xidacb.xms3.nsg13_lv_pmos^2 + onoise_n.xidacb.xms4.nsg13_lv_pmos^2 + onoise_n.xidacb.xmdb.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd0.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd1.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd2.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd3.nsg13_lv_nmos^2 + onoise_n.xidacb.xmd4.nsg13_lv_nmos^2
 let leg2 = onoise_rrefb^2 + onoise_n.xidacb.xmref.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbs.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbq.nsg13_lv_pmos^2 + onoise_n.xidacb.xmbr.nsg13_lv_pmos^2 + onoise_n.xidacb.xmbt.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbu.nsg13_lv_nmos^2 + onoise_n.xidacb.xmbp.nsg13_lv_pmos^2 + onoise_n.xidacb.xmsr.nsg13_lv_pmos^2 + onoise_n.xidacb.xrbp1.nr1^2 + onoise_n.xidacb.xrbp2.nr1^2 + onoise_n.xidacb.xrbp3.nr1^2
-let filter2 = onoise_n.xidacb.xrf1.nr1^2 + onoise_n.xidacb.xrf2.nr1^2
+let filter2 = onoise_n.xidacb.xrf1.nr1^2
 * the core's share is the rest: its device names differ once it is extracted
 let idac2 = diode2 + fold2 + unit2 + res2 + switch2 + leg2 + filter2
 let share_top_pa = sqrt(onoise_spectrum^2 - idac2)*1e12

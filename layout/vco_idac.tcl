@@ -334,14 +334,14 @@ for {set k 0} {$k < 5} {incr k} {
 }
 lay $items
 
-# Replica resistors and the filter's rhigh, each RF in four straight pieces
+# Replica resistors and the filter's rhigh, RF1 in four straight pieces
 set items {
     {resistor RBP1 rppd 2 38 tbp rb1}
     {resistor RBP2 rppd 2 38 rb1 rb2}
     {resistor RBP3 rppd 2 38 rb2 sbp}
 }
-set chain {vbpd rf1a rf1b rf1c rf1 rf2a rf2b rf2c vbpf}
-for {set k 0} {$k < 8} {incr k} {
+set chain {vbpd rf1a rf1b rf1c vbpf}
+for {set k 0} {$k < 4} {incr k} {
     lappend items [list resistor RF$k rhigh 0.5 84.5 [lindex $chain $k] [lindex $chain [expr {$k + 1}]]]
 }
 lay $items

@@ -206,7 +206,7 @@ C {lab_pin.sym} 1420 730 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 700 2 0 {name=l145 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1420 700 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {DAC bias: the 20 uA reference is copied to the degenerated replica MBP through a sink MBU in weak inversion, because MBP's drain sits only about 0.2 V above VSS at 1.08 V and 125 C, where a copy of MREF's density would be in triode. These legs stay on while en is low so that the filter stays charged.} 0 980 0 0 0.3 0.3 {}
-T {Filter: about 2.0 Mohm of rhigh and 103 pF of cmim, a pole near 0.8 kHz. rhigh falls with temperature, so the drop that the units' gate leakage makes stays small at 125 C, and it carries no leakage of its own as MOS resistors do.} 0 1020 0 0 0.3 0.3 {}
+T {Filter: about 1.0 Mohm of rhigh and 103 pF of cmim, a pole near 1.5 kHz. rhigh falls with temperature, so the drop that the units' gate leakage makes stays small at 125 C, and it carries no leakage of its own as MOS resistors do.} 0 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MBS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -275,258 +275,255 @@ C {lab_pin.sym} -500 1170 0 0 {name=l199 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} -500 1230 0 0 {name=l200 sig_type=std_logic lab=sbp}
 C {sg13g2_pr/rhigh.sym} 700 1100 0 0 {name=RF1 w=0.5u l=338u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1070 0 0 {name=l202 sig_type=std_logic lab=vbpd}
-C {lab_pin.sym} 700 1130 0 0 {name=l203 sig_type=std_logic lab=rf1}
-C {sg13g2_pr/rhigh.sym} 950 1100 0 0 {name=RF2 w=0.5u l=338u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 950 1070 0 0 {name=l205 sig_type=std_logic lab=rf1}
-C {lab_pin.sym} 950 1130 0 0 {name=l206 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 700 1130 0 0 {name=l203 sig_type=std_logic lab=vbpf}
 C {sg13g2_pr/cap_cmim.sym} 700 1350 0 0 {name=CF1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1320 0 0 {name=l208 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 700 1380 0 0 {name=l209 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 1320 0 0 {name=l205 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 700 1380 0 0 {name=l206 sig_type=std_logic lab=VDD}
 T {CF1: 14 of 70u x 70u, referred to VDD so that the units' gate drive is held} 740 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 950 1350 0 0 {name=CF2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 950 1320 0 0 {name=l212 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 950 1380 0 0 {name=l213 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 950 1320 0 0 {name=l209 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 950 1380 0 0 {name=l210 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1200 1350 0 0 {name=CF3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1320 0 0 {name=l215 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1200 1380 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 1320 0 0 {name=l212 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1200 1380 0 0 {name=l213 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1450 1350 0 0 {name=CF4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 1320 0 0 {name=l218 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1450 1380 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1450 1320 0 0 {name=l215 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1450 1380 0 0 {name=l216 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1700 1350 0 0 {name=CF5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1320 0 0 {name=l221 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1700 1380 0 0 {name=l222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 1320 0 0 {name=l218 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1700 1380 0 0 {name=l219 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1950 1350 0 0 {name=CF6 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 1320 0 0 {name=l224 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1950 1380 0 0 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1950 1320 0 0 {name=l221 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1950 1380 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2200 1350 0 0 {name=CF7 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 1320 0 0 {name=l227 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 2200 1380 0 0 {name=l228 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2200 1320 0 0 {name=l224 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2200 1380 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2450 1350 0 0 {name=CF8 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 2450 1320 0 0 {name=l230 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 2450 1380 0 0 {name=l231 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2450 1320 0 0 {name=l227 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2450 1380 0 0 {name=l228 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=CF9 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 1320 0 0 {name=l233 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 2700 1380 0 0 {name=l234 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 1320 0 0 {name=l230 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2700 1380 0 0 {name=l231 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2950 1350 0 0 {name=CF10 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 2950 1320 0 0 {name=l236 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 2950 1380 0 0 {name=l237 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2950 1320 0 0 {name=l233 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2950 1380 0 0 {name=l234 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3200 1350 0 0 {name=CF11 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 1320 0 0 {name=l239 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3200 1380 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3200 1320 0 0 {name=l236 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 3200 1380 0 0 {name=l237 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3450 1350 0 0 {name=CF12 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 3450 1320 0 0 {name=l242 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3450 1380 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3450 1320 0 0 {name=l239 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 3450 1380 0 0 {name=l240 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3700 1350 0 0 {name=CF13 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 3700 1320 0 0 {name=l245 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3700 1380 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3700 1320 0 0 {name=l242 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 3700 1380 0 0 {name=l243 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3950 1350 0 0 {name=CF14 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 3950 1320 0 0 {name=l248 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3950 1380 0 0 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3950 1320 0 0 {name=l245 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 3950 1380 0 0 {name=l246 sig_type=std_logic lab=VDD}
 T {DAC: a unit is a PMOS W=13.2u L=0.5u over an rppd of 4.9 kohm, about 60 uA with 296 mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base 13.} 0 1620 0 0 0.3 0.3 {}
 T {Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back.} 0 1660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MSB l=0.13u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.96p ad=20.96p ps=117.24u pd=117.24u}
-C {lab_pin.sym} 20 1670 0 0 {name=l253 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1730 0 0 {name=l254 sig_type=std_logic lab=tB}
-C {lab_pin.sym} -20 1700 2 0 {name=l255 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 1700 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1670 0 0 {name=l250 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1730 0 0 {name=l251 sig_type=std_logic lab=tB}
+C {lab_pin.sym} -20 1700 2 0 {name=l252 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1700 0 0 {name=l253 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} -200 1800 0 0 {name=RUB w=26u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 1770 0 0 {name=l258 sig_type=std_logic lab=tB}
-C {lab_pin.sym} -200 1830 0 0 {name=l259 sig_type=std_logic lab=sB}
+C {lab_pin.sym} -200 1770 0 0 {name=l255 sig_type=std_logic lab=tB}
+C {lab_pin.sym} -200 1830 0 0 {name=l256 sig_type=std_logic lab=sB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MUB l=0.5u w=171.6u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=33.264p ad=33.264p ps=191.12u pd=191.12u}
-C {lab_pin.sym} 20 1870 0 0 {name=l261 sig_type=std_logic lab=sB}
-C {lab_pin.sym} 20 1930 0 0 {name=l262 sig_type=std_logic lab=fold}
-C {lab_pin.sym} -20 1900 2 0 {name=l263 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 20 1900 0 0 {name=l264 sig_type=std_logic lab=sB}
+C {lab_pin.sym} 20 1870 0 0 {name=l258 sig_type=std_logic lab=sB}
+C {lab_pin.sym} 20 1930 0 0 {name=l259 sig_type=std_logic lab=fold}
+C {lab_pin.sym} -20 1900 2 0 {name=l260 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 20 1900 0 0 {name=l261 sig_type=std_logic lab=sB}
 T {MUB: 13 units, on whenever en is high. Each bit has its own n-well tied to its sources: the body effect would add some 50 mV to the gate drive, and the replica's sink needs that headroom at 1.08 V and 125 C.} 60 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1900 0 0 {name=MDB l=0.13u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.42p ad=4.42p ps=26.68u pd=26.68u}
-C {lab_pin.sym} 270 1870 0 0 {name=l267 sig_type=std_logic lab=sB}
-C {lab_pin.sym} 270 1930 0 0 {name=l268 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 230 1900 2 0 {name=l269 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 270 1900 0 0 {name=l270 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 270 1870 0 0 {name=l264 sig_type=std_logic lab=sB}
+C {lab_pin.sym} 270 1930 0 0 {name=l265 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 230 1900 2 0 {name=l266 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 270 1900 0 0 {name=l267 sig_type=std_logic lab=VSS}
 T {MDB: ties an idle unit's source to its drain, so it stops at once instead of draining its source node into the fold for some 30 ns} 310 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1700 0 0 {name=MS0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 620 1670 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1730 0 0 {name=l274 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 580 1700 2 0 {name=l275 sig_type=std_logic lab=sw0}
-C {lab_pin.sym} 620 1700 0 0 {name=l276 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1670 0 0 {name=l270 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1730 0 0 {name=l271 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 580 1700 2 0 {name=l272 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 620 1700 0 0 {name=l273 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RU0 w=2u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1770 0 0 {name=l278 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 400 1830 0 0 {name=l279 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 400 1770 0 0 {name=l275 sig_type=std_logic lab=t0}
+C {lab_pin.sym} 400 1830 0 0 {name=l276 sig_type=std_logic lab=s0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MU0 l=0.5u w=13.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.168p ad=3.168p ps=19.04u pd=19.04u}
-C {lab_pin.sym} 620 1870 0 0 {name=l281 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 620 1930 0 0 {name=l282 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 580 1900 2 0 {name=l283 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 620 1900 0 0 {name=l284 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 620 1870 0 0 {name=l278 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 620 1930 0 0 {name=l279 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 580 1900 2 0 {name=l280 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 620 1900 0 0 {name=l281 sig_type=std_logic lab=s0}
 T {MU0: 1 unit} 660 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 1900 0 0 {name=MD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 870 1870 0 0 {name=l287 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 870 1930 0 0 {name=l288 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 830 1900 2 0 {name=l289 sig_type=std_logic lab=sw0}
-C {lab_pin.sym} 870 1900 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 1870 0 0 {name=l284 sig_type=std_logic lab=s0}
+C {lab_pin.sym} 870 1930 0 0 {name=l285 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 830 1900 2 0 {name=l286 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 870 1900 0 0 {name=l287 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1700 0 0 {name=MS1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
-C {lab_pin.sym} 1220 1670 0 0 {name=l292 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 1730 0 0 {name=l293 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1180 1700 2 0 {name=l294 sig_type=std_logic lab=sw1}
-C {lab_pin.sym} 1220 1700 0 0 {name=l295 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1670 0 0 {name=l289 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1730 0 0 {name=l290 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1180 1700 2 0 {name=l291 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 1220 1700 0 0 {name=l292 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RU1 w=4u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 1770 0 0 {name=l297 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1000 1830 0 0 {name=l298 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1000 1770 0 0 {name=l294 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 1000 1830 0 0 {name=l295 sig_type=std_logic lab=s1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MU1 l=0.5u w=26.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.336p ad=5.016p ps=38.08u pd=28.68u}
-C {lab_pin.sym} 1220 1870 0 0 {name=l300 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1220 1930 0 0 {name=l301 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1180 1900 2 0 {name=l302 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1220 1900 0 0 {name=l303 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1220 1870 0 0 {name=l297 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1220 1930 0 0 {name=l298 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1180 1900 2 0 {name=l299 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1220 1900 0 0 {name=l300 sig_type=std_logic lab=s1}
 T {MU1: 2 units} 1260 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1900 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1470 1870 0 0 {name=l306 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1470 1930 0 0 {name=l307 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1430 1900 2 0 {name=l308 sig_type=std_logic lab=sw1}
-C {lab_pin.sym} 1470 1900 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 1870 0 0 {name=l303 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1470 1930 0 0 {name=l304 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1430 1900 2 0 {name=l305 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 1470 1900 0 0 {name=l306 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1700 0 0 {name=MS2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
-C {lab_pin.sym} 1820 1670 0 0 {name=l311 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 1730 0 0 {name=l312 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1780 1700 2 0 {name=l313 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 1820 1700 0 0 {name=l314 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 1670 0 0 {name=l308 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 1730 0 0 {name=l309 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1780 1700 2 0 {name=l310 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 1820 1700 0 0 {name=l311 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RU2 w=8u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1770 0 0 {name=l316 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1600 1830 0 0 {name=l317 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1600 1770 0 0 {name=l313 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1600 1830 0 0 {name=l314 sig_type=std_logic lab=s2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MU2 l=0.5u w=52.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=11.352p ad=10.032p ps=66.76u pd=57.36u}
-C {lab_pin.sym} 1820 1870 0 0 {name=l319 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1820 1930 0 0 {name=l320 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1780 1900 2 0 {name=l321 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 1820 1900 0 0 {name=l322 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1820 1870 0 0 {name=l316 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1820 1930 0 0 {name=l317 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 1780 1900 2 0 {name=l318 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 1820 1900 0 0 {name=l319 sig_type=std_logic lab=s2}
 T {MU2: 4 units} 1860 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1900 0 0 {name=MD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2070 1870 0 0 {name=l325 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 2070 1930 0 0 {name=l326 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2030 1900 2 0 {name=l327 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 2070 1900 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2070 1870 0 0 {name=l322 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2070 1930 0 0 {name=l323 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2030 1900 2 0 {name=l324 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 2070 1900 0 0 {name=l325 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1700 0 0 {name=MS3 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=14.56p ad=12.16p ps=83.64u pd=67.04u}
-C {lab_pin.sym} 2420 1670 0 0 {name=l330 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 1730 0 0 {name=l331 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 2380 1700 2 0 {name=l332 sig_type=std_logic lab=sw3}
-C {lab_pin.sym} 2420 1700 0 0 {name=l333 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1670 0 0 {name=l327 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1730 0 0 {name=l328 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2380 1700 2 0 {name=l329 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 2420 1700 0 0 {name=l330 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RU3 w=16u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 1770 0 0 {name=l335 sig_type=std_logic lab=t3}
-C {lab_pin.sym} 2200 1830 0 0 {name=l336 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2200 1770 0 0 {name=l332 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 2200 1830 0 0 {name=l333 sig_type=std_logic lab=s3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1900 0 0 {name=MU3 l=0.5u w=105.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=21.384p ad=20.064p ps=124.12u pd=114.72u}
-C {lab_pin.sym} 2420 1870 0 0 {name=l338 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 2420 1930 0 0 {name=l339 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2380 1900 2 0 {name=l340 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 2420 1900 0 0 {name=l341 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2420 1870 0 0 {name=l335 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2420 1930 0 0 {name=l336 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2380 1900 2 0 {name=l337 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2420 1900 0 0 {name=l338 sig_type=std_logic lab=s3}
 T {MU3: 8 units} 2460 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 1900 0 0 {name=MD3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 2670 1870 0 0 {name=l344 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 2670 1930 0 0 {name=l345 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2630 1900 2 0 {name=l346 sig_type=std_logic lab=sw3}
-C {lab_pin.sym} 2670 1900 0 0 {name=l347 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2670 1870 0 0 {name=l341 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2670 1930 0 0 {name=l342 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2630 1900 2 0 {name=l343 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 2670 1900 0 0 {name=l344 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1700 0 0 {name=MS4 l=0.13u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=26.72p ad=24.32p ps=150.68u pd=134.08u}
-C {lab_pin.sym} 3020 1670 0 0 {name=l349 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 1730 0 0 {name=l350 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 2980 1700 2 0 {name=l351 sig_type=std_logic lab=sw4}
-C {lab_pin.sym} 3020 1700 0 0 {name=l352 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 1670 0 0 {name=l346 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 1730 0 0 {name=l347 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 2980 1700 2 0 {name=l348 sig_type=std_logic lab=sw4}
+C {lab_pin.sym} 3020 1700 0 0 {name=l349 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RU4 w=32u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 1770 0 0 {name=l354 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 2800 1830 0 0 {name=l355 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2800 1770 0 0 {name=l351 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 2800 1830 0 0 {name=l352 sig_type=std_logic lab=s4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MU4 l=0.5u w=211.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=41.448p ad=40.128p ps=238.84u pd=229.44u}
-C {lab_pin.sym} 3020 1870 0 0 {name=l357 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 3020 1930 0 0 {name=l358 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2980 1900 2 0 {name=l359 sig_type=std_logic lab=vbpf}
-C {lab_pin.sym} 3020 1900 0 0 {name=l360 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 3020 1870 0 0 {name=l354 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 3020 1930 0 0 {name=l355 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 2980 1900 2 0 {name=l356 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 3020 1900 0 0 {name=l357 sig_type=std_logic lab=s4}
 T {MU4: 16 units} 3060 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3250 1900 0 0 {name=MD4 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
-C {lab_pin.sym} 3270 1870 0 0 {name=l363 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 3270 1930 0 0 {name=l364 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 3230 1900 2 0 {name=l365 sig_type=std_logic lab=sw4}
-C {lab_pin.sym} 3270 1900 0 0 {name=l366 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3270 1870 0 0 {name=l360 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 3270 1930 0 0 {name=l361 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 3230 1900 2 0 {name=l362 sig_type=std_logic lab=sw4}
+C {lab_pin.sym} 3270 1900 0 0 {name=l363 sig_type=std_logic lab=VSS}
 T {Fold 1:1 into the vbp diode. The diode is two copies of the core's top source device, so the mirror ratio is 1 and the diode's noise reaches the output once.} 0 2070 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MF1 l=4u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=109.4p ad=106.4p ps=601.88u pd=581.28u}
-C {lab_pin.sym} 20 2120 0 0 {name=l369 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 20 2180 0 0 {name=l370 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 2150 2 0 {name=l371 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 20 2150 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2120 0 0 {name=l366 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 20 2180 0 0 {name=l367 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2150 2 0 {name=l368 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 20 2150 0 0 {name=l369 sig_type=std_logic lab=VSS}
 T {MF1: L long for flicker at 100 kHz. Its gate area sets the fold pole, about 3 ns.} 60 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2150 0 0 {name=MF2 l=4u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=109.4p ad=106.4p ps=601.88u pd=581.28u}
-C {lab_pin.sym} 720 2120 0 0 {name=l375 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 720 2180 0 0 {name=l376 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 2150 2 0 {name=l377 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 720 2150 0 0 {name=l378 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 2120 0 0 {name=l372 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 2180 0 0 {name=l373 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 2150 2 0 {name=l374 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 720 2150 0 0 {name=l375 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2150 0 0 {name=MVP1 l=2u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u}
-C {lab_pin.sym} 1420 2120 0 0 {name=l380 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 2180 0 0 {name=l381 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1380 2150 2 0 {name=l382 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1420 2150 0 0 {name=l383 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2120 0 0 {name=l377 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2180 0 0 {name=l378 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1380 2150 2 0 {name=l379 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1420 2150 0 0 {name=l380 sig_type=std_logic lab=VDD}
 T {MVP1: same as XMT1 and XMT2 in vco_core} 1460 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2150 0 0 {name=MVP2 l=2u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u}
-C {lab_pin.sym} 2120 2120 0 0 {name=l386 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 2180 0 0 {name=l387 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 2150 2 0 {name=l388 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 2150 0 0 {name=l389 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 2120 0 0 {name=l383 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 2180 0 0 {name=l384 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2080 2150 2 0 {name=l385 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2120 2150 0 0 {name=l386 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2150 0 0 {name=MVU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 2820 2120 0 0 {name=l391 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 2180 0 0 {name=l392 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2780 2150 2 0 {name=l393 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2820 2150 0 0 {name=l394 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 2120 0 0 {name=l388 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 2180 0 0 {name=l389 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2780 2150 2 0 {name=l390 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2820 2150 0 0 {name=l391 sig_type=std_logic lab=VDD}
 T {MVU: vbp to VDD while en is low} 2860 2130 0 0 0.2 0.2 {}
 T {Feed-forward: the switch drive of bit k steps vbp through 2^k cmim units of 17.5u x 17.5u, so vbp's own pole (some 7 ns) only has to close what is left. vbp moves by n kT/q per e-fold of current, so one size is short at 125 C and long at -40 C. It is set so that the down step settles in about the same time at ss_hot and at ss_cold.} 0 2370 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2450 0 0 {name=CFF0 model=cap_cmim w=17.5u l=17.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2420 0 0 {name=l398 sig_type=std_logic lab=sw0}
-C {lab_pin.sym} 0 2480 0 0 {name=l399 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 2420 0 0 {name=l395 sig_type=std_logic lab=sw0}
+C {lab_pin.sym} 0 2480 0 0 {name=l396 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 400 2450 0 0 {name=CFF1 model=cap_cmim w=17.5u l=35u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 2420 0 0 {name=l401 sig_type=std_logic lab=sw1}
-C {lab_pin.sym} 400 2480 0 0 {name=l402 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 400 2420 0 0 {name=l398 sig_type=std_logic lab=sw1}
+C {lab_pin.sym} 400 2480 0 0 {name=l399 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 800 2450 0 0 {name=CFF2 model=cap_cmim w=17.5u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 2420 0 0 {name=l404 sig_type=std_logic lab=sw2}
-C {lab_pin.sym} 800 2480 0 0 {name=l405 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 800 2420 0 0 {name=l401 sig_type=std_logic lab=sw2}
+C {lab_pin.sym} 800 2480 0 0 {name=l402 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 1200 2450 0 0 {name=CFF3 model=cap_cmim w=17.5u l=140u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2420 0 0 {name=l407 sig_type=std_logic lab=sw3}
-C {lab_pin.sym} 1200 2480 0 0 {name=l408 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1200 2420 0 0 {name=l404 sig_type=std_logic lab=sw3}
+C {lab_pin.sym} 1200 2480 0 0 {name=l405 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 1600 2450 0 0 {name=CFF4 model=cap_cmim w=17.5u l=280u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2420 0 0 {name=l410 sig_type=std_logic lab=sw4}
-C {lab_pin.sym} 1600 2480 0 0 {name=l411 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1600 2420 0 0 {name=l407 sig_type=std_logic lab=sw4}
+C {lab_pin.sym} 1600 2480 0 0 {name=l408 sig_type=std_logic lab=vbp}

@@ -6,7 +6,7 @@ array set P {
     nbase 13        ratio 3
     wsw 8   wd 1
     wf 560  lf 4    ngf 56
-    nr 2    rf_l 338    ncap 14 capw 70
+    nr 1    rf_l 338    ncap 14 capw 70
     ffw 17.5
 }
 foreach {name value} [lrange $argv 1 end] {
