@@ -73,12 +73,12 @@ build/cosim/bracket_cosim.so: benches/bracket_cosim.sv rtl/sar_cal.sv
 sim: netlists cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
 
-# What CI runs: the extractors' tests, the design review's own benches, then the
-# whole sign-off. Its last line is the verdict: only SIGNOFF PASS is signed off.
+# What CI runs: the extractors' tests, then the design review's own benches
+# beside the whole sign-off, so that the eight cores stay busy. The sign-off's
+# last line is the verdict: only SIGNOFF PASS is signed off.
 test: netlists cosim extracted
 	$(MAKE) unit
-	$(MAKE) review
-	$(MAKE) signoff
+	$(MAKE) -j2 review signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -119,12 +119,21 @@ review: netlists cosim extracted
 	done; \
 	exit $$status
 
+# The drawn blocks' configurations run beside the macro's, each into its own
+# log, printed once the macro's verdict is out.
 signoff: netlists cosim extracted
-	status=0; \
-	for config in $(CONFIG) $(DRAWN_BLOCKS:%=signoff/%.toml); do \
-	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run $$config || status=1; \
-	    sh tests/bench_times.sh build/signoff/$$name; \
+	@mkdir -p build/blocks; status=0; pids=""; \
+	for name in $(DRAWN_BLOCKS); do \
+	    $(SIGNOFF) run signoff/$$name.toml > build/blocks/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	sh tests/bench_times.sh build/signoff/$(basename $(notdir $(CONFIG))); \
+	set -- $(DRAWN_BLOCKS); \
+	for pid in $$pids; do \
+	    wait $$pid || status=1; \
+	    cat build/blocks/$$1.log; \
+	    sh tests/bench_times.sh build/signoff/$$1; \
+	    shift; \
 	done; \
 	exit $$status
 

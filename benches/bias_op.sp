@@ -31,6 +31,8 @@ XCLP lop 0 cparasitic c=40f
 XCLN lon 0 cparasitic c=40f
 Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)
 
+* KLU: the default solver's figures in less time (it breaks .noise, not .tran)
+.option klu
 .control
 save VDD xdut.xcore.top xdut.tail xdut.outp xdut.outn xdut.xbuf.tail xdut.xidac.fold xdut.vbp xdut.xpk.nrs xdut.vdet xdut.xcmp.tail xdut.vthr
 tran 10p 60n 0 10p

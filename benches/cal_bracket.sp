@@ -71,6 +71,10 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 * where gear gave 1.22885 GHz and +0.93 mV, against 1.23113 GHz and +0.61 mV
 * from gear at reltol 2e-5, in 264 s where gear took 476 s.
 .option method=trap
+* KLU and reltol 1e-3 (the header's 1e-4 is for gear): at tt the cal bench
+* gave the same code, amplitude (466.15 mV) and vthr - vdet within 0.02 mV as
+* the default solver at 1e-4, in 173 s where that took 441 s.
+.option klu reltol=1e-3
 .control
 save done sat finished cmp_final cmp_next d0 d1 d2 d3 d4 cmp clk VDD xdut.vdet xdut.vthr
 tran 20p 1950n 0 20p

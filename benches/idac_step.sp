@@ -69,6 +69,8 @@ XCORED VDD 0 VDD VDD vbpd VDD vco_core
 XWROUTED 0 VDD VDD vbpd VDD wl_core_routes
 Vsd xcored.top tophold 0
 
+* KLU: the default solver's figures in less time (it breaks .noise, not .tran)
+.option klu
 .control
 * top currents flow into the held node, so the sensors read them positive
 save i(vsa) i(vsb) i(vsc) i(vsd)

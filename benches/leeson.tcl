@@ -88,7 +88,7 @@ cd $dir
 run_deck swing "* leeson: the macro at code $code, static
 $head
 .include [file join $root benches refs.spice]
-.option method=trap
+.option method=trap klu reltol=1e-3
 Vdd VDD 0 $vdd
 XREF VDD iref ithr bench_refs
 Vtune vt_s 0 0.6

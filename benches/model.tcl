@@ -131,7 +131,7 @@ append rest_instance "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1\nXCLP lop 0 cparasitic 
 append rest_instance "Vpl outp outp_l 0\nVnl outn outn_l 0\n"
 
 set deck [header "model block run: core current at every DAC code"]
-append deck ".include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
+append deck ".option klu\n.include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
 append deck [logic_sources 0 0 0] $rest_instance
 # the coil closes outp to outn at DC
 append deck "Rcoil outp outn $coil_rs\n"
@@ -166,7 +166,7 @@ proc drive {a vcm} {
     incr drives
     set name [format "drive_%d" $drives]
     set deck [header "model block run: core and loads driven at $a V peak, common mode $vcm V"]
-    append deck ".include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
+    append deck ".option klu\n.include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
     append deck [logic_sources 0 0 $code] $rest_instance
     append deck "Vp outp 0 sin($vcm [expr {$a / 2}] 1.2g)\nVn outn 0 sin($vcm [expr {-$a / 2}] 1.2g)\n"
     append deck ".control\nset num_threads=1\ntran 2p [expr {8 * $period}] [expr {4 * $period}]\nlinearize\n"
@@ -324,7 +324,8 @@ proc oscillate {band trim vtune code} {
     global root
     set name [format "osc_b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
     set deck [header "model check: macro at band $band trim $trim Vtune $vtune code $code"]
-    append deck ".option method=trap\n"
+    # KLU and reltol 1e-3, as the tune bench
+    append deck ".option method=trap klu reltol=1e-3\n"
     append deck ".include [file join $root spice vco_top.spice]\n.include [file join $root benches refs.spice]\n"
     append deck "XREF VDD iref ithr bench_refs\nVtune vt_s 0 $vtune\nRtune vt_s vtune 1k\n"
     append deck [logic_sources $band $trim $code]

@@ -64,6 +64,8 @@ XCWN lon 0 cparasitic c=20f
 Inz xdut.outp xdut.outn dc 0 trrandom(2 20p 0 1.50u 0)
 
 * ---- Analysis -------------------------------------------------------------------
+* KLU, and reltol 1e-3 over the header's 1e-4, as the macro's startup bench
+.option klu reltol=1e-3
 .control
 save en xdut.outp xdut.outn
 tran 20p 150n 0 20p

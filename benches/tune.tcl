@@ -50,8 +50,9 @@ proc simulate {band trim code vtune stop {what freq}} {
     puts $f "* tune run $name"
     puts $f ".include $::env(SIGNOFF_HEADER)"
     puts $f ".include $::env(SIGNOFF_NETLIST)"
-    # trapezoidal, as the cal bench: closer in frequency than gear at reltol 1e-4
-    puts $f ".option method=trap"
+    # trapezoidal, as the cal bench: closer in frequency than gear at reltol 1e-4;
+    # KLU and reltol 1e-3 moved the band edges by at most 0.03 MHz at tt
+    puts $f ".option method=trap klu reltol=1e-3"
     puts $f ".include [file join $root spice vco_top.spice]"
     puts $f ".include [file join $root benches refs.spice]"
     puts $f "Vdd VDD 0 $vdd"
