@@ -55,7 +55,7 @@ XCWN lon 0 cparasitic c=20f
 * would force a breakpoint every 20 ps and triple the run time.
 Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
-* ---- Analysis: 1.15 us; done rises near 0.98 us with three-cycle trials ----------
+* ---- Analysis: 1.25 us; done rises near 1.08 us (six start cycles, three a trial) --
 * The figures are taken from 40 ns after done to the end. cmp_end and
 * vthr_minus_vdet_mv are the settled loop's state at the final code.
 * XSPICE devices make ngspice cut trtol from 7 to 1, which triples the steps of an
@@ -71,7 +71,7 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 .option klu reltol=1e-3
 .control
 save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 cmp clk VDD vdd#branch xdut.vdet xdut.vthr
-tran 20p 1150n 0 20p
+tran 20p 1250n 0 20p
 let t_done = -1
 meas tran t_done when v(done)=0.5 rise=1
 if t_done < 0
@@ -80,17 +80,17 @@ if t_done < 0
 end
 let t_from = t_done + 40n
 let pwr = -v(VDD)*vdd#branch
-meas tran p_w avg pwr from=$&t_from to=1150n
+meas tran p_w avg pwr from=$&t_from to=1250n
 let p_mw = p_w*1e3
 echo "p_mw = $&p_mw"
-meas tran done_v find v(done) at=1150n
-meas tran sat_v find v(sat) at=1150n
-meas tran d0_v find v(d0) at=1150n
-meas tran d1_v find v(d1) at=1150n
-meas tran d2_v find v(d2) at=1150n
-meas tran d3_v find v(d3) at=1150n
-meas tran d4_v find v(d4) at=1150n
-meas tran cmp_v find v(cmp) at=1150n
+meas tran done_v find v(done) at=1250n
+meas tran sat_v find v(sat) at=1250n
+meas tran d0_v find v(d0) at=1250n
+meas tran d1_v find v(d1) at=1250n
+meas tran d2_v find v(d2) at=1250n
+meas tran d3_v find v(d3) at=1250n
+meas tran d4_v find v(d4) at=1250n
+meas tran cmp_v find v(cmp) at=1250n
 let half = v(VDD)[0]/2
 let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt half) + 16*(d4_v gt half)
 let sat_bit = sat_v gt half
@@ -101,7 +101,7 @@ echo "cmp_end = $&cmp_end"
 * the detector's level against the threshold, averaged over the last 60 ns to
 * take out the 2.4 GHz ripple
 let vmargin = v(xdut.vthr) - v(xdut.vdet)
-meas tran vmargin_v avg vmargin from=1090n to=1150n
+meas tran vmargin_v avg vmargin from=1190n to=1250n
 let vthr_minus_vdet_mv = vmargin_v*1e3
 echo "vthr_minus_vdet_mv = $&vthr_minus_vdet_mv"
 * done, from the start of the run (en rises at 35 ns)

@@ -1,7 +1,7 @@
 camber-tune cal_bracket: the search of the cal bench, then its final code and the next held
 * The cal bench's macro and search. When done rises, the bench's own hold
 * (benches/bracket_cosim.sv in d_cosim, not product logic) takes the DAC code:
-* the final code for three trial times (300 ns), then the next code up for
+* the final code for three trial times (450 ns), then the next code up for
 * three more, sampling cmp at the end of each. bracketed = 1 when cmp reads 0
 * at the final code and 1 at the next, so the loop settled at that code
 * brackets the threshold.
@@ -65,7 +65,7 @@ XCWN lon 0 cparasitic c=20f
 
 Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 
-* ---- Analysis: done near 0.98 us, both holds over by 1.88 us ------------------------
+* ---- Analysis: done near 1.08 us, both holds over by 2.03 us ------------------------
 .option xtrtol=7
 * Trapezoidal integration: at tt it gave 1.23067 GHz and +0.44 mV of margin
 * where gear gave 1.22885 GHz and +0.93 mV, against 1.23113 GHz and +0.61 mV
@@ -77,21 +77,21 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 .option klu reltol=1e-3
 .control
 save done sat finished cmp_final cmp_next d0 d1 d2 d3 d4 cmp clk VDD xdut.vdet xdut.vthr
-tran 20p 1950n 0 20p
+tran 20p 2100n 0 20p
 let half = v(VDD)[0]/2
-meas tran fin_v find v(finished) at=1950n
+meas tran fin_v find v(finished) at=2100n
 if fin_v lt half
   echo "error: the hold never finished"
   quit 1
 end
-meas tran cf_v find v(cmp_final) at=1950n
-meas tran cn_v find v(cmp_next) at=1950n
+meas tran cf_v find v(cmp_final) at=2100n
+meas tran cn_v find v(cmp_next) at=2100n
 * the searched code: the held code before the next one is tried
-meas tran d0_v find v(d0) at=1200n
-meas tran d1_v find v(d1) at=1200n
-meas tran d2_v find v(d2) at=1200n
-meas tran d3_v find v(d3) at=1200n
-meas tran d4_v find v(d4) at=1200n
+meas tran d0_v find v(d0) at=1350n
+meas tran d1_v find v(d1) at=1350n
+meas tran d2_v find v(d2) at=1350n
+meas tran d3_v find v(d3) at=1350n
+meas tran d4_v find v(d4) at=1350n
 let code = (d0_v gt half) + 2*(d1_v gt half) + 4*(d2_v gt half) + 8*(d3_v gt half) + 16*(d4_v gt half)
 let cmp_at_code = cf_v gt half
 let cmp_at_next = cn_v gt half

@@ -3,9 +3,10 @@
 // A five-bit successive-approximation search of the top-current DAC code d
 // against the detector's comparator (cmp = 1: amplitude above the threshold,
 // so the bit under trial is cleared). On a rise of en, or a start pulse, the
-// code is held at 16 for START_CYCLES cycles while the oscillator starts, then
-// each bit from 4 down to 0 is set, left TRIAL_CYCLES cycles for the DAC,
-// tank, detector and comparator to settle, and decided on the last edge.
+// code is held at 16 for START_CYCLES cycles while the oscillator and the
+// detector settle, then each bit from 4 down to 0 is set, left TRIAL_CYCLES
+// cycles for the DAC, tank, detector and comparator to settle, and decided on
+// the last edge.
 // done is raised with the decision of bit 0; sat marks a search that ended
 // at 31 or 0, the only ways to reach a rail.
 
@@ -15,7 +16,11 @@ module sar_cal #(
     // the detector's last millivolt takes longer: at ss_hot a two-cycle trial
     // decided 1.4 mV short of the settled level and ended one LSB high.
     parameter int TRIAL_CYCLES = 3,
-    parameter int START_CYCLES = 3
+    // Six cycles (300 ns). The tank settles within 100 ns of en, but the
+    // detector's bias node takes the tank's common-mode step with an 80 ns
+    // time constant: after three cycles the first trial decided 1 mV from
+    // its settled level, and in one mismatch sample ended one LSB high.
+    parameter int START_CYCLES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,   // asynchronous, active low

@@ -18,7 +18,7 @@ module sar_tb #(
   localparam real PERIOD = 50.0;
   localparam real SETTLE = 40.0;
   localparam int TRIAL_CYCLES = 3;
-  localparam int START_CYCLES = 3;
+  localparam int START_CYCLES = 6;
   localparam int SEARCH_CYCLES = START_CYCLES + 4 * TRIAL_CYCLES;
   localparam int TIMEOUT_CYCLES = 200;
   localparam real VTUNE = 0.6;

@@ -39,7 +39,7 @@ set title "Calibration at tt: detector level, threshold and DAC code"
 set xlabel "time (ns)"
 set ylabel "level (mV)"
 set y2label "DAC code"
-set xrange [0:1150]
+set xrange [0:1250]
 set yrange [350:650]
 set y2range [0:32]
 set y2tics 0,4,32
