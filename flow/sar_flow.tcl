@@ -38,6 +38,11 @@ set reports $work/reports/ihp-sg13g2/sar_cal/$variant
 set logs $work/logs/ihp-sg13g2/sar_cal/$variant
 
 # flow
+# The stock flow's Makefile runs serially. A calling make's -j, handed down
+# in MAKEFLAGS (make -j2 in CI), made it lose a floorplan prerequisite.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+  unset -nocomplain ::env($name)
+}
 set flow_log $work/flow.log
 set started [clock seconds]
 set make_command [list make -C $work -f $env(FLOW_HOME)/Makefile \
