@@ -73,12 +73,12 @@ build/cosim/bracket_cosim.so: benches/bracket_cosim.sv rtl/sar_cal.sv
 sim: netlists cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
 
-# What CI runs: the extractors' tests, then the design review's own benches
-# beside the whole sign-off, so that the eight cores stay busy. The sign-off's
-# last line is the verdict: only SIGNOFF PASS is signed off.
+# What CI runs: the extractors' tests, then the whole sign-off with the design
+# review's own benches. The macro's verdict is the one that counts: only
+# SIGNOFF PASS is signed off.
 test: netlists cosim extracted
 	$(MAKE) unit
-	$(MAKE) -j2 review signoff
+	$(MAKE) signoff WITH_REVIEW=1
 
 unit:
 	tclsh tests/all.tcl
@@ -119,15 +119,22 @@ review: netlists cosim extracted
 	done; \
 	exit $$status
 
-# The drawn blocks' configurations run beside the macro's, each into its own
-# log, printed once the macro's verdict is out.
+# The macro's planted faults run two simulations at a time, so the drawn
+# blocks' configurations (and with WITH_REVIEW=1 the design review's benches)
+# start once the macro's run has reached its faults, or has ended. Their logs
+# print after the macro's verdict.
+MACRO      := $(basename $(notdir $(CONFIG)))
 signoff: netlists cosim extracted
-	@mkdir -p build/blocks; status=0; pids=""; \
+	@rm -rf build/blocks; mkdir -p build/blocks; status=0; \
+	$(SIGNOFF) run $(CONFIG) & macro=$$!; \
+	while kill -0 $$macro 2>/dev/null && [ ! -d build/signoff/$(MACRO)/faults ]; do sleep 5; done; \
+	pids=""; \
 	for name in $(DRAWN_BLOCKS); do \
 	    $(SIGNOFF) run signoff/$$name.toml > build/blocks/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	sh tests/bench_times.sh build/signoff/$(basename $(notdir $(CONFIG))); \
+	if [ -n "$(WITH_REVIEW)" ]; then make --no-print-directory review > build/blocks/review.log 2>&1 & review=$$!; fi; \
+	wait $$macro || status=1; \
+	sh tests/bench_times.sh build/signoff/$(MACRO); \
 	set -- $(DRAWN_BLOCKS); \
 	for pid in $$pids; do \
 	    wait $$pid || status=1; \
@@ -135,6 +142,10 @@ signoff: netlists cosim extracted
 	    sh tests/bench_times.sh build/signoff/$$1; \
 	    shift; \
 	done; \
+	if [ -n "$(WITH_REVIEW)" ]; then \
+	    wait $$review || status=1; \
+	    cat build/blocks/review.log; \
+	fi; \
 	exit $$status
 
 # The crossings: each block's shortest bench and the cal bench at the supply,
