@@ -100,13 +100,17 @@ REVIEW_RUNS := \
 	"noise_shares --corner tt,ff_cold --schematic" \
 	"sar_smoke --corner tt"
 
+# REVIEW_JOBS benches run at once, each with REVIEW_FLAGS (say -j 1).
+REVIEW_JOBS  ?= 12
+REVIEW_FLAGS ?=
 review: netlists cosim extracted
 	@rm -rf build/review; mkdir -p build/review; \
 	pids=""; n=0; \
 	for run in $(REVIEW_RUNS); do \
 	    n=$$((n + 1)); \
+	    while [ $$(jobs -rp | wc -l) -ge $(REVIEW_JOBS) ]; do sleep 1; done; \
 	    ( start=$$(date +%s); \
-	      $(SIGNOFF) sim $(CONFIG) $$run --out build/review/$$n > build/review/$$n.log 2>&1; rc=$$?; \
+	      $(SIGNOFF) sim $(CONFIG) $$run $(REVIEW_FLAGS) --out build/review/$$n > build/review/$$n.log 2>&1; rc=$$?; \
 	      echo "time: $$run: $$(( $$(date +%s) - start )) s" >> build/review/$$n.log; exit $$rc ) & \
 	    pids="$$pids $$!"; \
 	done; \
@@ -121,8 +125,11 @@ review: netlists cosim extracted
 
 # The macro's planted faults run two simulations at a time, so the drawn
 # blocks' configurations (and with WITH_REVIEW=1 the design review's benches)
-# start once the macro's run has reached its faults, or has ended. Their logs
-# print after the macro's verdict.
+# start once the macro's run has reached its faults, or has ended. They run at
+# a lower priority and one simulation each at a time, three review benches at
+# once, so that they fill the idle cores without slowing the faults and
+# without nearing signoff's 10-minute limit on a run. Their logs print after
+# the macro's verdict.
 MACRO      := $(basename $(notdir $(CONFIG)))
 signoff: netlists cosim extracted
 	@rm -rf build/blocks; mkdir -p build/blocks; status=0; \
@@ -130,9 +137,9 @@ signoff: netlists cosim extracted
 	while kill -0 $$macro 2>/dev/null && [ ! -d build/signoff/$(MACRO)/faults ]; do sleep 5; done; \
 	pids=""; \
 	for name in $(DRAWN_BLOCKS); do \
-	    $(SIGNOFF) run signoff/$$name.toml > build/blocks/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    nice -n 10 $(SIGNOFF) run -j 1 signoff/$$name.toml > build/blocks/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	if [ -n "$(WITH_REVIEW)" ]; then make --no-print-directory review > build/blocks/review.log 2>&1 & review=$$!; fi; \
+	if [ -n "$(WITH_REVIEW)" ]; then nice -n 10 make --no-print-directory review REVIEW_JOBS=3 REVIEW_FLAGS='-j 1' > build/blocks/review.log 2>&1 & review=$$!; fi; \
 	wait $$macro || status=1; \
 	sh tests/bench_times.sh build/signoff/$(MACRO); \
 	set -- $(DRAWN_BLOCKS); \

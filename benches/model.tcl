@@ -157,7 +157,9 @@ if {$vcm eq "" || ![::extract::is_number $vcm] || [llength $currents] != 96} {
 # The rest of the macro between two sine sources at 1.2 GHz. The common mode
 # is moved until the sources carry no mean common-mode current (the coil
 # carries none), by the secant method. From the last four cycles: the
-# fundamental's in-phase part gives G, its quadrature part C.
+# fundamental's in-phase part gives G, its quadrature part C. A 4 ps step
+# (208 points a cycle) moved err_pct at tt from 0.6049 to 0.6061 % against
+# 2 ps, in two thirds of the time.
 set period [expr {1 / 1.2e9}]
 set w [expr {2 * 3.14159265358979 * 1.2e9}]
 set drives 0
@@ -169,7 +171,7 @@ proc drive {a vcm} {
     append deck ".option klu\n.include [file join $dir vco_top_rest.spice]\n.include [file join $root benches refs.spice]\n"
     append deck [logic_sources 0 0 $code] $rest_instance
     append deck "Vp outp 0 sin($vcm [expr {$a / 2}] 1.2g)\nVn outn 0 sin($vcm [expr {-$a / 2}] 1.2g)\n"
-    append deck ".control\nset num_threads=1\ntran 2p [expr {8 * $period}] [expr {4 * $period}]\nlinearize\n"
+    append deck ".control\nset num_threads=1\ntran 4p [expr {8 * $period}] [expr {4 * $period}]\nlinearize\n"
     append deck "let itot = -(i(vp) - i(vn)) / 2\nlet iload = (i(vpl) - i(vnl)) / 2\nlet icm = -(i(vp) + i(vn))\n"
     append deck "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt itot iload icm\n.endc\n.end"
     run_deck $name $deck

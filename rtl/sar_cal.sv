@@ -17,9 +17,9 @@ module sar_cal #(
     // decided 1.4 mV short of the settled level and ended one LSB high.
     parameter int TRIAL_CYCLES = 3,
     // Six cycles (300 ns). The tank settles within 100 ns of en, but the
-    // detector's bias node takes the tank's common-mode step with an 80 ns
-    // time constant: after three cycles the first trial decided 1 mV from
-    // its settled level, and in one mismatch sample ended one LSB high.
+    // detector's bias node takes the tank's common-mode step with a time
+    // constant near 70 ns: after three cycles the first trial decided 1 mV
+    // from its settled level, and in one mismatch sample ended one LSB high.
     parameter int START_CYCLES = 6
 ) (
     input  logic       clk,
