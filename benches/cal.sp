@@ -69,9 +69,11 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 * gave the same code, amplitude (466.15 mV) and vthr - vdet within 0.02 mV as
 * the default solver at 1e-4, in 173 s where that took 441 s.
 .option klu reltol=1e-3
+* Steps of 25 ps (33 a cycle): against 20 ps the same code at every corner,
+* the amplitude 1.0 to 1.2 mV higher and vthr - vdet within 0.15 mV.
 .control
 save xdut.outp xdut.outn lop lon done sat d0 d1 d2 d3 d4 cmp clk VDD vdd#branch xdut.vdet xdut.vthr
-tran 20p 1250n 0 20p
+tran 25p 1250n 0 25p
 let t_done = -1
 meas tran t_done when v(done)=0.5 rise=1
 if t_done < 0

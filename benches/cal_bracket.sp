@@ -75,9 +75,11 @@ Ikick xdut.outp xdut.outn pulse(0 20u 36n 0.1n 0.1n 0.2n)
 * gave the same code, amplitude (466.15 mV) and vthr - vdet within 0.02 mV as
 * the default solver at 1e-4, in 173 s where that took 441 s.
 .option klu reltol=1e-3
+* Steps of 25 ps (33 a cycle): against 20 ps the same code at every corner,
+* the amplitude 1.0 to 1.2 mV higher and vthr - vdet within 0.15 mV.
 .control
 save done sat finished cmp_final cmp_next d0 d1 d2 d3 d4 cmp clk VDD xdut.vdet xdut.vthr
-tran 20p 2100n 0 20p
+tran 25p 2100n 0 25p
 let half = v(VDD)[0]/2
 meas tran fin_v find v(finished) at=2100n
 if fin_v lt half
