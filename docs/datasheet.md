@@ -52,9 +52,9 @@ sar_cal:
 | temperature | -40 to 125 C |
 | iref | 20 uA into the pin, on whenever VDD is |
 | ithr | 0.5 V across an rppd resistor 0.5 um wide and 96 um long (R_T's width), copied into the pin with at least 1 Mohm of output resistance. The threshold is then ithr R_T = 0.5 V R_T / R_ref, so the rppd sheet's spread cancels. An absolute current would move the calibrated swing with the sheet (up to 12 %) |
-| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 1.06 ms after iref starts at tt, 1.69 ms at ss_cold (`S idac_step --corner C`, schematic) |
+| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.86 ms at ss_cold (`S idac_step --corner C`, extracted DAC) |
 | reset | rst_n is released while en is low, when every register already holds its reset value (the flow times rst_n as a bound, not a synchronised release) |
-| clk | 20 MHz. A trial takes three cycles (150 ns); done rises 890 ns after en |
+| clk | 20 MHz. The code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns); done rises 1040 ns after en |
 | standby (en low) | 50.6 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search |
 
 `S` stands for `signoff sim signoff/vco.toml`, and C for each corner named.
@@ -68,39 +68,39 @@ the 20 fixed-seed mismatch samples at tt where the row says so. "Extracted"
 means vco_core, vco_tank and vco_idac from their layouts (C only), with the
 other blocks as schematics with junction areas and estimated wire loads.
 
-All figures are from the clean-clone CI run of 2026-12-25 at commit d6a150f
+All figures are from the clean-clone CI run of 2026-12-25 at commit 00b173a
 (`bash .ci/run`), except where a row names another run. Limits are the
 specification's; a row marked "own" is the project's.
 
 | figure | condition | min | tt | max | limit | source | bench |
 |---|---|---|---|---|---|---|---|
-| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0952 | 1.0992 | 1.1141 | <= 1.13 | extracted | `S tune --corner C` |
-| band 0, highest frequency (GHz) | as above | 1.2128 | 1.2271 | 1.2373 | >= 1.20 | extracted | `S tune --corner C` |
-| band 1, lowest frequency (GHz) | as above | 1.1533 | 1.1535 | 1.1739 | <= 1.19 | extracted | `S tune --corner C` |
-| band 1, highest frequency (GHz) | as above | 1.2854 | 1.2972 | 1.3178 | >= 1.27 | extracted | `S tune --corner C` |
+| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0952 | 1.0993 | 1.1141 | <= 1.13 | extracted | `S tune --corner C` |
+| band 0, highest frequency (GHz) | as above | 1.2128 | 1.2271 | 1.2372 | >= 1.20 | extracted | `S tune --corner C` |
+| band 1, lowest frequency (GHz) | as above | 1.1533 | 1.1535 | 1.1738 | <= 1.19 | extracted | `S tune --corner C` |
+| band 1, highest frequency (GHz) | as above | 1.2854 | 1.2971 | 1.3177 | >= 1.27 | extracted | `S tune --corner C` |
 | varactor swing (pF) | vco_tank, Vtune 0.1 to 1.1 V, 600 mV swing | 1.087 | 1.161 | 1.248 | >= 1.05 (own) | extracted | `S tank_cv --corner C` |
 | start-up time (ns) | en to 100 mV differential, DAC code 16 | 34.5 | 46.0 | 71.1 | <= 100 | extracted | `S startup --corner C` |
-| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 439.6 | 466.2 | 466.2 | 400 to 600 | extracted | `S cal --corner C` |
-| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 449.5 | | 482.2 | 400 to 600 | extracted | `S cal --corner tt --samples 20` |
+| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 441.3 | 467.2 | 467.2 | 400 to 600 | extracted | `S cal --corner C` |
+| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 437.5 | | 470.9 | 400 to 600 | extracted | `S cal --corner tt --samples 20` |
 | calibrated DAC code | as the calibrated swing | 7 (ff_cold) | 14 | 22 (ss_hot, ss_cold) | | extracted | `S cal --corner C` |
-| calibration time (ns) | en to done, 20 MHz clock | | 890 | | | extracted | `S cal --corner C` (the same at every corner) |
-| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 469.0 | 498.8 | 521.4 | >= 300 | extracted | `S cal --corner C` |
-| supply power (mW) | whole macro at the calibrated code | 7.03 | 7.97 | 8.14 | <= 9 at tt | extracted | `S cal --corner C` |
-| top source noise (pA/rtHz) | 100 kHz, DAC code 31 | 57.5 | 68.1 | 73.0 | <= 80 | extracted | `S noise --corner C` |
-| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.44 | 0.60 | 0.78 | <= 1 | model | `S model --corner C` |
-| phase noise at 1 MHz (dBc/Hz) | DAC code 16, band 0, trim 3, Vtune 0.6 V | -125.8 | -123.9 | -121.0 | <= -120 (stretch) | estimate | `S leeson --corner C` |
-| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 16, 16 to 8, 8 to 0 | 6.6 | 14.9 | 51.9 | <= 90 (own) | extracted | `S loop_step --corner C` |
+| calibration time (ns) | en to done, 20 MHz clock | | 1040 | | | extracted | `S cal --corner C` (the same at every corner) |
+| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 469.5 | 499.5 | 527.6 | >= 300 | extracted | `S cal --corner C` |
+| supply power (mW) | whole macro at the calibrated code | 7.06 | 7.97 | 8.13 | <= 9 at tt | extracted | `S cal --corner C` |
+| top source noise (pA/rtHz) | 100 kHz, DAC code 31 | 58.1 | 69.9 | 76.4 | <= 80 | extracted | `S noise --corner C` |
+| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.44 | 0.61 | 0.77 | <= 1 | model | `S model --corner C` |
+| phase noise at 1 MHz (dBc/Hz) | DAC code 16, band 0, trim 3, Vtune 0.6 V | -125.7 | -123.9 | -120.95 | <= -120 (stretch) | estimate | `S leeson --corner C` |
+| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 16, 16 to 8, 8 to 0 | 14.2 | 14.2 | 61.1 | <= 90 (own) | extracted | `S loop_step --corner C` |
 | settled cmp at the calibrated code | every corner and the 20 samples | 0 | 0 | 0 | 0 (own) | extracted | `S cal --corner C` |
 | search bracketed (0 at the code, 1 at the next) | every corner | 1 | 1 | 1 | 1 (own) | extracted | `S cal_bracket --corner C` |
 | logic bench failures | 53 cases around the model: near ties, stuck cmp, reset before en, en toggled, start mid-search | | 0 | | 0 | model | `S sar_tb` |
 | unknown outputs after reset | Icarus, inputs unknown until reset | | 0 | | 0 | RTL | `S sar_reset` |
-| sar_cal setup slack (ns) | routed, 50 ns clock, 5 % derate: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty | 9.098 (slow) | | 9.623 (fast) | >= 0 | routed layout | `S sar_flow` |
-| sar_cal hold slack (ns) | as above | 0.127 (fast) | | 0.377 (slow) | >= 0 | routed layout | `S sar_flow` |
+| sar_cal setup slack (ns) | routed, 50 ns clock, 5 % derate: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty | 8.683 (slow) | | 9.442 (fast) | >= 0 | routed layout | `S sar_flow` |
+| sar_cal hold slack (ns) | as above | 0.136 (fast) | | 0.396 (slow) | >= 0 | routed layout | `S sar_flow` |
 | sar_cal routing and antenna violations | | | 0 | | 0 | routed layout | `S sar_flow` |
 
-Block areas: vco_core 35867 um2, vco_tank 20102 um2, vco_idac 342244 um2
+Block areas: vco_core 35867 um2, vco_tank 20102 um2, vco_idac 339743 um2
 (Magic, `signoff run signoff/BLOCK.toml`), and sar_cal 103.5 um x 103.5 um
-with 1611 um2 of cells (ORFS, `S sar_flow`). Standby current with en low:
+with 1731 um2 of cells (ORFS, `S sar_flow`). Standby current with en low:
 50.6 uA in the DAC's bias legs (`S idac_dc --corner tt`) and 71.5 uA in the
 detector (`S pkdet_level --corner tt`), schematic.
 
@@ -127,9 +127,9 @@ code 30.
 ![One calibration at tt](cal_tt.png)
 
 One calibration at tt: the detector's level vdet against the threshold vthr,
-the comparator and the DAC code. The code starts at 16, each bit is tried for
-three clock cycles, and the search ends one code under the threshold's
-crossing.
+the comparator and the DAC code. The code is held at 16 for six clock
+cycles, each bit is then tried for three, and the search ends one code under
+the threshold's crossing.
 
 ![Noise shares](noise_shares.png)
 
@@ -141,7 +141,7 @@ Layouts: ![vco_core](vco_core_layout.png) ![vco_tank](vco_tank_layout.png)
 
 The curves are generated by `docs/plots/plots.tcl` with gnuplot
 (`docs/plots/datasheet.gp`, `make datasheet`) from the run named in each
-plot's footer, here the clean-clone CI run at d6a150f. The layout pictures
+plot's footer, here the clean-clone CI run at 00b173a. The layout pictures
 are generated by `make layout-png` (KLayout through
 `docs/plots/layout_png.py`, captioned by `docs/plots/layout.gp`) from the
 layout scripts' GDS and the flow's routed sar_cal.
@@ -151,29 +151,29 @@ layout scripts' GDS and the flow's routed sar_cal.
 Records too long for CI come from the model at tt, each checked against one
 run of the extracted VCO. The tables below are generated by
 `docs/plots/records.tcl` from the log of `make model-records`, run on
-2026-12-25 from the tree of commit d6a150f; the model's parameters come from
+2026-12-25 from the tree of commit 00b173a; the model's parameters come from
 that run's own block runs at tt.
 
 Frequency (GHz) against Vtune at every trim code, DAC code 16:
 
 | band | trim | 0.10 V | 0.35 V | 0.60 V | 0.85 V | 1.10 V |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 1.25563 | 1.25421 | 1.24548 | 1.18419 | 1.12438 |
-| 0 | 1 | 1.24143 | 1.24006 | 1.23185 | 1.17208 | 1.11392 |
-| 0 | 2 | 1.22742 | 1.22609 | 1.21848 | 1.16023 | 1.10349 |
-| 0 | 3 | 1.21412 | 1.21284 | 1.20570 | 1.14896 | 1.09359 |
-| 0 | 4 | 1.20080 | 1.19956 | 1.19305 | 1.13763 | 1.08351 |
-| 0 | 5 | 1.18833 | 1.18712 | 1.18099 | 1.12699 | 1.07412 |
-| 0 | 6 | 1.17588 | 1.17468 | 1.16899 | 1.11647 | 1.06476 |
-| 0 | 7 | 1.16397 | 1.16281 | 1.15751 | 1.10641 | 1.05576 |
-| 1 | 0 | 1.32752 | 1.32587 | 1.31428 | 1.24700 | 1.17693 |
-| 1 | 1 | 1.31107 | 1.30949 | 1.29849 | 1.23273 | 1.16502 |
-| 1 | 2 | 1.29496 | 1.29341 | 1.28293 | 1.21848 | 1.15314 |
-| 1 | 3 | 1.27943 | 1.27793 | 1.26806 | 1.20511 | 1.14189 |
-| 1 | 4 | 1.26382 | 1.26238 | 1.25331 | 1.19134 | 1.13040 |
-| 1 | 5 | 1.24935 | 1.24796 | 1.23943 | 1.17878 | 1.11978 |
-| 1 | 6 | 1.23513 | 1.23378 | 1.22586 | 1.16675 | 1.10923 |
-| 1 | 7 | 1.22159 | 1.22028 | 1.21285 | 1.15530 | 1.09918 |
+| 0 | 0 | 1.25560 | 1.25418 | 1.24544 | 1.18428 | 1.12439 |
+| 0 | 1 | 1.24140 | 1.24003 | 1.23181 | 1.17212 | 1.11394 |
+| 0 | 2 | 1.22739 | 1.22607 | 1.21844 | 1.16027 | 1.10351 |
+| 0 | 3 | 1.21410 | 1.21282 | 1.20566 | 1.14900 | 1.09361 |
+| 0 | 4 | 1.20079 | 1.19954 | 1.19301 | 1.13767 | 1.08352 |
+| 0 | 5 | 1.18832 | 1.18711 | 1.18098 | 1.12703 | 1.07413 |
+| 0 | 6 | 1.17589 | 1.17470 | 1.16898 | 1.11651 | 1.06478 |
+| 0 | 7 | 1.16398 | 1.16282 | 1.15750 | 1.10644 | 1.05579 |
+| 1 | 0 | 1.32744 | 1.32580 | 1.31420 | 1.24707 | 1.17693 |
+| 1 | 1 | 1.31100 | 1.30942 | 1.29841 | 1.23281 | 1.16504 |
+| 1 | 2 | 1.29492 | 1.29337 | 1.28287 | 1.21856 | 1.15316 |
+| 1 | 3 | 1.27939 | 1.27790 | 1.26801 | 1.20519 | 1.14191 |
+| 1 | 4 | 1.26379 | 1.26235 | 1.25327 | 1.19143 | 1.13041 |
+| 1 | 5 | 1.24932 | 1.24793 | 1.23939 | 1.17887 | 1.11980 |
+| 1 | 6 | 1.23510 | 1.23375 | 1.22582 | 1.16680 | 1.10924 |
+| 1 | 7 | 1.22157 | 1.22026 | 1.21281 | 1.15533 | 1.09919 |
 
 The calibrated swing's drift (design review L5): the search's code at band 0,
 trim 2, Vtune 0.6 V against a 500 mV threshold (code 14), then held while
@@ -181,24 +181,24 @@ Vtune sweeps both bands at trim 2:
 
 | Vtune (V) | band 0 (GHz) | band 0 swing (mV) | band 1 (GHz) | band 1 swing (mV) |
 |---|---|---|---|---|
-| 0.10 | 1.22826 | 505.5 | 1.29584 | 566.3 |
-| 0.20 | 1.22771 | 505.0 | 1.29520 | 565.8 |
-| 0.30 | 1.22718 | 504.5 | 1.29459 | 565.3 |
-| 0.40 | 1.22667 | 504.1 | 1.29396 | 564.9 |
-| 0.50 | 1.22559 | 503.1 | 1.29205 | 563.4 |
-| 0.60 | 1.22019 | 498.5 | 1.28472 | 557.4 |
-| 0.70 | 1.20874 | 490.0 | 1.27196 | 546.7 |
-| 0.80 | 1.18263 | 470.5 | 1.24243 | 522.1 |
-| 0.90 | 1.13918 | 435.8 | 1.19379 | 483.3 |
-| 1.00 | 1.11199 | 412.0 | 1.16308 | 459.7 |
-| 1.10 | 1.10359 | 404.2 | 1.15324 | 451.7 |
+| 0.10 | 1.22824 | 506.7 | 1.29581 | 567.4 |
+| 0.20 | 1.22769 | 506.3 | 1.29517 | 566.9 |
+| 0.30 | 1.22717 | 505.8 | 1.29456 | 566.5 |
+| 0.40 | 1.22666 | 505.3 | 1.29393 | 566.0 |
+| 0.50 | 1.22557 | 504.3 | 1.29201 | 564.5 |
+| 0.60 | 1.22018 | 499.5 | 1.28467 | 558.5 |
+| 0.70 | 1.20873 | 490.9 | 1.27193 | 547.9 |
+| 0.80 | 1.18265 | 471.5 | 1.24248 | 523.4 |
+| 0.90 | 1.13924 | 436.9 | 1.19385 | 484.3 |
+| 1.00 | 1.11202 | 413.0 | 1.16311 | 460.7 |
+| 1.10 | 1.10360 | 405.2 | 1.15325 | 452.7 |
 
 Calibrated code: 14. Checks against the extracted VCO:
-- band 1 trim 5 Vtune 0.60 code 16: extracted 1.24318 GHz 539.7 mV, model 1.23943 GHz 553.8 mV, error -0.301 % (amplitude +2.6 %)
-- band 1 trim 2 Vtune 1.10 code 14: extracted 1.15120 GHz 426.6 mV, model 1.15324 GHz 451.7 mV, error +0.176 % (amplitude +5.9 %)
+- band 1 trim 5 Vtune 0.60 code 16: extracted 1.24312 GHz 540.3 mV, model 1.23939 GHz 555.0 mV, error -0.301 % (amplitude +2.7 %)
+- band 1 trim 2 Vtune 1.10 code 14: extracted 1.15121 GHz 427.2 mV, model 1.15325 GHz 452.7 mV, error +0.177 % (amplitude +6.0 %)
 
-The held code's swing falls from 506 to 404 mV across band 0 and from 566 to
-452 mV across band 1, since the coil's parallel resistance rises with
+The held code's swing falls from 507 to 405 mV across band 0 and from 567 to
+453 mV across band 1, since the coil's parallel resistance rises with
 frequency (R_p = (2 pi f L)^2 / R_s). The model reads the swing 6 % high at
 the check at band 1, Vtune 1.1 V, so on the transistors the low end of band 0
 would sit near 380 mV, under the 400 mV of the calibrated-swing row. A swing
@@ -226,14 +226,14 @@ the filter capacitor into the pairs.
 
 | corner | f0 (GHz) | swing (mV) | R (ohm) | Q | P_sig (dBm) | I_T (mA) | F | f_c (kHz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2074 | 504.2 | 187.8 | 7.47 | -1.70 | 1.821 | 4.52 | 119 | -123.9 |
-| ss_hot | 1.1694 | 384.7 | 173.7 | 7.13 | -3.71 | 1.564 | 4.20 | 99 | -121.0 |
-| ss_cold | 1.1779 | 365.1 | 177.7 | 7.24 | -4.26 | 1.352 | 3.84 | 112 | -123.1 |
-| ff_cold | 1.2355 | 613.2 | 197.8 | 7.70 | -0.22 | 2.196 | 5.34 | 140 | -125.8 |
+| tt | 1.2073 | 504.8 | 187.8 | 7.47 | -1.68 | 1.823 | 4.52 | 129 | -123.9 |
+| ss_hot | 1.1694 | 385.0 | 173.7 | 7.13 | -3.70 | 1.565 | 4.20 | 103 | -120.95 |
+| ss_cold | 1.1779 | 365.4 | 177.7 | 7.24 | -4.25 | 1.352 | 3.84 | 115 | -123.1 |
+| ff_cold | 1.2353 | 613.9 | 197.8 | 7.69 | -0.21 | 2.201 | 5.34 | 158 | -125.7 |
 
-(CI run at d6a150f, `S leeson --corner C`; extracted core, tank and DAC.)
+(CI run at 00b173a, `S leeson --corner C`; extracted core, tank and DAC.)
 The stretch row (-120 dBc/Hz or better) is met at every corner by this
-estimate, with 1.0 dB to spare at ss_hot.
+estimate, with 0.95 dB to spare at ss_hot.
 
 The filter capacitor's credit is worth about 6 dB: counted without it, the
 top source's term makes F 16 to 21 and the estimate -115 to -120 dBc/Hz. The

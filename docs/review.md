@@ -18,7 +18,7 @@ part that will answer it.
 | O1 | CML buffer has no headroom on the tank common mode | vco_buf AC-coupled, gates on its own 0.9 V bias; `S bias_op --corner ss_cold`: buffer tail V_DS 0.298 V mean, 0.214 V least over the cycle (>= 0.1 V); `S buf_lo --corner ss_cold`: 273 mV (246 least) | met at ss_cold |
 | O2 | noise and power asked for opposite mirror ratios | first cut: 196.0 pA/rtHz at tt with a ratio-2 mirror. Attempt 2 (R3 below): ratio 1, degenerated DAC units; `S noise --corner C`, 2026-12-25: 68.1 pA/rtHz at tt (extracted), power 7.97 mW at tt (`S cal --corner tt --samples 0`) | met: noise at every corner, power within 9 mW |
 | O3 | replica at ground, ithr can cut it off | first cut: replica sink carried I_bleed + ithr. Now the replica has its own sink (MSR) and ithr its own diode and mirror; `S pkdet_level --corner C`, 2026-12-25: replica 21.59 uA at tt, 20.86 at ss_cold, moving 4.6 to 10.2 nA for ithr 10 % low | met at every corner |
-| O4 | model from small-signal C-V against a large-signal VCO | model/vco_model.sv averages the tank's C-V over the swing at the common mode that the swing leaves, takes the core and loads from runs driven by a full sine, and applies the coil's series-R term; all at DAC code 16. `S model --corner C` against the extracted VCO at five Vtune points a band: largest error 0.60 / 0.77 / 0.44 / 0.78 % at tt / ss_hot / ss_cold / ff_cold in the CI run at d6a150f (row model_freq, at most 1 %) | met at every corner; the aim of 0.5 % is not (docs/failures.md) |
+| O4 | model from small-signal C-V against a large-signal VCO | model/vco_model.sv averages the tank's C-V over the swing at the common mode that the swing leaves, takes the core and loads from runs driven by a full sine, and applies the coil's series-R term; all at DAC code 16. `S model --corner C` against the extracted VCO at five Vtune points a band: largest error 0.61 / 0.77 / 0.44 / 0.77 % at tt / ss_hot / ss_cold / ff_cold in the CI run at 00b173a (row model_freq, at most 1 %) | met at every corner; the aim of 0.5 % is not (docs/failures.md) |
 | O5 | 5T comparator fits neither its bias port nor the kit inverter | first cut: 35.6 dB, -12 mV at ss_hot. Now a two-stage OTA (R6 below) whose output balance sits at the kit inverter's trip; `S cmp_sweep --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-25: gain 44.2 / 42.4 / 43.8 / 45.7 dB | met: over 40 dB at every corner |
 
 ## Limits, errors and mode changes
@@ -29,7 +29,7 @@ part that will answer it.
 | L2 | amplitude budget cannot close with the kit's rppd | ithr of the V/R kind (R2 below); `S pkdet_level --corner C`, 2026-12-25: trip 501.1 / 487.7 / 485.0 / 514.7 mV at tt / ss_hot / ss_cold / ff_cold; in the macro see R2 | met at every corner |
 | L3 | tank common mode leaves no room for the stages hung on it | same fix as O1 and O3; `S bias_op --corner ss_cold` | met at ss_cold |
 | L4 | near-tie leaves the inverter mid-rail at the clock edge | the adc_bridge has one threshold (spice/sar_cal_dig.spice); cmp reaches only the bit under trial (rtl/sar_cal.sv); `S cmp_sweep`: hysteresis about 0.9 mV at tt. The logic bench (tests/sar_tb.sv, Verilator, around the model) draws cmp at random whenever the model's swing is within one LSB of the threshold, 48 runs (12 thresholds, 4 seeds): every search ends within one LSB of the ideal code, 35 of them one LSB off, `S sar_tb` (failures 0) | met |
-| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the swing's drift across both bands at the code found at band 0, Vtune 0.6 V, is a datasheet record from the model (`make model-records`), checked against one transistor run. At code 14 (found at band 0, Vtune 0.6 V, 498.5 mV) the swing runs from 506 to 404 mV across band 0 and from 566 to 452 mV across band 1 (model, `make model-records` from the tree of d6a150f, 2026-12-25); at band 1, Vtune 1.1 V the extracted VCO gives 426.6 mV where the model gives 451.7, so the low end of band 0 would be near 380 mV on the transistors | recorded in the datasheet, with the advice to pulse start once the synthesiser has settled; not a row |
+| L5 | the calibration holds at one frequency | cal bench names its condition (band 0, Vtune 0.6 V); `start` restarts the search after a band or trim change (rtl/sar_cal.sv); the swing's drift across both bands at the code found at band 0, Vtune 0.6 V, is a datasheet record from the model (`make model-records`), checked against one transistor run. At code 14 (found at band 0, Vtune 0.6 V, 499.5 mV) the swing runs from 507 to 405 mV across band 0 and from 567 to 453 mV across band 1 (model, `make model-records` from the tree of 00b173a, 2026-12-25); at band 1, Vtune 1.1 V the extracted VCO gives 427.2 mV where the model gives 452.7, so the low end of band 0 would be near 380 mV on the transistors | recorded in the datasheet, with the advice to pulse start once the synthesiser has settled; not a row |
 
 ## Budgets
 
@@ -39,7 +39,7 @@ part that will answer it.
 | B2 | DAC-and-mirror power broke the noise share | as O2: mirror ratio 1, no RC on vbp; the shares are printed by `S noise_shares --corner tt --schematic` | met, as O2 |
 | B3 | a model from small-signal C-V cannot hold 1 % | the model: f = f0 sqrt(1 - 1/Q^2) with the swing-averaged C_eff, as O4 | met, as O4 |
 | B4 | the rppd term is +62/-55 mV, not +-55 | ithr of the V/R kind removes the rppd term (R2 below) | met, as L2 |
-| B5 | CI did not fit 30 minutes | first cut: 712 s. With three-cycle trials, the bracket and loop-step benches and three drawn blocks: see R9 below | missed, see R9 |
+| B5 | CI did not fit 30 minutes | first cut: 712 s. With three-cycle trials, the bracket and loop-step benches and three drawn blocks it grew to 121 minutes; see R9 for the four attempts that brought it to 25.8 minutes | met, see R9 |
 
 ## Second review of the plan (cases)
 
@@ -52,17 +52,17 @@ part that will answer it.
 
 | # | finding (short) | fix, test or run | status |
 |---|---|---|---|
-| R1 | the search decided on a stale comparator | sar_cal spends TRIAL_CYCLES = 3 cycles (150 ns) a trial: two were tried first and left a near tie at ss_hot one LSB high (docs/failures.md). `S loop_step --corner C` (steps 16 to 24, 24 to 16, 16 to 8, 8 to 0): settled cmp after 14.9 ns at tt, 51.8 at ss_hot, 51.9 at ss_cold, 6.6 at ff_cold in the CI run at b9958f6 (row loop_settle, at most 90; row loop_crossed, at least one step that moves cmp). `S cal --corner C --samples 0`: cmp_end 0 at every corner (row cal_settled); `S cal_bracket --corner C`: bracketed 1 at every corner (row cal_bracketed) | met at every corner; the mismatch run is CI's |
+| R1 | the search decided on a stale comparator | sar_cal spends TRIAL_CYCLES = 3 cycles (150 ns) a trial: two were tried first and left a near tie at ss_hot one LSB high (docs/failures.md). It holds code 16 for START_CYCLES = 6 cycles after en, since with three the first trial decided on a detector still settling from the tank's common-mode step, and one mismatch sample ended one LSB high with cmp_end 1 (docs/failures.md). `S loop_step --corner C` (steps 16 to 24, 24 to 16, 16 to 8, 8 to 0): settled cmp after 14.2 ns at tt, 56.7 at ss_hot, 61.1 at ss_cold, 50.0 at ff_cold in the CI run at 00b173a (row loop_settle, at most 90; row loop_crossed, at least one step that moves cmp); at ff_cold the step 16 to 8 now crosses the threshold with a small overdrive, where at b9958f6 only the step 8 to 0 did (6.6 ns). `S cal --corner C --samples 20`: cmp_end 0 at every corner and in every sample (rows cal_settled and cal_settled_mismatch); `S cal_bracket --corner C`: bracketed 1 at every corner (row cal_bracketed) | met at every corner and in the mismatch run |
 | R2 | the threshold was an absolute rppd value against a constant ithr | every bench takes ithr from benches/refs.spice: 0.5 V across a bench rppd of R_T's width (0.5 um), copied in by a CCCS through 1 Mohm. The DAC's base went to 13 units so the search ends mid-range: `S cal --corner C --samples 0` ends at code 14 at tt, 22 at ss_hot, 22 at ss_cold, 7 at ff_cold (CI run at b9958f6), at least 7 codes from each rail | met at every corner; the crossings are in docs/crossings.md |
-| R3 | top-source noise 2.5 times the limit | attempt 2: mirror ratio 1, fold L 4 um, vbp diode L 2 um, each DAC unit degenerated by about 300 mV of rppd, a rhigh bias filter (drop 1.9 mV at tt). `S noise --corner C` with the three blocks extracted (CI run): 68.1 / 60.9 / 57.5 / 73.0 pA/rtHz; on the schematic 68.0 / 60.9 / 57.5 / 72.8 at tt / ss_hot / ss_cold / ff_cold. `S noise_shares --corner tt --schematic`: top source 35.5, vbp diode 34.9, fold 31.8, DAC 31.7, reference path 10.8 | met at attempt 2; attempt 3 not needed |
+| R3 | top-source noise 2.5 times the limit | attempt 2: mirror ratio 1, fold L 4 um, vbp diode L 2 um, each DAC unit degenerated by about 300 mV of rppd, a rhigh bias filter. The filter is now one rhigh of 1.0 Mohm (its leakage drop 0.96 mV at tt, 3.98 mV at the worst crossing; docs/failures.md), which doubles the reference path's share. `S noise --corner C` with the three blocks extracted (CI run at 00b173a): 69.9 / 61.6 / 58.1 / 76.4 pA/rtHz at tt / ss_hot / ss_cold / ff_cold. `S noise_shares --corner tt --schematic`: top source 35.6, vbp diode 34.9, fold 31.8, DAC 31.7, reference path 18.8 | met at attempt 2; attempt 3 not needed |
 | R4 | band margins of 4.2 MHz before extraction | fixed capacitors re-sized for the drawn core (29 x 29 um); the tune bench at the 600 mV code with the core, tank and DAC extracted: `S tune --corner tt`: margins 30.8 / 27.1 MHz (band 0) and 36.5 / 27.2 (band 1); `S tune --corner ss_cold`: 15.9 / 12.8 and 16.1 / 15.4 | met, 10 MHz or more at tt and ss_cold; every corner in CI |
 | R5 | four band rows sat in signoff/pending as 'tool:' rows | removed; the band rows are now met on the drawn blocks | done |
 | R6 | the comparator had 29 to 36 dB and -12 mV of offset at ss_hot | two-stage OTA, 48u/0.5u PMOS input pair in weak inversion, output balance at the kit inverter's trip. `S cmp_sweep --corner C`: offset -0.51 / -0.27 / +0.01 / -0.81 mV, gain 44.2 / 42.4 / 43.8 / 45.7 dB, delay at one LSB (2.8 mV) of overdrive 15.3 to 20.9 ns at tt / ss_hot / ss_cold / ff_cold | met: under 3 mV and 25 ns at every corner |
-| R7 | three open behaviours of the bias | the detector is biased from iref's diode node, which is on in standby, so ithr always has a path (pkdet-ithr-off-state mended). The DAC's standby current (50.6 uA at tt, `S idac_dc --corner tt`) and its filter's charge at power-up (1.06 ms at tt, 1.69 ms at ss_cold to 1 % of the top current, `S idac_step --corner C`) are stated in the README's operating conditions | mended or stated |
+| R7 | three open behaviours of the bias | the detector is biased from iref's diode node, which is on in standby, so ithr always has a path (pkdet-ithr-off-state mended). The DAC's standby current (50.6 uA at tt, `S idac_dc --corner tt`) and its filter's charge at power-up (0.54 ms at tt, 0.86 ms at ss_cold to 1 % of the top current, `S idac_step --corner C`) are stated in the README's operating conditions | mended or stated |
 | R8 | four of six schematics typed out by Python | vco_pkdet, vco_cmp and vco_buf are drawn by hand in xschem; vco_idac alone is generated, by xschem/gen/idac.tcl (its title says so), and signoff's rebuilt check compares it with a fresh copy | done |
-| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run: 7240 s at d6a150f (with the model, logic and Leeson benches, and three cores of other runs beside it for 67 minutes), 5032 s at b9958f6 and 78 minutes at 25ac84b, against the 30 minutes of the plan; the longest bench is tune, 1033 to 1259 s a corner under load | missed: listed as ci-time in signoff/pending |
-| P1 | a longer noise chain slows the loop and the start-up | ratio-1 mirror; three-cycle trials (R1); `S startup --corner ss_cold` with the three blocks extracted: 71.1 ns (limit 100); `S idac_step --corner C` (schematic): DAC settles to 1 % in 25.1 / 34.6 / 23.5 / 23.1 ns after a step down at tt / ss_hot / ss_cold / ff_cold | met |
+| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run. Attempt 1 (trapezoidal integration, three-cycle trials): 78 minutes at 25ac84b, 121 at d6a150f with the model, logic and Leeson benches. Attempt 2 (KLU and reltol 1e-3 on the transient benches, the same figures at tt in a third of the time): 37.5 minutes at efee9c3. Attempt 3 (the bracket row ahead of the project's other rows, the blocks' configurations and review benches at low priority beside the macro's faults, the model's drive runs at a 4 ps step): 32.2 minutes at 112510e. Attempt 4 (the cal and bracket benches at a 25 ps step, the same codes at every corner): 1546 s (25.8 minutes) at 00b173a, against the plan's 30; the longest bench is tune, 306 to 324 s a corner | met |
+| P1 | a longer noise chain slows the loop and the start-up | ratio-1 mirror; three-cycle trials (R1); `S startup --corner ss_cold` with the three blocks extracted: 71.1 ns (limit 100); `S idac_step --corner C` with the DAC extracted (the review benches of the CI run at 00b173a): the top current settles to 1 % in 28.9 / 38.1 / 20.3 / 23.6 ns after a step down at tt / ss_hot / ss_cold / ff_cold | met |
 | P2 | the V/R threshold uncovers the comparator's and the replica's drifts | comparator offset under 1 mV (R6); replica on its own sink (O3); followers and replica 24u/0.6u, 14.4 um2 of gate each; 20 mismatch samples at ss_hot and ff_cold in `make crossings` | met; mismatch at the crossings in docs/crossings.md |
 | P3 | a search that ends low passes the settled-state check | the cal_bracket bench (its own d_cosim hold of the final code and the next, three trial times each) and row cal_bracketed, met at every corner (R1). The circuit fault planted for this issue is tests/faults/hold_cap_m10.patch (the hold capacitor ten times too large), caught by loop_settle at ss_hot (152.5 ns) and ss_cold (96.1 ns). The first cut's one-cycle trial, applied to a copy (TRIAL_CYCLES = 1 in rtl/sar_cal.sv), run once with `S cal_bracket --corner tt,ss_hot,ss_cold,ff_cold` on 2026-12-25: bracketed 0 at ss_hot (code 25, cmp 1 at the final code), 1 elsewhere; it is not a CI fault, since four more bracket runs would add some 13 minutes | met; the one-cycle case caught once, outside CI |
-| P4 | a search inside the tune bench costs 6 minutes a corner | the tune bench finds the 600 mV code by short static runs. At tt the search ends at code 14 and the 600 mV code is 24 (band 0); `TUNE_CODE=14 S tune --corner tt` at the searched code gives 32.7 / 31.3 MHz (band 0) and 38.0 / 30.9 (band 1), against 30.8 / 27.1 and 36.5 / 27.2 at the 600 mV codes, so the bound holds. A tune corner took 630 to 815 s under the load of other runs, over the plan's 5 minutes | met for coverage; the tune time is over its budget |
-| P5 | 0.95 pF of varactor swing at 500 mV leaves 6 to 7 MHz | varactors 540u a side; `S tank_cv --corner C`: 1.161 / 1.087 / 1.101 / 1.248 pF at tt / ss_hot / ss_cold / ff_cold at a 600 mV swing (row varactor_swing, at least 1.05). The tune run with the trim forced to its worst alignment was not made | met for the swing |
+| P4 | a search inside the tune bench costs 6 minutes a corner | the tune bench finds the 600 mV code by short static runs. At tt the search ends at code 14 and the 600 mV code is 24 (band 0); `TUNE_CODE=14 S tune --corner tt` at the searched code gives 32.7 / 31.3 MHz (band 0) and 38.0 / 30.9 (band 1), against 30.8 / 27.1 and 36.5 / 27.2 at the 600 mV codes, so the bound holds. A tune corner took 306 to 324 s in the CI run at 00b173a, against the plan's 5 minutes | met for coverage; the tune time is 2 to 8 % over its budget |
+| P5 | 0.95 pF of varactor swing at 500 mV leaves 6 to 7 MHz | varactors 540u a side; `S tank_cv --corner C`: 1.161 / 1.087 / 1.101 / 1.248 pF at tt / ss_hot / ss_cold / ff_cold at a 600 mV swing (row varactor_swing, at least 1.05). The worst trim alignment, made by moving the bands half a trim step with capacitance across the tank (`signoff sim signoff/crossings.toml tune --corner ss_cold --at coil_c=90f`, and 110f), on 2026-12-25 at 00b173a: band 0 at trim 0 keeps 7.00 / 22.24 MHz (low / high edge) at 90 fF a side, band 1 at trim 1 keeps 21.09 / 9.35 at 90 fF and 22.29 / 8.01 at 110 fF; both bands stay covered with at least 7 MHz | met |
