@@ -70,8 +70,13 @@ build/cosim/bracket_cosim.so: benches/bracket_cosim.sv rtl/sar_cal.sv
 	@test -s $@ || { echo "vlnggen made no $@: see build/cosim/vlnggen_bracket.log"; exit 1; }
 
 # The whole circuit calibrating at typical: amplitude, frequency, LO swing, power.
+# The search's own lines (code, cmp and vthr - vdet at each clock edge) are in
+# the run's post.log, which signoff does not print.
+SIM_DIR    := build/sim
 sim: netlists cosim extracted
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --out $(SIM_DIR)
+	@echo "== the search at each clock edge ($(SIM_DIR)/spec/cal/tt/post.log)"
+	@grep '^edge ' $(SIM_DIR)/spec/cal/tt/post.log || { echo "make sim: no search lines in $(SIM_DIR)/spec/cal/tt/post.log"; exit 1; }
 
 # What CI runs: the extractors' tests, then the whole sign-off with the design
 # review's own benches. The macro's verdict is the one that counts: only

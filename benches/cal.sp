@@ -29,14 +29,18 @@ XBST start st_s VDDB 0 sg13g2_buf_1
 XREF VDDB iref ithr bench_refs
 
 * ---- Tuning: Vtune through 1 kohm; band 0, trim 3, each pin through 100 ohm ------------
-Vtune vt_s 0 0.6
+* A row's at = {vtune = V, trim_code = T} moves the point (the band-edge rows).
+.param vtune=0.6 trim_code=3
+Vtune vt_s 0 {vtune}
 Rtune vt_s vtune 1k
 Vlo lo_s 0 0
-Vhi hi_s 0 {vdd}
 Rband lo_s band 100
-Rt0 hi_s trim0 100
-Rt1 hi_s trim1 100
-Rt2 lo_s trim2 100
+Vt0 t0_s 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+Vt1 t1_s 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vt2 t2_s 0 {vdd*floor(trim_code/4)}
+Rt0 t0_s trim0 100
+Rt1 t1_s trim1 100
+Rt2 t2_s trim2 100
 
 * ---- The search and the macro ---------------------------------------------------------
 XSAR clk rst_n en start cmp d0 d1 d2 d3 d4 done sat sar_cal_dig

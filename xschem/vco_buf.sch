@@ -15,7 +15,7 @@ C {opin.sym} -340 90 0 0 {name=p6 lab=lop}
 C {opin.sym} -340 120 0 0 {name=p7 lab=lon}
 
 T {Pair, loads and tail} -40 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RLN w=2u l=2.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RLN w=2u l=3.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 N 20 30 20 50 {lab=lon}
 N 20 50 20 70 {lab=lon}
@@ -25,7 +25,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
 C {lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 100 2 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RLP w=2u l=2.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=RLP w=2u l=3.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 2 0 {name=l5 sig_type=std_logic lab=VDD}
 N 220 30 220 50 {lab=lop}
 N 220 50 220 70 {lab=lop}
@@ -41,15 +41,15 @@ N 220 130 220 160 {lab=tail}
 N 220 160 120 160 {lab=tail}
 N 120 160 120 170 {lab=tail}
 C {lab_pin.sym} 120 160 2 0 {name=l9 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MT l=1u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MT l=1u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=28.8p ad=28.8p ps=180.8u pd=180.8u}
+as=15.4p ad=15.4p ps=96.4u pd=96.4u}
 C {lab_pin.sym} 80 200 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 230 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {RLP, RLN 300 ohm: 450 mV differential at full switching} -60 260 0 0 0.2 0.2 {}
-T {MP, MN 30u/0.13u: fully switched at 0.28 V} -60 300 0 0 0.2 0.2 {}
-T {MT 150u/1u: 75 vbn units, 1.5 mA} -60 340 0 0 0.2 0.2 {}
+T {RLP, RLN 500 ohm: 400 mV differential at full switching} -60 260 0 0 0.2 0.2 {}
+T {MP, MN 30u/0.13u: fully switched at 0.2 V} -60 300 0 0 0.2 0.2 {}
+T {MT 80u/1u: 40 vbn units, 0.8 mA} -60 340 0 0 0.2 0.2 {}
 
 T {Coupling and gate bias} 380 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}

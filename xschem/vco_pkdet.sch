@@ -143,12 +143,12 @@ C {lab_pin.sym} 1000 40 0 0 {name=l36 sig_type=std_logic lab=np}
 N 1040 70 1040 90 {lab=vthr}
 N 1040 90 1040 110 {lab=vthr}
 N 1040 90 1120 90 {lab=vthr}
-C {sg13g2_pr/rppd.sym} 1040 140 0 0 {name=RT w=0.5u l=37u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 140 0 0 {name=RT w=0.5u l=40.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1040 170 1040 210 {lab=nrs}
 C {sg13g2_pr/cap_cmim.sym} 1120 120 0 0 {name=CT model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 150 2 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 90 2 0 {name=l38 sig_type=std_logic lab=vthr}
-T {RT 19.4 kohm, 0.5u wide as the ithr reference: trip at 500 mV} 1060 150 0 0 0.2 0.2 {}
+T {RT 21.3 kohm, 0.5u wide as the ithr reference: trip near 505 mV in the macro} 1060 150 0 0 0.2 0.2 {}
 T {CT 2 pF: kick-back under 0.3 mV} 1140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 240 0 0 {name=MI2 l=16u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
