@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_tank: inversion-mode PMOS varactors, fixed cap_cmim, band capacitor and 3-bit coarse trim (all differential)} -40 -760 0 0 0.4 0.4 {}
+T {vco_tank: AC-coupled MOS varactor slices, fixed cap_cmim, band capacitor and 3-bit coarse trim (all differential)} -40 -760 0 0 0.4 0.4 {}
 T {Capacitances are differential (outp to outn). Plan at tt, measured with the core (run recorded in the README): band 0 covers 1.13-1.20 GHz at trim code 2 to 5, band 1 covers 1.19-1.27 GHz at code 2 to 4.
 A switched unit is two cap_cmim halves of 2C with an NMOS switch between them: C differential when on. Off, both halves are pulled to VDD through rppd, so the switch stays off and its junctions reverse-biased under the swing.} -40 -720 0 0 0.22 0.22 {}
 C {iopin.sym} -20 -640 0 0 {name=p1 lab=VDD}
@@ -16,38 +16,114 @@ C {ipin.sym} -20 -490 0 0 {name=p6 lab=band}
 C {ipin.sym} -20 -460 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -20 -430 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -20 -400 0 0 {name=p9 lab=trim2}
-T {Fixed: 2 x 1.27 pF (29u x 29u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim with the drawn core (about 0.25 pF more).} 100 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
+T {Fixed: 2 x 0.97 pF (25.2u x 25.2u) outp-outn, laid in antiparallel so each node sees one top and one bottom plate. Sets band 0 near mid-trim with the drawn core.} 100 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 140 -560 0 0 {name=CF1 model=cap_cmim w=25.2u l=25.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 140 -590 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 140 -530 0 0 {name=l2 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=CF2 model=cap_cmim w=25.2u l=25.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -590 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 240 -530 0 0 {name=l4 lab=outp}
-T {Varactors (modified I-MOS, reference Section 2.1): W=540u (270 x 2u) L=0.5u a side, gate on the tank, source and drain on vs.
-At a 600 mV swing 480u gave 1.03 pF of differential swing over Vtune 0.1-1.1 V; 540u gives the 1.05 pF needed (band width 0.69 pF + one trim step + 10 MHz a band edge) at every corner.
-The C-V step sits near Vtune = V_cm + |V_TP| (about 0.8 V); the swing spreads it over the range. L=0.5u keeps the channel's series R small for Q.} 400 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 0 {name=MV1 l=0.5u w=540u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Varactor bank: three slices a side, each coupled to the tank through its own cap_cmim (Cc, 60u wide) and biased on its own, so that no varactor follows the core's common mode.
+The PMOS slices' source, drain and n-well are one node, vc_s, fed from vtune through RD. With the well on its source a PMOS has no body effect, and its C-V step lies at Vtune = V_G + |V_TP|.
+Slice 1 is an NMOS with its gate on vc_s and its source and drain coupled to the tank and held at VSS: its step lies at Vtune = V_TN, under the lowest step that a PMOS gate at VSS gives.
+Slices 2 and 3 (PMOS) take VDD/3 and VDD/2 from the ladder, so the three steps tile Vtune 0.1-1.1 V. An all-PMOS bank reached 3.7 to 1 in Kvco at ss_cold, this one 1.8 to 1 (unit-slice runs, every corner).} 1000 -760 0 0 0.22 0.22 {}
+T {Slice 1: NMOS 400u (200 x 2u) L=0.5u a side, gate on vc_s. Cc 6.9 pF, 2.8 times the slice's C_max, so the varactor keeps most of the swing.
+R_G 2 Mohm (rhigh 735u of 0.5u): its FM term stays near -134 dBc/Hz at 1 MHz. Gate leakage at Vtune 1.1 V lifts vc_d1p and vc_d1n by up to 0.2 V, where the slice is already at C_max.} 1000 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -540 0 0 {name=CC1P model=cap_cmim w=60u l=76.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -570 0 0 {name=l101 lab=outp}
+C {lab_pin.sym} 1040 -510 0 0 {name=l102 lab=vc_d1p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -540 0 0 {name=MV1P l=0.5u w=400u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=103.3p ad=102.6p ps=647.8u pd=642.6u}
-C {lab_pin.sym} 460 -570 0 0 {name=l5 lab=vs}
-C {lab_pin.sym} 420 -540 0 0 {name=l6 lab=outp}
-C {lab_pin.sym} 460 -510 0 0 {name=l7 lab=vs}
-C {lab_pin.sym} 460 -540 0 1 {name=l8 lab=vw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -540 0 0 {name=MV2 l=0.5u w=540u ng=270 m=1 model=sg13_lv_pmos spiceprefix=X
+as=76.5p ad=76.0p ps=479.9u pd=476.0u}
+C {lab_pin.sym} 1160 -570 0 0 {name=l103 lab=vc_d1p}
+C {lab_pin.sym} 1120 -540 0 0 {name=l104 lab=vc_s}
+C {lab_pin.sym} 1160 -510 0 0 {name=l105 lab=vc_d1p}
+C {lab_pin.sym} 1160 -540 0 1 {name=l106 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1240 -540 0 0 {name=RG1P model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1240 -570 0 0 {name=l107 lab=vc_d1p}
+C {lab_pin.sym} 1240 -510 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1340 -540 0 0 {name=CC1N model=cap_cmim w=60u l=76.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 -570 0 0 {name=l109 lab=outn}
+C {lab_pin.sym} 1340 -510 0 0 {name=l110 lab=vc_d1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -540 0 0 {name=MV1N l=0.5u w=400u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=103.3p ad=102.6p ps=647.8u pd=642.6u}
-C {lab_pin.sym} 620 -570 0 0 {name=l9 lab=vs}
-C {lab_pin.sym} 580 -540 0 0 {name=l10 lab=outn}
-C {lab_pin.sym} 620 -510 0 0 {name=l11 lab=vs}
-C {lab_pin.sym} 620 -540 0 1 {name=l12 lab=vw}
-T {R_D 5 kohm (19.2 sq of 1u): vs is a virtual ground for the differential signal; R_D carries only common mode.
-R_B 5 kohm: the n-well reaches VDD through a resistor, which lowers C_min (reference Section 2.1).} 700 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 -540 0 0 {name=RD model=rppd w=1u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
-C {lab_pin.sym} 740 -570 0 0 {name=l13 lab=vs}
-C {lab_pin.sym} 740 -510 0 0 {name=l14 lab=vtune}
-C {sg13g2_pr/rppd.sym} 840 -540 0 0 {name=RB model=rppd w=1u l=19.2u b=0 m=1 body=VSS spiceprefix=X}
-C {lab_pin.sym} 840 -570 0 0 {name=l15 lab=vw}
-C {lab_pin.sym} 840 -510 0 0 {name=l16 lab=VDD}
+as=76.5p ad=76.0p ps=479.9u pd=476.0u}
+C {lab_pin.sym} 1460 -570 0 0 {name=l111 lab=vc_d1n}
+C {lab_pin.sym} 1420 -540 0 0 {name=l112 lab=vc_s}
+C {lab_pin.sym} 1460 -510 0 0 {name=l113 lab=vc_d1n}
+C {lab_pin.sym} 1460 -540 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1540 -540 0 0 {name=RG1N model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1540 -570 0 0 {name=l115 lab=vc_d1n}
+C {lab_pin.sym} 1540 -510 0 0 {name=l116 lab=VSS}
+T {Slice 2: PMOS 200u (100 x 2u) a side, gate bias VDD/3 (tap2). Cc 4.1 pF. R_G 2 Mohm.} 1000 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -350 0 0 {name=CC2P model=cap_cmim w=60u l=45.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -380 0 0 {name=l117 lab=outp}
+C {lab_pin.sym} 1040 -320 0 0 {name=l118 lab=vc_g2p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -350 0 0 {name=MV2P l=0.5u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=38.3p ad=38.0p ps=239.9u pd=238.0u}
+C {lab_pin.sym} 1160 -380 0 0 {name=l119 lab=vc_s}
+C {lab_pin.sym} 1120 -350 0 0 {name=l120 lab=vc_g2p}
+C {lab_pin.sym} 1160 -320 0 0 {name=l121 lab=vc_s}
+C {lab_pin.sym} 1160 -350 0 1 {name=l122 lab=vc_s}
+C {sg13g2_pr/rhigh.sym} 1240 -350 0 0 {name=RG2P model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1240 -380 0 0 {name=l123 lab=vc_g2p}
+C {lab_pin.sym} 1240 -320 0 0 {name=l124 lab=tap2}
+C {sg13g2_pr/cap_cmim.sym} 1340 -350 0 0 {name=CC2N model=cap_cmim w=60u l=45.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 -380 0 0 {name=l125 lab=outn}
+C {lab_pin.sym} 1340 -320 0 0 {name=l126 lab=vc_g2n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -350 0 0 {name=MV2N l=0.5u w=200u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=38.3p ad=38.0p ps=239.9u pd=238.0u}
+C {lab_pin.sym} 1460 -380 0 0 {name=l127 lab=vc_s}
+C {lab_pin.sym} 1420 -350 0 0 {name=l128 lab=vc_g2n}
+C {lab_pin.sym} 1460 -320 0 0 {name=l129 lab=vc_s}
+C {lab_pin.sym} 1460 -350 0 1 {name=l130 lab=vc_s}
+C {sg13g2_pr/rhigh.sym} 1540 -350 0 0 {name=RG2N model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1540 -380 0 0 {name=l131 lab=vc_g2n}
+C {lab_pin.sym} 1540 -320 0 0 {name=l132 lab=tap2}
+T {Slice 3: PMOS 300u (150 x 2u) a side, gate bias VDD/2 (tap3). Cc 5.5 pF. R_G 2 Mohm.
+R_G and the gate's Cc set a pole near 15 kHz, which filters the ladder: the taps are not varactor nodes and carry no vc_ name, since their noise reaches the gates only through that pole.} 1000 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 -160 0 0 {name=CC3P model=cap_cmim w=60u l=60.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -190 0 0 {name=l133 lab=outp}
+C {lab_pin.sym} 1040 -130 0 0 {name=l134 lab=vc_g3p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -160 0 0 {name=MV3P l=0.5u w=300u ng=150 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=57.4p ad=57.0p ps=359.9u pd=357.0u}
+C {lab_pin.sym} 1160 -190 0 0 {name=l135 lab=vc_s}
+C {lab_pin.sym} 1120 -160 0 0 {name=l136 lab=vc_g3p}
+C {lab_pin.sym} 1160 -130 0 0 {name=l137 lab=vc_s}
+C {lab_pin.sym} 1160 -160 0 1 {name=l138 lab=vc_s}
+C {sg13g2_pr/rhigh.sym} 1240 -160 0 0 {name=RG3P model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1240 -190 0 0 {name=l139 lab=vc_g3p}
+C {lab_pin.sym} 1240 -130 0 0 {name=l140 lab=tap3}
+C {sg13g2_pr/cap_cmim.sym} 1340 -160 0 0 {name=CC3N model=cap_cmim w=60u l=60.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 -190 0 0 {name=l141 lab=outn}
+C {lab_pin.sym} 1340 -130 0 0 {name=l142 lab=vc_g3n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -160 0 0 {name=MV3N l=0.5u w=300u ng=150 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=57.4p ad=57.0p ps=359.9u pd=357.0u}
+C {lab_pin.sym} 1460 -190 0 0 {name=l143 lab=vc_s}
+C {lab_pin.sym} 1420 -160 0 0 {name=l144 lab=vc_g3n}
+C {lab_pin.sym} 1460 -130 0 0 {name=l145 lab=vc_s}
+C {lab_pin.sym} 1460 -160 0 1 {name=l146 lab=vc_s}
+C {sg13g2_pr/rhigh.sym} 1540 -160 0 0 {name=RG3N model=rhigh w=0.5u l=735u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1540 -190 0 0 {name=l147 lab=vc_g3n}
+C {lab_pin.sym} 1540 -130 0 0 {name=l148 lab=tap3}
+T {Ladder: rhigh 0.5u, 120u / 40u / 80u (3 : 1 : 2), 0.65 Mohm, 1.8 uA at 1.2 V. The taps carry no DC load, so they sit at VDD/2 and VDD/3.
+R_D 115 ohm (rppd 4u x 1.5u): vc_s is a virtual ground for the differential signal. At a Kvco of 160 MHz/V its noise term is -136 dBc/Hz at 1 MHz.} 1000 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 30 0 0 {name=RL3 model=rhigh w=0.5u l=120u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1040 0 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 1040 60 0 0 {name=l150 lab=tap3}
+C {sg13g2_pr/rhigh.sym} 1140 30 0 0 {name=RL2 model=rhigh w=0.5u l=40u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1140 0 0 0 {name=l151 lab=tap3}
+C {lab_pin.sym} 1140 60 0 0 {name=l152 lab=tap2}
+C {sg13g2_pr/rhigh.sym} 1240 30 0 0 {name=RL1 model=rhigh w=0.5u l=80u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1240 0 0 0 {name=l153 lab=tap2}
+C {lab_pin.sym} 1240 60 0 0 {name=l154 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1380 30 0 0 {name=RD model=rppd w=4u l=1.5u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l155 lab=vc_s}
+C {lab_pin.sym} 1380 60 0 0 {name=l156 lab=vtune}
 T {Control inverters: NMOS 1u, PMOS 2u, L=0.13u (minimum, static). bandb = NOT band, tkb = NOT trimk.} 100 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -380 0 0 {name=MIBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
