@@ -1,14 +1,10 @@
-# camber-tune leeson: phase noise at 1 MHz offset, estimated with Leeson's formula
+# camber-tune leeson: phase noise at 1 MHz offset, estimated with Leeson's formula, at the code that gives 500 mV
 
 set root [pwd]
 source [file join $root extract amp.tcl]
+source [file join $root benches command.tcl]
 
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($var)]} {
-        puts stderr "leeson.tcl: $var is not set: run it through signoff"
-        exit 2
-    }
-}
+::bench::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set temp_k [expr {$env(SIGNOFF_TEMP) + 273.15}]
@@ -16,30 +12,18 @@ set boltzmann 1.380649e-23
 set kt4 [expr {4 * $boltzmann * $temp_k}]
 set pi [expr {acos(-1)}]
 set offset_hz 1e6
-set code 16
+set target_mv 500.0
+set vtune 0.6
+set vtune_step 0.05
 set stop_ns 60
 
+# Varactor control nodes of vco_tank: every node on a varactor's terminal
+# whose name starts with vc, or the present tank's sources and drains (vs)
+# and n-well (vw)
+set control_nodes {pattern vc* fallback {vs vw}}
+
 proc fail {message} {
-    puts stderr "leeson.tcl: $message"
-    exit 1
-}
-
-proc ngspice_failed {log} {
-    set f [open $log]; set text [read $f]; close $f
-    return [regexp -line {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|not available or has zero length} $text]
-}
-
-# Run a deck in $dir; return its log
-proc run_deck {name text} {
-    global dir
-    set f [open [file join $dir $name.sp] w]
-    puts $f $text
-    close $f
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}] || [ngspice_failed $name.log]} {
-        fail "ngspice failed on $name; see [file join $dir $name.log]"
-    }
-    set f [open $name.log]; set log [read $f]; close $f
-    return $log
+    ::bench::fail $message
 }
 
 # A value echoed as "name = number"; a missing one is a failure
@@ -50,24 +34,9 @@ proc figure {log name deck} {
     return $value
 }
 
-# Trapezoidal mean of x after time from
-proc mean {t x from} {
-    set area 0.0
-    set span 0.0
-    for {set i 1} {$i < [llength $t]} {incr i} {
-        set t0 [lindex $t $i-1]
-        if {$t0 < $from} continue
-        set dt [expr {[lindex $t $i] - $t0}]
-        set area [expr {$area + 0.5 * $dt * ([lindex $x $i] + [lindex $x $i-1])}]
-        set span [expr {$span + $dt}]
-    }
-    if {$span <= 0} { fail "no samples after $from s" }
-    return [expr {$area / $span}]
-}
-
 # Static control pins: band 0, trim 3, the DAC at $code, enabled
-proc pins {} {
-    global code vdd
+proc pins {code} {
+    global vdd
     set lines [list "Vlo lo_s 0 0" "Vhi hi_s 0 $vdd" "Rband lo_s band 100"]
     foreach i {0 1 2} b {1 1 0} { lappend lines "Rt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
     for {set i 0} {$i < 5} {incr i} {
@@ -80,20 +49,76 @@ proc pins {} {
 set head ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include [file join $root spice vco_top.spice]"
 cd $dir
 
-# 1. Swing, frequency and operating point
-# The macro at code 16, band 0, trim 3, Vtune 0.6 V, kicked as in the tune
-# bench, for 60 ns as its swing runs: at ss_cold the swing overshoots and is
-# still falling by 1% in 5 ns at 40 ns. The swing over the 10 ns before the
-# window is printed too, to show that it has settled.
-run_deck swing "* leeson: the macro at code $code, static
+# The tank's netlist as the bench simulates it, includes read in place
+proc netlist_lines {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> path]} {
+            lappend lines {*}[netlist_lines [file join [file dirname $file] $path]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The nodes on a varactor's terminals in vco_tank: a MOS device whose drain
+# and source are one node. Bias nodes that reach a varactor only through a
+# resistor are left out, since their noise is already in the node they feed.
+proc varactor_nodes {netlist} {
+    set nodes {}
+    set inside 0
+    foreach line [netlist_lines $netlist] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "vco_tank"}]
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} { break }
+        set words [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        if {[string match {[xm]*} $first] && [llength $words] == 5 && [string match *mos* [lindex $words 4]]
+                && [lindex $words 0] eq [lindex $words 2]} {
+            lappend nodes {*}[lrange $words 0 3]
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+set nodes [varactor_nodes $env(SIGNOFF_NETLIST)]
+set found [lsearch -all -inline -glob $nodes [dict get $control_nodes pattern]]
+if {![llength $found]} {
+    foreach node [dict get $control_nodes fallback] {
+        if {$node in $nodes} { lappend found $node }
+    }
+}
+if {![llength $found]} {
+    fail "no varactor control node ([dict get $control_nodes pattern], or [dict get $control_nodes fallback]) in vco_tank of $env(SIGNOFF_NETLIST)"
+}
+set control_nodes $found
+
+# 1. The code that gives 500 mV, its swing, frequency and operating point
+# The macro at band 0, trim 3, Vtune 0.6 V, kicked as in the tune bench, for
+# 60 ns as its swing runs: at ss_cold the swing overshoots and is still
+# falling by 1% in 5 ns at 40 ns. The swing over the 10 ns before the window
+# is printed too, to show that it has settled. The code is the highest whose
+# swing is at most 500 mV, where the search ends with its trip there; codes
+# 16 and 31 give a straight-line estimate, then a walk brackets the target.
+proc static_deck {name code vtune} {
+    global head root vdd stop_ns
+    return "* leeson: the macro at code $code, Vtune $vtune V, static
 $head
 .include [file join $root benches refs.spice]
 .option method=trap klu reltol=1e-3
 Vdd VDD 0 $vdd
 XREF VDD iref ithr bench_refs
-Vtune vt_s 0 0.6
+Vtune vt_s 0 $vtune
 Rtune vt_s vtune 1k
-[pins]
+[pins $code]
 XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top
 XLCMP cmp_l cmp VDD 0 sg13g2_buf_1
 XCLP lop 0 cparasitic c=40f
@@ -105,24 +130,95 @@ save xdut.outp xdut.outn xdut.xcore.top vdd#branch
 tran 10p ${stop_ns}n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata swing.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.top) i(vdd)
+wrdata $name.txt v(xdut.outp) v(xdut.outn) v(xdut.xcore.top) i(vdd)
 .endc
 .end"
+}
 
+# Static runs, two at a time; each given as name, code and Vtune. Returns
+# a dict of name to {f_ghz swing_mv}.
+proc static_runs {runs} {
+    global stop_ns
+    set decks {}
+    foreach {name run_code run_vtune} $runs {
+        lappend decks $name [static_deck $name $run_code $run_vtune]
+    }
+    ::bench::run_decks $decks 2
+    set from [expr {($stop_ns - 10) * 1e-9}]
+    set results [dict create]
+    foreach {name run_code run_vtune} $runs {
+        if {[catch {
+            set f [::extract::freq $name.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
+            set a [::extract::amp $name.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        } message]} {
+            fail "$name: $message"
+        }
+        dict set results $name [list $f $a]
+    }
+    return $results
+}
+
+set swings [dict create]
+proc swing_at {codes} {
+    global swings vtune
+    set runs {}
+    foreach c [lsort -unique $codes] {
+        if {![dict exists $swings $c]} { lappend runs [format swing_c%02d $c] $c $vtune }
+    }
+    if {![llength $runs]} return
+    dict for {name result} [static_runs $runs] {
+        dict set swings [scan [string range $name end-1 end] %d] $result
+    }
+}
+proc swing_mv {c} {
+    global swings
+    return [lindex [dict get $swings $c] 1]
+}
+
+swing_at {16 31}
+set a16 [swing_mv 16]
+set a31 [swing_mv 31]
+set code 15
+if {$a31 != $a16} {
+    set code [expr {int(floor(16 + 15 * ($target_mv - $a16) / ($a31 - $a16)))}]
+}
+set code [expr {max(0, min(30, $code))}]
+for {set k 0} {$k < 32} {incr k} {
+    swing_at [list $code [expr {$code + 1}]]
+    if {[swing_mv $code] > $target_mv && $code > 0} {
+        incr code -1
+    } elseif {[swing_mv [expr {$code + 1}]] <= $target_mv && $code < 30} {
+        incr code
+    } else {
+        break
+    }
+}
+if {[swing_mv [expr {$code + 1}]] <= $target_mv} { incr code }
+set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
+swing_at [list $code $neighbour]
+set push_khz [expr {abs([lindex [dict get $swings $neighbour] 0] - [lindex [dict get $swings $code] 0]) * 1e6}]
+
+# Local tuning gain at the code, from Vtune 50 mV either side
+set low [expr {$vtune - $vtune_step}]
+set high [expr {$vtune + $vtune_step}]
+set kvco_runs [static_runs [list kvco_low $code $low kvco_high $code $high]]
+set kvco [expr {abs([lindex [dict get $kvco_runs kvco_high] 0] - [lindex [dict get $kvco_runs kvco_low] 0]) * 1e9 / ($high - $low)}]
+
+set swing_file [format swing_c%02d.txt $code]
 set from [expr {($stop_ns - 10) * 1e-9}]
 set before [expr {($stop_ns - 20) * 1e-9}]
 if {[catch {
-    set f0_ghz [::extract::freq swing.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
-    set swing_mv [::extract::amp swing.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
-    set swing_before_mv [::extract::amp swing.txt -p v(xdut.outp) -n v(xdut.outn) -from $before -to $from]
-    set wave [::extract::read_wave swing.txt {v(xdut.outp) v(xdut.outn) v(xdut.xcore.top) i(vdd)}]
+    set f0_ghz [::extract::freq $swing_file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+    set swing_mv [::extract::amp $swing_file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+    set swing_before_mv [::extract::amp $swing_file -p v(xdut.outp) -n v(xdut.outn) -from $before -to $from]
+    set wave [::extract::read_wave $swing_file {v(xdut.outp) v(xdut.outn) v(xdut.xcore.top) i(vdd)}]
 } message]} {
     fail "swing run: $message"
 }
 set t [dict get $wave t]
-set vtop [mean $t [dict get $wave v(xdut.xcore.top)] $from]
-set vcm [expr {0.5 * ([mean $t [dict get $wave v(xdut.outp)] $from] + [mean $t [dict get $wave v(xdut.outn)] $from])}]
-set psupply_mw [expr {-1e3 * $vdd * [mean $t [dict get $wave i(vdd)] $from]}]
+set vtop [::bench::mean $t [dict get $wave v(xdut.xcore.top)] $from]
+set vcm [expr {0.5 * ([::bench::mean $t [dict get $wave v(xdut.outp)] $from] + [::bench::mean $t [dict get $wave v(xdut.outn)] $from])}]
+set psupply_mw [expr {-1e3 * $vdd * [::bench::mean $t [dict get $wave i(vdd)] $from]}]
 set f0 [expr {$f0_ghz * 1e9}]
 set f2 [expr {2 * $f0}]
 set v0 [expr {$swing_mv * 1e-3}]
@@ -132,12 +228,12 @@ set v0 [expr {$swing_mv * 1e-3}]
 # Q = R / (2 pi f0 L_p), where L_p is the coil's parallel inductance at f0.
 # The tank alone resonates above the carrier, so we read both at f0 rather
 # than at its peak. The tank's .noise current (4 k T / R) is printed as a check.
-set log [run_deck tank "* leeson: tank and coil at f0
+set log [::bench::run_deck tank "* leeson: tank and coil at f0
 $head
 Vdd VDD 0 $vdd
-Vtune vt_s 0 0.6
+Vtune vt_s 0 $vtune
 Rtune vt_s vtune 1k
-[pins]
+[pins $code]
 XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank
 XLT outp outn coil_tank
 Iin outn outp dc 0 ac 1
@@ -163,7 +259,7 @@ set r_p [expr {1.0 / $g_tank}]
 set q [expr {$r_p / (2 * $pi * $f0 * $l_coil)}]
 
 # 3. Top source, its share into the pairs, and gamma
-# Copy B is the noise bench's chain at code 16 with the drain held at its
+# Copy B is the noise bench's chain at the code with the drain held at its
 # voltage from run 1. Its noise at 2 f0 is what the pairs mix down into phase
 # noise, but the filter capacitor on the top node shunts most of it, so copy C
 # (the core with its outputs held at their common mode) gives the share that
@@ -171,10 +267,10 @@ set q [expr {$r_p / (2 * $pi * $f0 * $l_coil)}]
 # the noise runs' ac input, which the .ac at 2 f0 must not see.
 # gamma is the mean over one NMOS and one PMOS pair device, each
 # diode-connected at I_T / 2, from its noise current and gm at f0.
-set log [run_deck top "* leeson: bias chain and top source at code $code
+set log [::bench::run_deck top "* leeson: bias chain and top source at code $code
 $head
 Vdd VDD 0 $vdd
-[pins]
+[pins $code]
 
 * copy B: the top source's drain held at its operating voltage
 Iref VDD iref dc 20u ac 1
@@ -273,11 +369,58 @@ set ratio [expr {$f0 / (2 * $q * $offset_hz)}]
 set pn [expr {10 * log10(2 * $noise_factor * $boltzmann * $temp_k / $p_sig
                          * (1 + $ratio ** 2) * (1 + $f_c / $offset_hz))}]
 
+# 4. Tuning-node term
+# The .noise voltage on each control node, the tank with its feeds and its
+# outputs held at the common mode of run 1, times the local Kvco gives an FM
+# term (K Vn)^2 / (2 fm^2); the terms are summed. The bench's 1 kohm in
+# Vtune stands for the loop filter's output, whose noise is the
+# synthesiser's, so it is made noiseless here. The well and any other node
+# that is not fed from vtune moves the carrier by less than Kvco, so its term
+# is an upper bound.
+set deck "* leeson: noise on the varactor control nodes at $offset_hz Hz
+$head
+Vdd VDD 0 $vdd
+Vtune vt_s 0 dc $vtune ac 1
+Rtune vt_s vtune 1k noisy=0
+[pins $code]
+XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank
+Vcmp outp 0 $vcm
+Vcmn outn 0 $vcm
+.control
+set num_threads=1
+"
+set i 0
+foreach node $control_nodes {
+    append deck "noise v(xtank.$node) vtune lin 1 $offset_hz $offset_hz\nlet vn_$i = onoise_spectrum\necho \"vn_$i = \$&vn_$i\"\n"
+    incr i
+}
+append deck ".endc\n.end"
+set log [::bench::run_deck tuning $deck]
+set tune_sum 0.0
+set tune_lines {}
+set i 0
+foreach node $control_nodes {
+    set vn [figure $log vn_$i tuning]
+    set term [expr {($kvco * $vn) ** 2 / (2 * $offset_hz ** 2)}]
+    if {$term <= 0} { fail "tuning: no noise on node $node" }
+    set tune_sum [expr {$tune_sum + $term}]
+    lappend tune_lines [format "# tuning node %s: %.2f nV/rtHz at 1 MHz, %.1f dBc/Hz" $node [expr {$vn * 1e9}] [expr {10 * log10($term)}]]
+    incr i
+}
+set tune_term [expr {10 * log10($tune_sum)}]
+set pn_total [expr {10 * log10(10 ** ($pn / 10) + $tune_sum)}]
+
 # Figures
-set note "pn_1m_dbc is an estimate from Leeson's formula, not a simulated phase noise (ngspice has no periodic noise analysis)"
+set note "pn_1m_dbc is an estimate from Leeson's formula and the tuning-node term, not a simulated phase noise (ngspice has no periodic noise analysis)"
 puts stderr "leeson: $note"
 puts "# $note"
-puts [format "pn_1m_dbc = %.2f" $pn]
+foreach line $tune_lines { puts $line }
+puts [format "pn_1m_dbc = %.2f" $pn_total]
+puts [format "leeson_1m_dbc = %.2f" $pn]
+puts [format "tune_term_dbc = %.2f" $tune_term]
+puts "code = $code"
+puts [format "push_khz = %.1f" $push_khz]
+puts [format "kvco_mhz_v = %.2f" [expr {$kvco * 1e-6}]]
 puts [format "f0_ghz = %.5f" $f0_ghz]
 puts [format "swing_mv = %.1f" $swing_mv]
 puts [format "swing_before_mv = %.1f" $swing_before_mv]

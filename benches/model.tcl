@@ -9,13 +9,9 @@
 set root [pwd]
 source [file join $root extract amp.tcl]
 source [file join $root extract fund.tcl]
+source [file join $root benches command.tcl]
 
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($var)]} {
-        puts stderr "model.tcl: $var is not set: run it through signoff"
-        exit 2
-    }
-}
+::bench::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER}
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 cd $dir
@@ -46,19 +42,12 @@ set coil_rs [expr {2 * 3.14159265358979 * 1.2e9 * $coil_l / 7.7}]
 # and the loads on outp_l and outn_l so that a sensor can part them.
 proc write_rest {name} {
     global root
-    set f [open [file join $root spice vco_top.spice]]
-    set lines [split [read $f] \n]
-    close $f
     set out {}
     set seen {}
-    foreach line $lines {
+    foreach line [::bench::top_lines $root] {
         set words [regexp -all -inline {\S+} $line]
         set first [lindex $words 0]
         switch -glob -- $first {
-            .include {
-                lappend out ".include [file join $root spice [lindex $words 1]]"
-                continue
-            }
             .subckt {
                 lappend out "[string map {vco_top vco_top_rest} $line] VDDC outp outn outp_l outn_l"
                 continue
@@ -84,27 +73,6 @@ proc write_rest {name} {
     set f [open $name w]
     puts $f [join $out \n]
     close $f
-}
-
-proc ngspice_failed {log} {
-    set f [open $log]; set text [read $f]; close $f
-    return [regexp -line {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector} $text]
-}
-
-proc run_deck {name text} {
-    global dir
-    set f [open $name.sp w]
-    puts $f $text
-    close $f
-    # stdout alone is parsed: ngspice's warnings on stderr would split its lines
-    if {[catch {exec ngspice -b $name.sp > $name.log 2> $name.err}] || [ngspice_failed $name.log] || [ngspice_failed $name.err]} {
-        puts stderr "model.tcl: ngspice failed on $name; see [file join $dir $name.log]"
-        exit 1
-    }
-    set f [open $name.log]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # Static logic levels through 100 ohm, as the tune bench drives them
@@ -144,13 +112,12 @@ for {set i 0} {$i < 5} {incr i} {
 append deck "  op\n  let ic = i(vsc)\n  let vo = v(outp)\n  set ic = \"\$&ic\"\n  set vo = \"\$&vo\"\n"
 append deck "  setplot const\n  echo \"core_current \$&c \$ic\"\n  if c = 16\n    echo \"common_mode \$vo\"\n  end\n"
 append deck "  destroy all\n  let c = c + 1\nend\n.endc\n.end"
-set log [run_deck rest_dc $deck]
+set log [::bench::run_deck rest_dc $deck]
 set vcm ""
 regexp -line {^common_mode\s+(\S+)} $log -> vcm
 set currents [regexp -all -line -inline {^core_current\s+(\S+)\s+(\S+)} $log]
 if {$vcm eq "" || ![::extract::is_number $vcm] || [llength $currents] != 96} {
-    puts stderr "model.tcl: rest_dc gave no common mode or not 32 currents"
-    exit 1
+    ::bench::fail "rest_dc gave no common mode or not 32 currents"
 }
 
 # ---- 2. The core and loads driven by a sine of peak A ----------------------
@@ -174,7 +141,7 @@ proc drive {a vcm} {
     append deck ".control\nset num_threads=1\ntran 4p [expr {8 * $period}] [expr {4 * $period}]\nlinearize\n"
     append deck "let itot = -(i(vp) - i(vn)) / 2\nlet iload = (i(vpl) - i(vnl)) / 2\nlet icm = -(i(vp) + i(vn))\n"
     append deck "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt itot iload icm\n.endc\n.end"
-    run_deck $name $deck
+    ::bench::run_deck $name $deck
     set parts [::extract::fundamental $name.txt 1.2e9 [expr {4 * $period}] {itot iload icm}]
     lassign [dict get $parts itot] ts tc
     lassign [dict get $parts iload] ls lc
@@ -210,8 +177,7 @@ foreach a $a_grid {
         set r $r_next
     }
     if {abs([lindex $r 4]) >= 50e-6} {
-        puts stderr "model.tcl: no common mode found at $a V peak (mean current [lindex $r 4] A)"
-        exit 1
+        ::bench::fail "no common mode found at $a V peak (mean current [lindex $r 4] A)"
     }
     lappend drive_rows [list $a $v {*}[lrange $r 0 3]]
     set cm_prev [lrange [concat $cm_prev $v] end-1 end]
@@ -250,12 +216,11 @@ foreach pair $pairs {
     append deck "  set ct = \"\$&ct\"\n  set gt = \"\$&gt\"\n  setplot const\n"
     append deck "  echo \"tank \$&im \$&iv \$&ix \$ct \$gt\"\n  destroy all\n  let ix = ix + 1\nend\n"
     append deck "  let iv = iv + 1\nend\n  let im = im + 1\nend\n.endc\n.end"
-    set log [run_deck tank_b${band}_t$trim $deck]
+    set log [::bench::run_deck tank_b${band}_t$trim $deck]
     set rows [regexp -all -line -inline {^tank\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log]
     set expected [expr {[llength $cm_grid] * [llength $vt_grid] * [llength $x_grid]}]
     if {[llength $rows] != 6 * $expected} {
-        puts stderr "model.tcl: tank run b$band t$trim gave [expr {[llength $rows] / 6}] points of $expected"
-        exit 1
+        ::bench::fail "tank run b$band t$trim gave [expr {[llength $rows] / 6}] points of $expected"
     }
     foreach {- im iv ix c g} $rows {
         lappend tank_lines [format "3 %d %d %d %d %d %.6e %.6e" $band $trim [expr {int($im)}] [expr {int($iv)}] [expr {int($ix)}] $c $g]
@@ -308,17 +273,14 @@ if {$records} {
 puts $f "    \$finish;\n  end\nendmodule"
 close $f
 if {[catch {exec iverilog -g2012 -o model_points.vvp model_points.sv [file join $root model vco_model.sv] 2>@1} msg]} {
-    puts stderr "model.tcl: iverilog failed: $msg"
-    exit 1
+    ::bench::fail "iverilog failed: $msg"
 }
 if {[catch {exec vvp -n model_points.vvp} out]} {
-    puts stderr "model.tcl: vvp failed: $out"
-    exit 1
+    ::bench::fail "vvp failed: $out"
 }
 set model_points [regexp -all -line -inline {^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out]
 if {[llength $model_points] != 6 * [llength $pairs] * [llength $vt_points]} {
-    puts stderr "model.tcl: the model gave [expr {[llength $model_points] / 6}] points"
-    exit 1
+    ::bench::fail "the model gave [expr {[llength $model_points] / 6}] points"
 }
 
 # ---- 6. The extracted VCO at the same points --------------------------------
@@ -336,7 +298,7 @@ proc oscillate {band trim vtune code} {
     append deck "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)\n"
     append deck ".control\nset num_threads=1\nsave xdut.outp xdut.outn\ntran 10p 40n 0 10p\n"
     append deck "set wr_singlescale\nset wr_vecnames\nwrdata $name.txt v(xdut.outp) v(xdut.outn)\n.endc\n.end"
-    run_deck $name $deck
+    ::bench::run_deck $name $deck
     set f [::extract::freq $name.txt -p v(xdut.outp) -n v(xdut.outn) -from 30e-9]
     set a [::extract::amp $name.txt -p v(xdut.outp) -n v(xdut.outn) -from 30e-9]
     return [list [expr {$f * 1e9}] [expr {$a * 1e-3}]]
@@ -348,7 +310,7 @@ proc compare {band trim vt code fm am} {
     set aerr [expr {100.0 * ($am - $ax) / $ax}]
     puts [format "# band %d trim %d Vtune %.2f code %d: extracted %.5f GHz %.1f mV, model %.5f GHz %.1f mV, error %+.3f %% (amplitude %+.1f %%)" \
               $band $trim $vt $code [expr {$fx * 1e-9}] [expr {$ax * 1e3}] [expr {$fm * 1e-9}] [expr {$am * 1e3}] $err $aerr]
-    return [list $err $aerr]
+    return [list $err $aerr $fx]
 }
 
 if {$records} {
@@ -360,8 +322,7 @@ if {$records} {
     }
     set drift [regexp -all -line -inline {^drift\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out]
     if {[llength $drift] != 6 * 22} {
-        puts stderr "model.tcl: the model gave [expr {[llength $drift] / 6}] drift points"
-        exit 1
+        ::bench::fail "the model gave [expr {[llength $drift] / 6}] drift points"
     }
     foreach {- band c vt fm am} $drift {
         puts [format "# record drift: band %d trim 2 Vtune %.2f code %d: %.5f GHz %.1f mV" $band $vt $c [expr {$fm * 1e-9}] [expr {$am * 1e3}]]
@@ -382,11 +343,33 @@ if {$records} {
 
 set worst 0.0
 set worst_amp 0.0
+set extracted [dict create]
 foreach {- band trim vt fm am} $model_points {
-    lassign [compare $band $trim $vt $code $fm $am] err aerr
+    lassign [compare $band $trim $vt $code $fm $am] err aerr fx
     if {abs($err) > abs($worst)} { set worst $err }
     if {abs($aerr) > abs($worst_amp)} { set worst_amp $aerr }
+    dict lappend extracted $band $fx
 }
+
+# ---- 7. Tuning gain over each quarter of Vtune, extracted VCO ---------------
+set kvco_ratio 0.0
+dict for {band freqs} $extracted {
+    set slopes {}
+    foreach v0 [lrange $vt_points 0 end-1] v1 [lrange $vt_points 1 end] \
+            f0 [lrange $freqs 0 end-1] f1 [lrange $freqs 1 end] {
+        lappend slopes [expr {abs($f1 - $f0) / ($v1 - $v0) * 1e-6}]
+    }
+    set quarter 0
+    foreach slope $slopes {
+        puts [format "b%d_kvco_q%d_mhz_v = %.2f" $band [incr quarter] $slope]
+    }
+    set least [tcl::mathfunc::min {*}$slopes]
+    if {$least <= 0} { ::bench::fail "band $band: a quarter of Vtune with no tuning" }
+    set ratio [expr {[tcl::mathfunc::max {*}$slopes] / $least}]
+    puts [format "b%d_kvco_ratio = %.2f" $band $ratio]
+    set kvco_ratio [expr {max($kvco_ratio, $ratio)}]
+}
+puts [format "kvco_ratio = %.2f" $kvco_ratio]
 puts [format "err_pct = %.4f" [expr {abs($worst)}]]
 puts [format "signed_err_pct = %.4f" $worst]
 puts [format "amp_err_pct = %.2f" $worst_amp]

@@ -10,95 +10,114 @@
 #   1. coarse trim: a successive-approximation search over the three trim bits
 #      on the band's centring error, from Vtune 0.1 and 1.1 V; the better of
 #      the code found and the next one up is kept;
-#   2. Vtune swept 0.1 to 1.1 V in 0.2 V steps at that trim.
+#   2. Vtune swept 0.1 to 1.1 V in 0.2 V steps at that trim;
+#   3. the DAC's range at the band's specified ends: codes 31 and 0 where the
+#      sweep reaches the lowest and the highest specified frequency, with the
+#      comparator's trip there.
 # TUNE_CODE=N in the environment holds the DAC at code N instead of c600 (to
 # compare the bound with a searched code once, by hand).
-# Prints bN_fmin_ghz, bN_fmax_ghz, bN_margin_low_mhz, bN_margin_high_mhz,
-# bN_trim and bN_code for N = 0, 1, and the run count. Exits non-zero when
-# any simulation fails.
+# Runs go two at a time. Exits non-zero when any simulation fails.
 
 set root [pwd]
 # amp.tcl loads freq.tcl too
 source [file join $root extract amp.tcl]
+source [file join $root benches command.tcl]
 
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($var)]} {
-        puts stderr "tune.tcl: $var is not set: run it through signoff"
-        exit 2
-    }
-}
+::bench::environment {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
 # Band edges from the specification: {low high} in GHz.
 set edges {0 {1.13 1.20} 1 {1.19 1.27}}
 set amp_ceiling_mv 600.0
+set jobs 2
 
-# One simulation: the macro with static controls, a 100 uA kick for a quick
-# start, and a transient of $stop ns. Returns the frequency (GHz) over the last
-# 10 ns, or with what = amp the peak differential swing (mV) there.
+# vdet settles some 100 ns after the kick: at code 31 at tt it was within
+# 1 mV of its level at 100 ns, and 3 mV short at 80 ns
+set edge_stop 100
+
+# One run's deck: the macro with static controls, a 100 uA kick for a quick
+# start, and a transient of $stop ns, saving the outputs and any other node
+# named.
 set runs 0
-proc simulate {band trim code vtune stop {what freq}} {
-    global dir vdd root runs
-    incr runs
-    set name [format "b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
+proc run_name {band trim code vtune} {
+    return [format "b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
+}
+proc deck {name band trim code vtune stop {nodes {}}} {
+    global vdd root
     set bits {}
     for {set i 0} {$i < 5} {incr i} { lappend bits [expr {($code >> $i) & 1}] }
     set trims {}
     for {set i 0} {$i < 3} {incr i} { lappend trims [expr {($trim >> $i) & 1}] }
-    set f [open [file join $dir $name.sp] w]
-    puts $f "* tune run $name"
-    puts $f ".include $::env(SIGNOFF_HEADER)"
-    puts $f ".include $::env(SIGNOFF_NETLIST)"
+    set lines [list "* tune run $name"]
+    lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
     # trapezoidal, as the cal bench: closer in frequency than gear at reltol 1e-4;
     # KLU and reltol 1e-3 moved the band edges by at most 0.03 MHz at tt
-    puts $f ".option method=trap klu reltol=1e-3"
-    puts $f ".include [file join $root spice vco_top.spice]"
-    puts $f ".include [file join $root benches refs.spice]"
-    puts $f "Vdd VDD 0 $vdd"
-    puts $f "XREF VDD iref ithr bench_refs"
-    puts $f "Vtune vt_s 0 $vtune\nRtune vt_s vtune 1k"
-    puts $f "Vlo lo_s 0 0\nVhi hi_s 0 $vdd"
-    puts $f "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"
-    foreach i {0 1 2} b $trims { puts $f "Rt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
-    foreach i {0 1 2 3 4} b $bits { puts $f "Rd$i [expr {$b ? "hi_s" : "lo_s"}] d$i 100" }
-    puts $f "Ren hi_s en 100"
-    puts $f "XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top"
-    puts $f "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1"
-    puts $f "XCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f"
-    puts $f "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)"
+    lappend lines ".option method=trap klu reltol=1e-3"
+    lappend lines ".include [file join $root spice vco_top.spice]" ".include [file join $root benches refs.spice]"
+    lappend lines "Vdd VDD 0 $vdd" "XREF VDD iref ithr bench_refs"
+    lappend lines "Vtune vt_s 0 $vtune\nRtune vt_s vtune 1k"
+    lappend lines "Vlo lo_s 0 0\nVhi hi_s 0 $vdd"
+    lappend lines "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"
+    foreach i {0 1 2} b $trims { lappend lines "Rt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
+    foreach i {0 1 2 3 4} b $bits { lappend lines "Rd$i [expr {$b ? "hi_s" : "lo_s"}] d$i 100" }
+    lappend lines "Ren hi_s en 100"
+    lappend lines "XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top"
+    lappend lines "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1"
+    lappend lines "XCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f"
+    lappend lines "Ikick xdut.outp xdut.outn pulse(0 100u 0.2n 0.1n 0.1n 0.2n)"
     # the coil's own capacitance, a crossing case (--at coil_c=50f)
     if {[info exists ::env(SIGNOFF_COIL_C)]} {
-        puts $f "Ccoilp xdut.outp 0 $::env(SIGNOFF_COIL_C)\nCcoiln xdut.outn 0 $::env(SIGNOFF_COIL_C)"
+        lappend lines "Ccoilp xdut.outp 0 $::env(SIGNOFF_COIL_C)\nCcoiln xdut.outn 0 $::env(SIGNOFF_COIL_C)"
     }
-    puts $f ".control"
-    puts $f "save xdut.outp xdut.outn"
-    puts $f "tran 10p ${stop}n 0 10p"
-    puts $f "set wr_singlescale\nset wr_vecnames"
-    puts $f "wrdata $name.txt v(xdut.outp) v(xdut.outn)"
-    puts $f ".endc\n.end"
-    close $f
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1}] || [ngspice_failed $name.log]} {
-        puts stderr "tune.tcl: ngspice failed on $name; see [file join $dir $name.log]"
-        exit 1
-    }
-    set from [expr {($stop - 10) * 1e-9}]
-    if {$what eq "amp"} {
-        return [::extract::amp [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) -from $from]
-    }
-    return [::extract::freq [file join $dir $name.txt] -p v(xdut.outp) -n v(xdut.outn) -from $from]
+    lappend lines ".control" "set num_threads=1"
+    lappend lines [join [list save xdut.outp xdut.outn {*}$nodes]]
+    lappend lines "tran 10p ${stop}n 0 10p"
+    lappend lines "set wr_singlescale\nset wr_vecnames"
+    lappend lines [join [list wrdata $name.txt v(xdut.outp) v(xdut.outn) {*}[lmap node $nodes { string cat v( $node ) }]]]
+    lappend lines ".endc\n.end"
+    return [join $lines \n]
 }
-proc ngspice_failed {log} {
-    set f [open $log]; set text [read $f]; close $f
-    return [regexp -line {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted} $text]
+
+# Runs given as {band trim code vtune stop} each, two at a time. Returns
+# their frequencies (GHz) over the last 10 ns, or with what = amp their peak
+# differential swings (mV) there, or with what = both a pair of the two.
+proc simulate_all {points {what freq}} {
+    global dir runs jobs
+    set decks {}
+    foreach point $points {
+        lassign $point band trim code vtune stop
+        set name [run_name $band $trim $code $vtune]
+        if {[dict exists $decks $name]} continue
+        dict set decks $name [deck $name $band $trim $code $vtune $stop]
+        incr runs
+    }
+    ::bench::run_decks $decks $jobs
+    set results {}
+    foreach point $points {
+        lassign $point band trim code vtune stop
+        set file [file join $dir [run_name $band $trim $code $vtune].txt]
+        set from [expr {($stop - 10) * 1e-9}]
+        set result {}
+        if {$what in {freq both}} {
+            lappend result [::extract::freq $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        }
+        if {$what in {amp both}} {
+            lappend result [::extract::amp $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        }
+        lappend results {*}[expr {$what eq "both" ? [list $result] : $result}]
+    }
+    return $results
+}
+proc simulate {band trim code vtune stop {what freq}} {
+    return [lindex [simulate_all [list [list $band $trim $code $vtune $stop]] $what] 0]
 }
 
 # Centring error of a trim code: positive when the band sits too high.
 proc centring {band trim code} {
     global edges
     lassign [dict get $edges $band] low high
-    set fhi [simulate $band $trim $code 0.1 25]
-    set flo [simulate $band $trim $code 1.1 25]
+    lassign [simulate_all [list [list $band $trim $code 0.1 25] [list $band $trim $code 1.1 25]]] fhi flo
     # margins at each end (GHz); the band is covered when both are >= 0
     set m_top [expr {$fhi - $high}]
     set m_bot [expr {$low - $flo}]
@@ -110,7 +129,9 @@ proc centring {band trim code} {
 proc code_at_ceiling {band} {
     global amp_ceiling_mv
     set amp [dict create]
-    foreach c {16 31} { dict set amp $c [simulate $band 3 $c 0.6 60 amp] }
+    foreach c {16 31} a [simulate_all [list [list $band 3 16 0.6 60] [list $band 3 31 0.6 60]] amp] {
+        dict set amp $c $a
+    }
     if {[dict get $amp 31] < $amp_ceiling_mv} { return 31 }
     set a16 [dict get $amp 16]
     set a31 [dict get $amp 31]
@@ -132,7 +153,29 @@ proc code_at_ceiling {band} {
     error "code_at_ceiling: no code found for band $band"
 }
 
+# The Vtune at which a sweep {vtune f ...} reaches frequency f, by straight
+# lines between its points (the end segments extended); returns that Vtune
+# and the segment's slope (GHz/V).
+proc sweep_vtune {sweep f} {
+    set pairs {}
+    foreach {v g} $sweep { lappend pairs [list $v $g] }
+    set segment [lrange $pairs 0 1]
+    foreach p0 [lrange $pairs 0 end-1] p1 [lrange $pairs 1 end] {
+        lassign $p0 v0 g0
+        lassign $p1 v1 g1
+        if {($f - $g0) * ($f - $g1) <= 0 && $g0 != $g1} { set segment [list $p0 $p1]; break }
+        if {abs($f - $g1) < abs($f - [lindex $segment 1 1])} { set segment [list $p0 $p1] }
+    }
+    lassign $segment p0 p1
+    lassign $p0 v0 g0
+    lassign $p1 v1 g1
+    if {$g0 == $g1} { error "sweep_vtune: a flat segment at $v0 to $v1 V" }
+    set slope [expr {($g1 - $g0) / ($v1 - $v0)}]
+    return [list [expr {$v0 + ($f - $g0) / $slope}] $slope]
+}
+
 cd $dir
+set sweeps [dict create]
 foreach band {0 1} {
     if {[info exists env(TUNE_CODE)]} {
         set code $env(TUNE_CODE)
@@ -159,11 +202,16 @@ foreach band {0 1} {
         }
         if {[dict get $scores $next] > [dict get $scores $trim]} { set trim $next }
     }
+
     # 2. Vtune sweep at the chosen trim
-    set freqs {}
-    foreach vt {0.1 0.3 0.5 0.7 0.9 1.1} {
-        lappend freqs [simulate $band $trim $code $vt 30]
+    set vts {0.1 0.3 0.5 0.7 0.9 1.1}
+    set freqs [simulate_all [lmap vt $vts { list $band $trim $code $vt 30 }]]
+    set sweep {}
+    foreach vt $vts f $freqs {
+        puts [format "# kvco: band %d Vtune %.2f V f %.5f GHz" $band $vt $f]
+        lappend sweep $vt $f
     }
+    dict set sweeps $band [list $trim $code $sweep]
     set freqs [lsort -real $freqs]
     lassign [dict get $edges $band] low high
     set fmin [lindex $freqs 0]
@@ -175,4 +223,167 @@ foreach band {0 1} {
     puts "b${band}_trim = $trim"
     puts "b${band}_code = $code"
 }
+
+# 3. The DAC's range at each band's specified ends
+# At each end, codes 31 and 0 are run for 30 ns at the Vtune read from the
+# sweep and again one step along the sweep's slope, since the swing moves the
+# frequency. A secant step through the two then places a run of $edge_stop
+# ns, which gives the swing, vdet - vthr and cmp once the detector has
+# settled. At a small swing the curve's knee moves, so the secant is kept
+# only where it brackets the target or keeps half the sweep's slope, and no
+# step exceeds 0.2 V. The frequency still falls by some 5 to 25 MHz after
+# 30 ns (the varactors' feed recovers from the start), so the settled run's
+# swing is carried to the specified frequency along the swing against
+# frequency of the two short runs. The detector is not linear over the whole
+# range (code 0 can swing under 200 mV), so a third settled run, at the code
+# of the straight-line trip between codes 0 and 31, splits the range, and
+# the trip is read on the straight line through the two runs on either side
+# of vdet = vthr.
+proc edge_run {name band trim code vt} {
+    global edge_stop
+    return [list $name [deck $name $band $trim $code $vt $edge_stop {xdut.vdet xdut.vthr cmp}]]
+}
+
+# Swing, vdet - vthr and cmp over the last 10 ns of an edge run
+proc edge_figures {name} {
+    global dir edge_stop vdd
+    set from [expr {($edge_stop - 10) * 1e-9}]
+    set file [file join $dir $name.txt]
+    if {[catch {
+        set f [::extract::freq $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        set amp [::extract::amp $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        set wave [::extract::read_wave $file {v(xdut.vdet) v(xdut.vthr) v(cmp)}]
+    } message]} {
+        ::bench::fail "$name: $message"
+    }
+    set t [dict get $wave t]
+    set diff [lmap a [dict get $wave v(xdut.vdet)] b [dict get $wave v(xdut.vthr)] { expr {$a - $b} }]
+    set diff_mv [expr {1e3 * [::bench::mean $t $diff $from]}]
+    set cmp [expr {[::bench::mean $t [dict get $wave v(cmp)] $from] > $vdd / 2}]
+    # cmp is 1 above the trip, where vdet exceeds vthr; within 3 mV the
+    # comparator's own offset may decide
+    if {abs($diff_mv) > 3 && $cmp != ($diff_mv > 0)} {
+        ::bench::fail "$name: cmp is $cmp with vdet - vthr at [format %.2f $diff_mv] mV"
+    }
+    return [list $f $amp $diff_mv $cmp]
+}
+
+set points {}
+dict for {band entry} $sweeps {
+    lassign $entry trim - sweep
+    foreach end {low high} f [dict get $edges $band] {
+        lassign [sweep_vtune $sweep $f] vt slope
+        foreach code {31 0} {
+            lappend points [list $band $end $trim $code $f [format %.4f $vt] $slope]
+        }
+    }
+}
+set first [simulate_all [lmap p $points { list [lindex $p 0] [lindex $p 2] [lindex $p 3] [lindex $p 5] 30 }] both]
+proc step {from f_target f slope} {
+    set step [expr {($f_target - $f) / $slope}]
+    return [format %.4f [expr {$from + max(-0.2, min(0.2, $step))}]]
+}
+set steps [lmap p $points r $first {
+    lassign $p - - - - f vt slope
+    step $vt $f [lindex $r 0] $slope
+}]
+set second [simulate_all [lmap p $points vt $steps { list [lindex $p 0] [lindex $p 2] [lindex $p 3] $vt 30 }] both]
+
+set decks {}
+set settled {}
+foreach point $points r1 $first vt1 $steps r2 $second {
+    lassign $point band end trim code f vt0 slope
+    lassign $r1 f1 a1
+    lassign $r2 f2 a2
+    if {$vt1 != $vt0 && $f2 != $f1} {
+        set secant [expr {($f2 - $f1) / ($vt1 - $vt0)}]
+        if {($f - $f1) * ($f - $f2) <= 0 || $secant / $slope >= 0.5} { set slope $secant }
+    }
+    set vt [step $vt1 $f $f2 $slope]
+    # under 1 MHz apart, the two short runs' swing against frequency is noise
+    set amp_per_ghz [expr {abs($f2 - $f1) >= 1e-3 ? ($a2 - $a1) / ($f2 - $f1) : 0.0}]
+    set name edge_[run_name $band $trim $code $vt]
+    lappend decks {*}[edge_run $name $band $trim $code $vt]
+    incr runs
+    lappend settled [list $name $vt $amp_per_ghz]
+}
+::bench::run_decks $decks $jobs
+
+set edge [dict create]
+foreach point $points run $settled {
+    lassign $point band end trim code f
+    lassign $run name vt amp_per_ghz
+    lassign [edge_figures $name] fx amp diff_mv cmp
+    set amp_target [expr {$amp + $amp_per_ghz * ($f - $fx)}]
+    puts [format "# dac range: band %d %s end, code %d, Vtune %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV, cmp %d; swing at %.2f GHz %.1f mV" \
+              $band $end $code $vt $fx $amp $diff_mv $cmp $f $amp_target]
+    dict set edge $band $end trim $trim
+    dict set edge $band $end $code [list $vt $amp_target $diff_mv $amp]
+}
+
+# the splitting run, at the Vtune between those of codes 0 and 31 in
+# proportion to its code
+set decks {}
+set splits {}
+dict for {band ends} $edge {
+    dict for {end entry} $ends {
+        lassign [dict get $entry 31] vt31 a31 d31
+        lassign [dict get $entry 0] vt0 a0 d0
+        if {$d31 == $d0} { ::bench::fail "band $band $end end: vdet - vthr is the same at codes 0 and 31" }
+        set code [expr {int(round(31.0 * (0 - $d0) / ($d31 - $d0)))}]
+        set code [expr {max(1, min(30, $code))}]
+        set vt [format %.4f [expr {$vt0 + ($vt31 - $vt0) * $code / 31.0}]]
+        set name edge_[run_name $band [dict get $entry trim] $code $vt]
+        lappend decks {*}[edge_run $name $band [dict get $entry trim] $code $vt]
+        incr runs
+        lappend splits $band $end $code $name $vt
+    }
+}
+::bench::run_decks $decks $jobs
+foreach {band end code name vt} $splits {
+    lassign [edge_figures $name] fx amp diff_mv cmp
+    puts [format "# dac range: band %d %s end, code %d, Vtune %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV, cmp %d" \
+              $band $end $code $vt $fx $amp $diff_mv $cmp]
+    dict set edge $band $end $code [list $vt $amp $diff_mv $amp]
+    dict set edge $band $end split $code
+}
+
+set top_margin ""
+set bottom_margin ""
+set lsb_max 0.0
+dict for {band ends} $edge {
+    dict for {end entry} $ends {
+        lassign [dict get $entry 31] vt31 a31 d31 run31
+        lassign [dict get $entry 0] vt0 a0 d0 run0
+        set split [dict get $entry split]
+        lassign [dict get $entry $split] - - dm am
+        if {($dm >= 0) == ($d31 >= 0)} {
+            lassign [list $run0 $d0 $am $dm] a_low d_low a_high d_high
+        } else {
+            lassign [list $am $dm $run31 $d31] a_low d_low a_high d_high
+        }
+        if {$d_high == $d_low} { ::bench::fail "band $band $end end: vdet - vthr does not move with the swing" }
+        set trip [expr {$a_low + ($a_high - $a_low) * (0 - $d_low) / ($d_high - $d_low)}]
+        # one LSB, the steeper of the two segments either side of the split
+        # run: codes under the oscillator's start give no swing and would
+        # dilute a slope taken from code 0 to 31
+        set lsb_max [expr {max($lsb_max, ($am - $run0) / $split, ($run31 - $am) / (31 - $split))}]
+        if {$end eq "low"} {
+            puts [format "b%d_vt_low = %.4f" $band $vt31]
+            puts [format "b%d_amp31_low_mv = %.1f" $band $a31]
+            puts [format "b%d_trip_low_mv = %.1f" $band $trip]
+            set margin [expr {$a31 - $trip}]
+            if {$top_margin eq "" || $margin < $top_margin} { set top_margin $margin }
+        } else {
+            puts [format "b%d_vt_high = %.4f" $band $vt0]
+            puts [format "b%d_amp0_high_mv = %.1f" $band $a0]
+            puts [format "b%d_trip_high_mv = %.1f" $band $trip]
+            set margin [expr {$trip - $a0}]
+            if {$bottom_margin eq "" || $margin < $bottom_margin} { set bottom_margin $margin }
+        }
+    }
+}
+puts [format "dac_top_margin_mv = %.1f" $top_margin]
+puts [format "dac_bottom_margin_mv = %.1f" $bottom_margin]
+puts [format "lsb_max_mv = %.2f" $lsb_max]
 puts "tune_runs = $runs"

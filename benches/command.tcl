@@ -1,0 +1,108 @@
+# camber-tune: environment check, ngspice failure test and deck runner of the command benches
+
+namespace eval ::bench {
+    variable failure {^(Error|ERROR)|[Tt]imestep too small|simulation\(s\) aborted|no such vector|not available or has zero length}
+}
+
+proc ::bench::script {} {
+    return [file tail $::argv0]
+}
+
+proc ::bench::fail {message} {
+    puts stderr "[script]: $message"
+    exit 1
+}
+
+# Every variable named must be set; the benches run only through signoff
+proc ::bench::environment {names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            puts stderr "[script]: $name is not set: run it through signoff"
+            exit 2
+        }
+    }
+}
+
+# Trapezoidal mean of x over the samples from time from on
+proc ::bench::mean {t x from} {
+    set area 0.0
+    set span 0.0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set t0 [lindex $t $i-1]
+        if {$t0 < $from} continue
+        set dt [expr {[lindex $t $i] - $t0}]
+        set area [expr {$area + 0.5 * $dt * ([lindex $x $i] + [lindex $x $i-1])}]
+        set span [expr {$span + $dt}]
+    }
+    if {$span <= 0} { fail "no samples after $from s" }
+    return [expr {$area / $span}]
+}
+
+proc ::bench::ngspice_failed {file} {
+    variable failure
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return [regexp -line $failure $text]
+}
+
+# Run decks, given as a list of name and text, at most $jobs ngspice
+# processes at once, in the run folder. Returns a dict of each deck's log
+# (stdout alone, since warnings on stderr would split its lines).
+proc ::bench::run_decks {decks {jobs 1}} {
+    set dir $::env(SIGNOFF_DIR)
+    cd $dir
+    set queue {}
+    foreach {name text} $decks {
+        set f [open [file join $dir $name.sp] w]
+        puts $f $text
+        close $f
+        lappend queue $name
+    }
+
+    set running {}
+    set failed {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < 2 * $jobs} {
+            set queue [lassign $queue name]
+            # a pipe opened for writing, since its output goes to the log
+            set pipe [open |[list ngspice -b $name.sp >$name.log 2>$name.err] w]
+            lappend running $name $pipe
+        }
+        set running [lassign $running name pipe]
+        if {[catch {close $pipe}] || [ngspice_failed $name.log] || [ngspice_failed $name.err]} {
+            lappend failed $name
+        }
+    }
+    if {[llength $failed]} {
+        set name [lindex $failed 0]
+        fail "ngspice failed on [join $failed {, }]; see [file join $dir $name.log]"
+    }
+
+    set logs [dict create]
+    foreach {name text} $decks {
+        set f [open [file join $dir $name.log]]
+        dict set logs $name [read $f]
+        close $f
+    }
+    return $logs
+}
+
+proc ::bench::run_deck {name text} {
+    return [dict get [run_decks [list $name $text]] $name]
+}
+
+# The lines of spice/vco_top.spice, its includes given whole paths, for the
+# benches that rewrite the macro
+proc ::bench::top_lines {root} {
+    set f [open [file join $root spice vco_top.spice]]
+    set lines [split [read $f] \n]
+    close $f
+    return [lmap line $lines {
+        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
+            string cat ".include " [file join $root spice $file]
+        } else {
+            set line
+        }
+    }]
+}
