@@ -397,6 +397,7 @@ foreach node $control_nodes {
 append deck ".endc\n.end"
 set log [::bench::run_deck tuning $deck]
 set tune_sum 0.0
+set tune_max 0.0
 set tune_lines {}
 set i 0
 foreach node $control_nodes {
@@ -404,6 +405,7 @@ foreach node $control_nodes {
     set term [expr {($kvco * $vn) ** 2 / (2 * $offset_hz ** 2)}]
     if {$term <= 0} { fail "tuning: no noise on node $node" }
     set tune_sum [expr {$tune_sum + $term}]
+    set tune_max [expr {max($tune_max, $term)}]
     lappend tune_lines [format "# tuning node %s: %.2f nV/rtHz at 1 MHz, %.1f dBc/Hz" $node [expr {$vn * 1e9}] [expr {10 * log10($term)}]]
     incr i
 }
@@ -418,6 +420,7 @@ foreach line $tune_lines { puts $line }
 puts [format "pn_1m_dbc = %.2f" $pn_total]
 puts [format "leeson_1m_dbc = %.2f" $pn]
 puts [format "tune_term_dbc = %.2f" $tune_term]
+puts [format "tune_node_max_dbc = %.2f" [expr {10 * log10($tune_max)}]]
 puts "code = $code"
 puts [format "push_khz = %.1f" $push_khz]
 puts [format "kvco_mhz_v = %.2f" [expr {$kvco * 1e-6}]]

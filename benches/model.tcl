@@ -184,7 +184,16 @@ foreach a $a_grid {
 }
 
 # ---- 3. The tank at each band and trim, common mode, Vtune and offset -------
-# Small-signal drive of 1 V differential (0.5 V a side): Y = (i_p - i_n) / 2.
+# The varactor slices are AC-coupled to outp and outn and biased through
+# about 2 Mohm (some 10 us), so they keep the charge of the operating point
+# through a cycle and through the extracted VCO's whole run. A DC offset
+# would never reach them, so both the common mode and the offset are moved in
+# a transient, from the operating point at the DC common mode of step 1,
+# much faster than the bias network follows. The common mode matters too:
+# the oscillating core pulls it some 90 mV under its DC value, and the slices
+# follow through their coupling capacitors. A 1.2 GHz probe tone of 10 mV a
+# side is demodulated over two whole cycles at each grid point: the
+# quadrature part gives C, the in-phase part G.
 set cms [lsort -real [lmap row $drive_rows {lindex $row 1}]]
 set cm_low [expr {[lindex $cms 0] - 0.01}]
 set cm_high [expr {max([lindex $cms end] + 0.01, $cm_low + 0.04)}]
@@ -197,33 +206,188 @@ proc grid_vector {name values} {
     return $s
 }
 
-set tank_lines {}
+# Probe timing in cycles. x sweeps its grid at a steady rate, one grid step
+# every two cycles, each window centred on its grid point, so that C is
+# averaged over 50 mV; the sweep runs up at the first and last common mode
+# and down at the middle one, starting half a cycle ahead of its first window.
+# A move of the common mode takes a cycle to ramp (raised cosine) and one to
+# settle. With 40 samples a cycle on the trapezoidal rule, C came within
+# 0.31 % (at the top of a sweep) and G within 2.3 % of a run stepped and
+# held at 128 samples, in a fifth of the time.
+set probe_amp 0.01
+set probe_samples 40
+set probe_cycles 2
+set probe_move {1 1}
+set probe_lead 0.5
+
+# Each side's PWL (the common mode plus or minus x / 2), and for every window
+# its start in samples, common mode index and x index, and the stop time
+proc probe_schedule {} {
+    global cm_grid x_grid vcm period probe_samples probe_cycles probe_move probe_lead
+    set n_x [llength $x_grid]
+    set step [expr {([lindex $x_grid end] - [lindex $x_grid 0]) / ($n_x - 1)}]
+    set rate [expr {$step / ($probe_cycles * $period)}]
+    set t 0.0
+    set cm_prev $vcm
+    set x_prev 0.0
+    set plus [list 0 $vcm]
+    set minus [list 0 $vcm]
+    set windows {}
+    set im 0
+    foreach cm [concat $cm_grid [list $vcm]] {
+        set up [expr {$im % 2 == 0}]
+        set x_first [expr {$up ? [lindex $x_grid 0] - $step / 2 - $rate * $probe_lead * $period : [lindex $x_grid end] + $step / 2 + $rate * $probe_lead * $period}]
+        if {$im == [llength $cm_grid]} { set x_first 0.0 }
+        # move to the block's start
+        lassign $probe_move ramp settle
+        for {set k 1} {$k <= 8} {incr k} {
+            set u [expr {(1 - cos(3.14159265358979 * $k / 8.0)) / 2}]
+            set time [format %.6e [expr {$t + $k / 8.0 * $ramp * $period}]]
+            set c [expr {$cm_prev + ($cm - $cm_prev) * $u}]
+            set d [expr {($x_prev + ($x_first - $x_prev) * $u) / 2}]
+            lappend plus $time [format %.6f [expr {$c + $d}]]
+            lappend minus $time [format %.6f [expr {$c - $d}]]
+        }
+        set t [expr {$t + ($ramp + $settle) * $period}]
+        lappend plus [format %.6e $t] [format %.6f [expr {$cm + $x_first / 2}]]
+        lappend minus [format %.6e $t] [format %.6f [expr {$cm - $x_first / 2}]]
+        if {$im == [llength $cm_grid]} {
+            # back at the operating point for the bias check
+            lappend windows [list [expr {round($t / $period * $probe_samples)}] $im 0]
+            set t [expr {$t + $probe_cycles * $period}]
+            break
+        }
+        # the sweep
+        set t [expr {$t + $probe_lead * $period}]
+        for {set i 0} {$i < $n_x} {incr i} {
+            lappend windows [list [expr {round($t / $period * $probe_samples)}] $im [expr {$up ? $i : $n_x - 1 - $i}]]
+            set t [expr {$t + $probe_cycles * $period}]
+        }
+        set x_last [expr {$x_first + ($up ? 1 : -1) * $rate * ($probe_lead + $n_x * $probe_cycles) * $period}]
+        lappend plus [format %.6e $t] [format %.6f [expr {$cm + $x_last / 2}]]
+        lappend minus [format %.6e $t] [format %.6f [expr {$cm - $x_last / 2}]]
+        set cm_prev $cm
+        set x_prev $x_last
+        incr im
+    }
+    return [list $plus $minus $windows $t]
+}
+
+# The slices' nodes carry the prefix vc_ in vco_tank: their bias nodes and
+# vc_s, their common terminal fed from vtune
+proc varactor_nodes {} {
+    set f [open $::env(SIGNOFF_NETLIST)]
+    set text [read $f]
+    close $f
+    if {![regexp {(?iw)^\.subckt\s+vco_tank\s.*?^\.ends} $text body]} {
+        ::bench::fail "no vco_tank in $::env(SIGNOFF_NETLIST)"
+    }
+    return [lsort -unique [regexp -all -inline {\mvc_\w+\M} $body]]
+}
+set vc_nodes [varactor_nodes]
+
+# The tuning source drives the pin directly: through the bench's usual 1
+# kohm, vc_s would lag the sweep's even-order charge by some 10 ns, and at DC
+# it carries no current either way. Trapezoidal integration, since gear's
+# numerical damping would show as G, and KLU, which factors the extracted
+# tank's matrix some twenty times faster than the default solver.
+proc tank_deck {band trim} {
+    global vt_grid w period vc_nodes probe_amp probe_samples probe_cycles
+    lassign [probe_schedule] plus minus windows stop
+    set starts [lmap window $windows {lindex $window 0}]
+    set dt [expr {$period / $probe_samples}]
+    set deck [header "model block run: vco_tank, band $band trim $trim, held charge under a probe tone"]
+    append deck ".option method=trap klu\n"
+    append deck [logic_sources $band $trim 0]
+    append deck "Vtune vtune 0 0.6\n"
+    append deck "XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank\n"
+    append deck "Vp pd 0 pwl($plus)\nVn nd 0 pwl($minus)\n"
+    append deck "Vpp outp pd sin(0 $probe_amp 1.2g)\nVnp outn nd sin(0 [expr {-$probe_amp}] 1.2g)\n"
+    set saves [concat {vp#branch vn#branch} [lmap node $vc_nodes {string cat v(xtank. $node )}]]
+    append deck ".control\nset num_threads=1\nsave [join $saves]\nsetplot const\n"
+    append deck [grid_vector vts $vt_grid] [grid_vector starts $starts]
+    append deck "let iv = 0\nwhile iv < [llength $vt_grid]\n  alter vtune dc = vts\[iv\]\n"
+    append deck "  tran $dt $stop 0 $dt\n  linearize\n"
+    append deck "  let id = -(i(vp) - i(vn)) / 2\n  let ws = sin($w * time)\n  let wc = cos($w * time)\n"
+    append deck "  let k = 0\n  while k < [llength $starts]\n"
+    append deck "    let lo = starts\[k\]\n    let hi = lo + [expr {$probe_cycles * $probe_samples - 1}]\n"
+    # The switch nodes relax through their 10 kohm bias over the window: a
+    # least-squares fit of a straight line and the probe's two phases keeps
+    # that trend out of G.
+    append deck "    let y = id\[lo,hi\] - mean(id\[lo,hi\])\n    let tau = time\[lo,hi\] - mean(time\[lo,hi\])\n"
+    append deck "    let s = ws\[lo,hi\]\n    let c = wc\[lo,hi\]\n"
+    foreach {name expr} {a11 tau*tau a12 tau*s a13 tau*c a22 s*s a23 s*c a33 c*c r1 y*tau r2 y*s r3 y*c} {
+        append deck "    let $name = mean($expr)\n"
+    }
+    append deck "    let det = a11 * (a22 * a33 - a23 * a23) - a12 * (a12 * a33 - a23 * a13) + a13 * (a12 * a23 - a22 * a13)\n"
+    append deck "    let gt = (a11 * (r2 * a33 - a23 * r3) - r1 * (a12 * a33 - a23 * a13) + a13 * (a12 * r3 - r2 * a13)) / det / [expr {2 * $probe_amp}]\n"
+    append deck "    let ct = (a11 * (a22 * r3 - r2 * a23) - a12 * (a12 * r3 - r2 * a13) + r1 * (a12 * a23 - a22 * a13)) / det / [expr {2 * $probe_amp * $w}]\n"
+    append deck "    set ct = \"\$&ct\"\n    set gt = \"\$&gt\"\n"
+    append deck "    echo \"tank \$&iv \$&k \$ct \$gt\"\n    let k = k + 1\n  end\n"
+    # each slice node back at the operating point, against its value there
+    set i 0
+    set fields {}
+    foreach node $vc_nodes {
+        append deck "  let drift$i = mean(v(xtank.$node)\[lo,hi\]) - v(xtank.$node)\[0\]\n  set drift$i = \"\$&drift$i\"\n"
+        append fields " \$drift$i"
+        incr i
+    }
+    append deck "  echo \"drift \$&iv$fields\"\n"
+    append deck "  setplot const\n  destroy all\n  let iv = iv + 1\nend\n.endc\n.end"
+    return $deck
+}
+
+set decks {}
 foreach pair $pairs {
     lassign [split $pair :] band trim
-    set deck [header "model block run: vco_tank, band $band trim $trim"]
-    append deck [logic_sources $band $trim 0]
-    append deck "Vtune vt_s 0 0.6\nRtune vt_s vtune 1k\n"
-    append deck "XTANK VDD 0 outp outn vtune band trim0 trim1 trim2 vco_tank\n"
-    append deck "Vp outp 0 dc 0.5 ac 0.5\nVn outn 0 dc 0.5 ac 0.5 180\n"
-    # counters live in the const plot, since each ac makes a new plot
-    append deck ".control\nset num_threads=1\nsetplot const\n"
-    append deck [grid_vector cms $cm_grid] [grid_vector vts $vt_grid] [grid_vector xs $x_grid]
-    append deck "let im = 0\nwhile im < [llength $cm_grid]\n"
-    append deck "let iv = 0\nwhile iv < [llength $vt_grid]\n  alter vtune dc = vts\[iv\]\n"
-    append deck "let ix = 0\nwhile ix < [llength $x_grid]\n"
-    append deck "  alter vp dc = cms\[im\] + xs\[ix\] / 2\n  alter vn dc = cms\[im\] - xs\[ix\] / 2\n"
-    append deck "  ac lin 1 1.2g 1.2g\n  let yt = -(i(vp) - i(vn)) / 2\n  let ct = imag(yt) / $w\n  let gt = real(yt)\n"
-    append deck "  set ct = \"\$&ct\"\n  set gt = \"\$&gt\"\n  setplot const\n"
-    append deck "  echo \"tank \$&im \$&iv \$&ix \$ct \$gt\"\n  destroy all\n  let ix = ix + 1\nend\n"
-    append deck "  let iv = iv + 1\nend\n  let im = im + 1\nend\n.endc\n.end"
-    set log [::bench::run_deck tank_b${band}_t$trim $deck]
-    set rows [regexp -all -line -inline {^tank\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log]
-    set expected [expr {[llength $cm_grid] * [llength $vt_grid] * [llength $x_grid]}]
-    if {[llength $rows] != 6 * $expected} {
-        ::bench::fail "tank run b$band t$trim gave [expr {[llength $rows] / 6}] points of $expected"
+    lappend decks tank_b${band}_t$trim [tank_deck $band $trim]
+}
+set logs [::bench::run_decks $decks 2]
+
+set tank_lines {}
+set bias_drift 0.0
+set windows [lindex [probe_schedule] 2]
+set n_windows [llength $windows]
+foreach pair $pairs {
+    lassign [split $pair :] band trim
+    set log [dict get $logs tank_b${band}_t$trim]
+    set rows [regexp -all -line -inline {^tank\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $log]
+    set drifts [regexp -all -line -inline {^drift\s.*$} $log]
+    if {[llength $rows] != 5 * [llength $vt_grid] * $n_windows || [llength $drifts] != [llength $vt_grid]} {
+        ::bench::fail "tank run b$band t$trim gave [expr {[llength $rows] / 5}] points of [expr {[llength $vt_grid] * $n_windows}]"
     }
-    foreach {- im iv ix c g} $rows {
-        lappend tank_lines [format "3 %d %d %d %d %d %.6e %.6e" $band $trim [expr {int($im)}] [expr {int($iv)}] [expr {int($ix)}] $c $g]
+    set table {}
+    foreach {- iv k c g} $rows {
+        lassign [lindex $windows [expr {int($k)}]] - im ix
+        if {$im < [llength $cm_grid]} { dict set table $im,[expr {int($iv)}],$ix [list $c $g] }
+    }
+    # While x moves, the probe also sees C' dx/dt in phase: it is taken out
+    # of G, with C' from the neighbouring points (zero at x = 0, where C is even).
+    set n_x [llength $x_grid]
+    set x_step [expr {[lindex $x_grid 1] - [lindex $x_grid 0]}]
+    set rate [expr {$x_step / ($probe_cycles * $period)}]
+    for {set im 0} {$im < [llength $cm_grid]} {incr im} {
+        set velocity [expr {$im % 2 == 0 ? $rate : -$rate}]
+        for {set iv 0} {$iv < [llength $vt_grid]} {incr iv} {
+            set cs [lmap ix [lsearch -all $x_grid *] {lindex [dict get $table $im,$iv,$ix] 0}]
+            for {set ix 0} {$ix < $n_x} {incr ix} {
+                lassign [dict get $table $im,$iv,$ix] c g
+                if {$ix == 0} {
+                    set slope 0.0
+                } elseif {$ix == $n_x - 1} {
+                    set slope [expr {([lindex $cs $ix] - [lindex $cs $ix-1]) / $x_step}]
+                } else {
+                    set slope [expr {([lindex $cs $ix+1] - [lindex $cs $ix-1]) / (2 * $x_step)}]
+                }
+                lappend tank_lines [format "3 %d %d %d %d %d %.6e %.6e" $band $trim $im $iv $ix $c [expr {$g - $slope * $velocity}]]
+            }
+        }
+    }
+    foreach line $drifts {
+        foreach drift [lrange $line 2 end] {
+            if {![::extract::is_number $drift]} { ::bench::fail "tank run b$band t$trim: unreadable drift \"$line\"" }
+            set bias_drift [expr {max($bias_drift, abs($drift))}]
+        }
     }
 }
 
@@ -374,4 +538,9 @@ puts [format "err_pct = %.4f" [expr {abs($worst)}]]
 puts [format "signed_err_pct = %.4f" $worst]
 puts [format "amp_err_pct = %.2f" $worst_amp]
 puts [format "vcm_dc_v = %.4f" $vcm]
+puts "varactor_nodes = [llength $vc_nodes]"
+puts [format "varactor_bias_drift_mv = %.3f" [expr {1e3 * $bias_drift}]]
+if {$bias_drift > 0.01} {
+    ::bench::fail "a varactor node came back [format %.1f [expr {1e3 * $bias_drift}]] mV from its operating point: the tank table is not at held charge"
+}
 puts "drive_runs = $drives"

@@ -352,3 +352,42 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   bisection sat on the lowest amplitude of the core's table.
 - Cause: the core was driven from 0.2 V peak only.
 - Fix: the drive grid starts at 0.1 V.
+
+## An all-PMOS varactor bank stayed at 3.7 to 1 (tank, unit-slice runs)
+- Seen: with three PMOS slices biased apart, the best bank reached a Kvco
+  ratio of 3.7 at ss_cold, against the aim of 3.
+- Cause: the lowest slice's gate cannot go under VSS, so its C-V step sits
+  near Vtune 0.4 to 0.5 V at ss_cold and the first quarter has only its tail.
+- Fix: slice 1 is an NMOS with its gate on vc_s and its channel coupled and
+  held at VSS; it steps at V_TN, about 0.1 V lower (1.7 to 1 in the same runs).
+
+## A small coupling capacitor sharpened the lowest step (tank)
+- Seen: 5.1 to 1 at ss_cold with each coupling capacitor at 1.5 times its
+  slice's largest C.
+- Cause: in series with the varactor, a small Cc compresses the C-V into a
+  narrower Vtune span.
+- Fix: Cc is about three times the slice's largest C (4.1 to 6.9 pF a side).
+
+## The redrawn tank's layout failed DRC and extraction (vco_tank)
+- Seen: Magic extracted a serpentine rhigh with a negative width; the gate
+  resistors came out as pieces; then 176 M2.d errors.
+- Cause: the serpentine's corners, a series jumper at the node's own end, and
+  the kit's rhigh head, whose Metal2 (0.133 um2) is under the minimum area.
+- Fix: each gate resistor is 15 straight pieces joined in Metal1 from the top
+  end, with a 0.36 x 0.42 um Metal2 pad on every head.
+
+## A schematic-only fault was not measured (slice1_bias_vdd)
+- Seen: the patched schematic no longer matched the drawn tank, so signoff
+  reported tank_cv as not measured instead of failed.
+- Fix: the patch changes the layout script too, and its build is
+  `make netlists extracted`.
+
+## The tuning curve sat 50 MHz high after enable (cal bench, AC-coupled tank)
+- Seen: at band 0, trim 1, Vtune 0.8522 V at tt, the static runs of the tune
+  bench gave 1.130 GHz and the cal bench 1.180 GHz, steady over its 1.25 us.
+- Cause: with en low the core is off and outp, outn sit at about 0.03 V. At
+  enable the common mode rises to about 0.37 V, and the step couples through
+  the coupling capacitors onto the varactors' biased nodes, whose bias
+  network (2 Mohm) takes about 15 us to restore them. The static benches
+  start from the operating point with en high, so they never see the step.
+- Fix: see the next note.
