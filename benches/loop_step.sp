@@ -1,8 +1,9 @@
 camber-tune loop_step: the calibration loop's settling after a DAC step, macro at static codes
 * The macro as in the cal bench, with no search: the DAC code is driven from
-* the bench and stepped 16 to 24 at 300 ns, back to 16 at 500 ns, 16 to 8
-* at 700 ns and 8 to 0 at 900 ns, so that some step crosses the threshold
-* wherever it lies between codes 0 and 24. For each step we read the time to 1% of the final top current
+* the bench and stepped 16 to 24 at 300 ns, 24 to 31 at 500 ns, back to 24
+* at 700 ns and to 16 at 900 ns, 16 to 8 at 1100 ns and 8 to 0 at 1300 ns,
+* so that some step crosses the threshold wherever it lies between codes 0
+* and 31. For each step we read the time to 1% of the final top current
 * (the tail coil carries all of it) and the time to the last change of cmp,
 * which is when a sample of cmp would first be right.
 .include ../spice/vco_top.spice
@@ -23,12 +24,13 @@ Rt1 hi_s trim1 100
 Rt2 lo_s trim2 100
 
 * code program, 100 ps edges through 100 ohm
-Rd0 lo_s d0 100
-Rd1 lo_s d1 100
-Rd2 lo_s d2 100
-Vd3 d3_s 0 pwl(0 0 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0 700n 0 700.1n {vdd} 900n {vdd} 900.1n 0)
+Vd2 d2_s 0 pwl(0 0 500n 0 500.1n {vdd} 700n {vdd} 700.1n 0)
+Rd0 d2_s d0 100
+Rd1 d2_s d1 100
+Rd2 d2_s d2 100
+Vd3 d3_s 0 pwl(0 0 300n 0 300.1n {vdd} 900n {vdd} 900.1n 0 1100n 0 1100.1n {vdd} 1300n {vdd} 1300.1n 0)
 Rd3 d3_s d3 100
-Vd4 d4_s 0 pwl(0 {vdd} 700n {vdd} 700.1n 0)
+Vd4 d4_s 0 pwl(0 {vdd} 1100n {vdd} 1100.1n 0)
 Rd4 d4_s d4 100
 
 Ven en_s 0 pwl(0 0 5n 0 5.2n {vdd})
@@ -57,17 +59,19 @@ Btop itop 0 V = 1e3 * v(xdut.xltail.c1) / 1.96
 .option klu reltol=1e-3
 .control
 save cmp itop xdut.outp xdut.outn VDD
-tran 20p 1100n 0 20p
+tran 20p 1500n 0 20p
 let half = v(VDD)[0]/2
-let steps = vector(4)
+let steps = vector(6)
 let steps[0] = 300n
 let steps[1] = 500n
 let steps[2] = 700n
 let steps[3] = 900n
+let steps[4] = 1100n
+let steps[5] = 1300n
 let t_cmp_worst = -1
 let flips = 0
 let k = 0
-while k < 4
+while k < 6
   let t0 = steps[k]
   let t_end = t0 + 200n
   let t_before = t0 - 1n

@@ -47,7 +47,7 @@ if {[llength $cycles] < 200} {
 }
 
 set worst 0.0
-foreach step {300e-9 500e-9 700e-9 900e-9} k {0 1 2 3} {
+foreach step {300e-9 500e-9 700e-9 900e-9 1100e-9 1300e-9} k {0 1 2 3 4 5} {
     set trace {}
     foreach {t v} $cycles {
         if {$t > $step && $t <= $step + 200e-9} { lappend trace $t $v }

@@ -302,7 +302,7 @@ set items {
     {mos MBS nmos 2 1 1 vbq iref VSS VSS}
     {mos MBT nmos 80 4 8 vbt vbt VSS VSS}
     {mos MBU nmos 146 4 16 vbpd vbt VSS VSS}
-    {mos MDB nmos 13 0.13 2 sB enb fold VSS}
+    {mos MDB nmos 18 0.13 2 sB enb fold VSS}
 }
 for {set k 0} {$k < 5} {incr k} {
     set w [expr {1 << $k}]
@@ -323,7 +323,7 @@ set items {
     {mos MSR pmos 2.665 0.13 1 tbp VSS VDD VDD}
     {mos MBP pmos 4.4 0.5 1 vbpd vbpd sbp sbp}
     {mos MVU pmos 2 0.13 1 vbp en VDD VDD}
-    {mos MSB pmos 104 0.13 13 tB enb VDD VDD}
+    {mos MSB pmos 144 0.13 18 tB enb VDD VDD}
 }
 for {set k 0} {$k < 5} {incr k} {
     set w [expr {1 << $k}]
@@ -348,36 +348,36 @@ lay $items
 
 # DAC units
 #
-# One row of 45 places about the centre, a dummy at each end: bit 0 in the
-# middle, bits 1 to 4 and 12 of the base units in mirrored pairs, the 13th
-# base unit at the left end against a spare dummy at the right. A unit is
-# its PMOS (3 fingers of 4.4u/0.5u) in an n-well of its own on the bit's
+# One row of 51 places about the centre, a dummy at each end: bit 0 in the
+# middle, bits 1 to 4 and the 18 base units in mirrored pairs. A unit is its
+# PMOS (3 fingers of 4.05u/0.5u) in an n-well of its own on the bit's
 # source, with its rppd above. Drains (fold) and gates (vbpf) run along the
 # row on M3; the source and the switch side of the resistor rise to the
 # bit's tracks.
-generate vco_idac_unit sg13_lv_pmos w 4.4 l 0.5 nf 3 m 1 guard 0 doports 0 conn_gates 1 \
+set unit_w 4.05
+set unit_l 41.3
+generate vco_idac_unit sg13_lv_pmos w $unit_w l 0.5 nf 3 m 1 guard 0 doports 0 conn_gates 1 \
     viasrc 90 viadrn 90
-generate vco_idac_unit_res rppd w 2 l 38 m 1 guard 0 bar 0 doports 0
+generate vco_idac_unit_res rppd w 2 l $unit_l m 1 guard 0 bar 0 doports 0
 
-set pairs {4 3 4 B 4 2 4 3 B 4 1 B 4 3 B 4 2 B 4 3 B}
-set order [lrepeat 49 X]
-lset order 24 0
-for {set i 1} {$i <= 21} {incr i} {
-    lset order [expr {24 - $i}] [lindex $pairs [expr {$i - 1}]]
-    lset order [expr {24 + $i}] [lindex $pairs [expr {$i - 1}]]
+set pairs {4 3 B 4 2 B 4 3 B 4 1 B 4 3 B 4 2 B 4 3 B 4 B B}
+set order [lrepeat 53 X]
+lset order 26 0
+for {set i 1} {$i <= 24} {incr i} {
+    lset order [expr {26 - $i}] [lindex $pairs [expr {$i - 1}]]
+    lset order [expr {26 + $i}] [lindex $pairs [expr {$i - 1}]]
 }
-lset order 2 B
-lset order 46 X
 
 set unit_pitch 5.8
+set edge [expr {0.45 * $unit_w - 0.185}]
 set yu [expr {$row_top + 3.0}]
-set yr [expr {$yu + 2.2 + 3.0 + 1.2 + 19.6 + 1.6}]
-set fold_y [expr {$yu + 1.395}]
-set gate_y [expr {$yu + 2.42}]
-set src_y [expr {$yu - 1.395}]
-set tie_y [expr {$yu - 3.35}]
+set yr [expr {$yu + $unit_w / 2 + 6.4 + $unit_l / 2}]
+set fold_y [expr {$yu + $edge - 0.4}]
+set gate_y [expr {$yu + $unit_w / 2 + 0.22}]
+set src_y [expr {$yu - $edge + 0.4}]
+set tie_y [expr {$yu - $unit_w / 2 - 1.15}]
 set first_unit [expr {$x_start + 3.0}]
-for {set i 1} {$i < 48} {incr i} {
+for {set i 1} {$i < 52} {incr i} {
     set bit [lindex $order $i]
     set x [expr {$first_unit + $i * $unit_pitch}]
     place vco_idac_unit $x $yu
@@ -396,20 +396,20 @@ for {set i 1} {$i < 48} {incr i} {
     via via2 [expr {$x - 0.4}] [expr {$gate_y - 0.1}] [expr {$x + 0.4}] [expr {$gate_y + 0.1}]
 
     # n-well and its tie under the unit, on the bit's source
-    rect nwell [expr {$x - 1.9}] [expr {$tie_y - 0.7}] [expr {$x + 1.9}] [expr {$yu + 2.7}]
+    rect nwell [expr {$x - 1.9}] [expr {$tie_y - 0.7}] [expr {$x + 1.9}] [expr {$yu + $unit_w / 2 + 0.5}]
     tie n [expr {$x - 1.4}] [expr {$tie_y - 0.25}] [expr {$x + 1.4}] [expr {$tie_y + 0.25}]
     via13 [expr {$x - 0.4}] $tie_y
     rect m3 [expr {$x - 0.6}] [expr {$tie_y - 0.2}] [expr {$x - 0.2}] [expr {$src_y}]
 
     # resistor pads: lower to the source, upper to the switch
-    set low [expr {$yr - 19.24}]
-    set high [expr {$yr + 19.24}]
+    set low [expr {$yr - $unit_l / 2 - 0.24}]
+    set high [expr {$yr + $unit_l / 2 + 0.24}]
     foreach y [list $low $high] {
         via via2 [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x + 0.8}] [expr {$y + 0.1}]
         rect m3 [expr {$x - 0.85}] [expr {$y - 0.2}] [expr {$x + 0.85}] [expr {$y + 0.2}]
     }
     set xm 1.18
-    set ym 19.61
+    set ym [expr {$unit_l / 2 + 0.61}]
     lappend marks [list 111 0 [expr {$x - $xm}] [expr {$yr - $ym}] [expr {$x + $xm}] [expr {$yr + $ym}]]
 
     # source stub from the source strap through the lower pad
@@ -430,13 +430,13 @@ for {set i 1} {$i < 48} {incr i} {
 }
 # fold and vbpf lines between the dummies, their stubs after the first unit
 set x1 [expr {$first_unit + 2 * $unit_pitch - 1.6}]
-set x2 [expr {$first_unit + 45 * $unit_pitch + 1.6}]
+set x2 [expr {$first_unit + 50 * $unit_pitch + 1.6}]
 rect m3 $x1 [expr {$fold_y - 0.4}] $x2 [expr {$fold_y + 0.4}]
 rect m3 $x1 [expr {$gate_y - 0.15}] $x2 [expr {$gate_y + 0.15}]
 set x [expr {$first_unit + 2.5 * $unit_pitch}]
 hook fold [expr {$x - 0.4}] $fold_y
 hook vbpf [expr {$x + 0.4}] $gate_y
-set row_top [channel [expr {$yr + 20.0}]]
+set row_top [channel [expr {$yr + $unit_l / 2 + 1.0}]]
 
 # Capacitors
 #

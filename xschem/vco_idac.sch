@@ -246,7 +246,7 @@ C {lab_pin.sym} 20 1520 0 0 {name=l174 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 20 1580 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1550 2 0 {name=l176 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 20 1550 0 0 {name=l177 sig_type=std_logic lab=VSS}
-T {MBU: 1.825 times MBT, 18.3 uA, which puts the top current per code at tt where the first cut had it} 60 1530 0 0 0.2 0.2 {}
+T {MBU: 1.825 times MBT, 18.3 uA} 60 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MBP l=0.5u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.496p ad=1.496p ps=9.48u pd=9.48u}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l180 sig_type=std_logic lab=sbp}
 C {lab_pin.sym} 20 1130 0 0 {name=l181 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} -20 1100 2 0 {name=l182 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 20 1100 0 0 {name=l183 sig_type=std_logic lab=sbp}
-T {MBP: 1/3 of a DAC unit over 3 unit resistors in series, in its own n-well as the units} 60 1080 0 0 0.2 0.2 {}
+T {MBP: replica over 3 resistors in series, in its own n-well as the units. A unit has 0.92 times its W per resistor and the inverse in R, so it carries 2.76 times its current at the same drops.} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1100 0 0 {name=MSR l=0.13u w=2.6667u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.9067p ad=0.9067p ps=6.0133u pd=6.0133u}
@@ -266,7 +266,7 @@ T {MSR: replica of a unit's switch, always on} -340 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 1200 0 0 {name=RBP1 w=2u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 1170 0 0 {name=l192 sig_type=std_logic lab=tbp}
 C {lab_pin.sym} -200 1230 0 0 {name=l193 sig_type=std_logic lab=rb1}
-T {RBP1: each the same as a unit's resistor, so the contact resistance scales too} -160 1190 0 0 0.2 0.2 {}
+T {RBP1: as wide as a unit's resistor, so the contact resistance tracks} -160 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -350 1200 0 0 {name=RBP2 w=2u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -350 1170 0 0 {name=l196 sig_type=std_logic lab=rb1}
 C {lab_pin.sym} -350 1230 0 0 {name=l197 sig_type=std_logic lab=rb2}
@@ -319,29 +319,29 @@ C {lab_pin.sym} 3700 1380 0 0 {name=l243 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3950 1350 0 0 {name=CF14 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 3950 1320 0 0 {name=l245 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 3950 1380 0 0 {name=l246 sig_type=std_logic lab=VDD}
-T {DAC: a unit is a PMOS W=13.2u L=0.5u over an rppd of 4.9 kohm, about 60 uA with 296 mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base 13.} 0 1620 0 0 0.3 0.3 {}
+T {DAC: a unit is a PMOS W=12.15u L=0.5u over an rppd of 5.4 kohm, about 55 uA with 297 mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base 18.} 0 1620 0 0 0.3 0.3 {}
 T {Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back.} 0 1660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MSB l=0.13u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MSB l=0.13u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.96p ad=20.96p ps=117.24u pd=117.24u}
+as=29.76p ad=27.36p ps=167.44u pd=150.84u}
 C {lab_pin.sym} 20 1670 0 0 {name=l250 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1730 0 0 {name=l251 sig_type=std_logic lab=tB}
 C {lab_pin.sym} -20 1700 2 0 {name=l252 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1700 0 0 {name=l253 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} -200 1800 0 0 {name=RUB w=26u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 1800 0 0 {name=RUB w=36u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 1770 0 0 {name=l255 sig_type=std_logic lab=tB}
 C {lab_pin.sym} -200 1830 0 0 {name=l256 sig_type=std_logic lab=sB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MUB l=0.5u w=171.6u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MUB l=0.5u w=218.7u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=33.264p ad=33.264p ps=191.12u pd=191.12u}
+as=42.768p ad=41.553p ps=247.92u pd=239.22u}
 C {lab_pin.sym} 20 1870 0 0 {name=l258 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 20 1930 0 0 {name=l259 sig_type=std_logic lab=fold}
 C {lab_pin.sym} -20 1900 2 0 {name=l260 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 1900 0 0 {name=l261 sig_type=std_logic lab=sB}
-T {MUB: 13 units, on whenever en is high. Each bit has its own n-well tied to its sources: the body effect would add some 50 mV to the gate drive, and the replica's sink needs that headroom at 1.08 V and 125 C.} 60 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 1900 0 0 {name=MDB l=0.13u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MUB: 18 units, on whenever en is high. Each bit has its own n-well tied to its sources: the body effect would add some 50 mV to the gate drive, and the replica's sink needs that headroom at 1.08 V and 125 C.} 60 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1900 0 0 {name=MDB l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.42p ad=4.42p ps=26.68u pd=26.68u}
+as=6.12p ad=6.12p ps=36.68u pd=36.68u}
 C {lab_pin.sym} 270 1870 0 0 {name=l264 sig_type=std_logic lab=sB}
 C {lab_pin.sym} 270 1930 0 0 {name=l265 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 230 1900 2 0 {name=l266 sig_type=std_logic lab=enb}
@@ -354,12 +354,12 @@ C {lab_pin.sym} 620 1670 0 0 {name=l270 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1730 0 0 {name=l271 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 580 1700 2 0 {name=l272 sig_type=std_logic lab=sw0}
 C {lab_pin.sym} 620 1700 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RU0 w=2u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RU0 w=2u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l275 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 400 1830 0 0 {name=l276 sig_type=std_logic lab=s0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MU0 l=0.5u w=13.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1900 0 0 {name=MU0 l=0.5u w=12.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.168p ad=3.168p ps=19.04u pd=19.04u}
+as=2.916p ad=2.916p ps=17.64u pd=17.64u}
 C {lab_pin.sym} 620 1870 0 0 {name=l278 sig_type=std_logic lab=s0}
 C {lab_pin.sym} 620 1930 0 0 {name=l279 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 580 1900 2 0 {name=l280 sig_type=std_logic lab=vbpf}
@@ -379,12 +379,12 @@ C {lab_pin.sym} 1220 1670 0 0 {name=l289 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1730 0 0 {name=l290 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1180 1700 2 0 {name=l291 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 1220 1700 0 0 {name=l292 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RU1 w=4u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 1800 0 0 {name=RU1 w=4u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l294 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1000 1830 0 0 {name=l295 sig_type=std_logic lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MU1 l=0.5u w=26.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MU1 l=0.5u w=24.3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.336p ad=5.016p ps=38.08u pd=28.68u}
+as=5.832p ad=4.617p ps=35.28u pd=26.58u}
 C {lab_pin.sym} 1220 1870 0 0 {name=l297 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1220 1930 0 0 {name=l298 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1180 1900 2 0 {name=l299 sig_type=std_logic lab=vbpf}
@@ -404,12 +404,12 @@ C {lab_pin.sym} 1820 1670 0 0 {name=l308 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1730 0 0 {name=l309 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1780 1700 2 0 {name=l310 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 1820 1700 0 0 {name=l311 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RU2 w=8u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=RU2 w=8u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l313 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1600 1830 0 0 {name=l314 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MU2 l=0.5u w=52.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MU2 l=0.5u w=48.6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.352p ad=10.032p ps=66.76u pd=57.36u}
+as=10.449p ad=9.234p ps=61.86u pd=53.16u}
 C {lab_pin.sym} 1820 1870 0 0 {name=l316 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1820 1930 0 0 {name=l317 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1780 1900 2 0 {name=l318 sig_type=std_logic lab=vbpf}
@@ -429,12 +429,12 @@ C {lab_pin.sym} 2420 1670 0 0 {name=l327 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 1730 0 0 {name=l328 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 2380 1700 2 0 {name=l329 sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 2420 1700 0 0 {name=l330 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RU3 w=16u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1800 0 0 {name=RU3 w=16u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l332 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 2200 1830 0 0 {name=l333 sig_type=std_logic lab=s3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1900 0 0 {name=MU3 l=0.5u w=105.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1900 0 0 {name=MU3 l=0.5u w=97.2u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=21.384p ad=20.064p ps=124.12u pd=114.72u}
+as=19.683p ad=18.468p ps=115.02u pd=106.32u}
 C {lab_pin.sym} 2420 1870 0 0 {name=l335 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 2420 1930 0 0 {name=l336 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 2380 1900 2 0 {name=l337 sig_type=std_logic lab=vbpf}
@@ -454,12 +454,12 @@ C {lab_pin.sym} 3020 1670 0 0 {name=l346 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3020 1730 0 0 {name=l347 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 2980 1700 2 0 {name=l348 sig_type=std_logic lab=sw4}
 C {lab_pin.sym} 3020 1700 0 0 {name=l349 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RU4 w=32u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RU4 w=32u l=41.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1770 0 0 {name=l351 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 2800 1830 0 0 {name=l352 sig_type=std_logic lab=s4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MU4 l=0.5u w=211.2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MU4 l=0.5u w=194.4u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=41.448p ad=40.128p ps=238.84u pd=229.44u}
+as=38.151p ad=36.936p ps=221.34u pd=212.64u}
 C {lab_pin.sym} 3020 1870 0 0 {name=l354 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 3020 1930 0 0 {name=l355 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 2980 1900 2 0 {name=l356 sig_type=std_logic lab=vbpf}

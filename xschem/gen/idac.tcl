@@ -2,8 +2,9 @@
 # Writes xschem/vco_idac.sch: tclsh xschem/gen/idac.tcl xschem/vco_idac.sch ?name value ...?
 
 array set P {
-    wu 13.2 lu 0.5  ngu 3   ru_w 2  ru_l 38
-    nbase 13        ratio 3
+    wu 12.15 lu 0.5 ngu 3   ru_w 2  ru_l 41.3
+    wbp 4.4 rbp_l 38
+    nbase 18        ratio 3
     wsw 8   wd 1
     wf 560  lf 4    ngf 56
     nr 1    rf_l 338    ncap 14 capw 70
@@ -134,7 +135,8 @@ mos nmos MVN [expr {$x0 + 1400}] $y1 vbn enb VSS VSS 1 0.13
 
 # Degenerated reference diode and the filter
 set rsheet 260.0
-set iunit [expr {20 * $P(ratio)}]
+set scale [expr {double($P(wu)) / $P(ratio) / $P(wbp)}]
+set iunit [expr {20 * $P(ratio) * $scale}]
 set runit [expr {$rsheet * $P(ru_l) / $P(ru_w)}]
 set vdeg [expr {$runit * $iunit * 1e-6}]
 set cfilt [expr {$P(ncap) * $P(capw) * $P(capw) * 1.5e-3}]
@@ -146,15 +148,14 @@ mos nmos MBS $x0 [expr {$y2 + 250}] vbq iref VSS VSS 2 1 1 "copy of MREF, drain 
 mos pmos MBQ [expr {$x0 - 600}] [expr {$y2 + 250}] vbq vbq VDD VDD 16 1 2 "wide, so that MBS sees about the drain voltage of MREF"
 mos pmos MBR [expr {$x0 - 600}] [expr {$y2 + 450}] vbt vbq VDD VDD 8 1 1 "half of MBQ, 10 uA"
 mos nmos MBT [expr {$x0 - 200}] [expr {$y2 + 450}] vbt vbt VSS VSS 80 4 8 "weak inversion, so that MBU saturates near 0.1 V"
-mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 146 4 16 "1.825 times MBT, 18.3 uA, which puts the top current per code at tt where the first cut had it"
-set wbp [expr {double($P(wu)) / $P(ratio)}]
-mos pmos MBP $x0 $y2 vbpd vbpd sbp sbp $wbp $P(lu) 1 "1/$P(ratio) of a DAC unit over $P(ratio) unit resistors in series, in its own n-well as the units"
+mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 146 4 16 "1.825 times MBT, 18.3 uA"
+mos pmos MBP $x0 $y2 vbpd vbpd sbp sbp $P(wbp) $P(lu) 1 "replica over $P(ratio) resistors in series, in its own n-well as the units. A unit has [format %.2f $scale] times its W per resistor and the inverse in R, so it carries [format %.2f [expr {$P(ratio) * $scale}]] times its current at the same drops."
 mos pmos MSR [expr {$x0 - 400}] $y2 tbp VSS VDD VDD [expr {double($P(wsw)) / $P(ratio)}] 0.13 1 "replica of a unit's switch, always on"
 set top tbp
 for {set i 1} {$i <= $P(ratio)} {incr i} {
     set bottom [expr {$i == $P(ratio) ? "sbp" : "rb$i"}]
-    set comment [expr {$i == 1 ? "each the same as a unit's resistor, so the contact resistance scales too" : ""}]
-    res RBP$i [expr {$x0 - 200 - 150 * ($i - 1)}] [expr {$y2 + 100}] $top $bottom $P(ru_w) $P(ru_l) $comment
+    set comment [expr {$i == 1 ? "as wide as a unit's resistor, so the contact resistance tracks" : ""}]
+    res RBP$i [expr {$x0 - 200 - 150 * ($i - 1)}] [expr {$y2 + 100}] $top $bottom $P(ru_w) $P(rbp_l) $comment
     set top $bottom
 }
 set prev vbpd
@@ -173,7 +174,7 @@ for {set i 1} {$i <= $P(ncap)} {incr i} {
 
 # DAC: degenerated units, switched at the supply
 set y3 [expr {$y2 + 600}]
-text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about $iunit uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
+text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about [format %.0f $iunit] uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
 text "Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back." $x0 [expr {$y3 - 40}] 0.3
 set column 0
 foreach {bit n} [list B $P(nbase) 0 1 1 2 2 4 3 8 4 16] {
