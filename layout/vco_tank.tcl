@@ -200,10 +200,12 @@ generate vco_tank_rbias rppd w 0.5 l 19.2 bar 0 guard 0 doports 0
 generate vco_tank_rtune rppd w 4 l 1.5 bar 0 guard 0 doports 0
 generate vco_tank_rgate rhigh w 0.5 l 49 bar 0 guard 0 doports 0
 generate vco_tank_rladder rhigh w 0.5 l 40 bar 0 guard 0 doports 0
+generate vco_tank_rhold rhigh w 2 l 14 bar 0 guard 0 doports 0
 with_markers vco_tank_rbias 19.2
 with_markers vco_tank_rtune 1.5
 with_markers vco_tank_rgate 49 rhigh
 with_markers vco_tank_rladder 40 rhigh
+with_markers vco_tank_rhold 14 rhigh
 generate vco_tank_cf cap_cmim w 25.2 l 25.2 doports 0
 generate vco_tank_cb cap_cmim w 28.3 l 28.3 doports 0
 generate vco_tank_c2 cap_cmim w 26.3 l 26.3 doports 0
@@ -487,6 +489,29 @@ set vt_x [expr {$rd_x - 2.8}]
 rect m2 [expr {$vt_x - 0.43}] 0.0 [expr {$vt_x + 0.43}] [expr {$rd_y + $rd_end + 0.18}]
 rect m2 [expr {$vt_x - 0.43}] [expr {$rd_y + $rd_end - 0.18}] [expr {$rd_x + 1.9}] [expr {$rd_y + $rd_end + 0.18}]
 
+# Common-mode hold resistors between the axis and the trunks, above the bias
+# bars: the upper ends on a Metal3 bar to the VDD line, the lower ends out to
+# the trunks on Metal5
+set hold_d 40.0
+set hold_y 84.0
+set hold_end 7.24
+set hold_bar [expr {$hold_y + $hold_end}]
+pair m2 [expr {$hold_d - 1.05}] [expr {$hold_bar - 0.3}] [expr {$hold_d + 1.05}] [expr {$hold_bar + 0.3}]
+pair_via via2 [expr {$hold_d - 0.3}] [expr {$hold_bar - 0.15}] [expr {$hold_d + 0.3}] [expr {$hold_bar + 0.15}]
+rect m3 [expr {$xc - $hold_d - 0.5}] [expr {$hold_bar - 0.3}] [expr {$xc + $hold_d + 0.5}] [expr {$hold_bar + 0.3}]
+set x_vdd [expr {$xc - 4.5 * $bundle_pitch}]
+via via3 [expr {$x_vdd - 0.2}] [expr {$hold_bar - 0.2}] [expr {$x_vdd + 0.2}] [expr {$hold_bar + 0.2}]
+set foot [expr {$hold_y - $hold_end}]
+pair m2 [expr {$hold_d - 1.05}] [expr {$foot - 0.3}] [expr {$hold_d + 1.05}] [expr {$foot + 0.3}]
+pair_via via2 [expr {$hold_d - 0.3}] [expr {$foot - 0.15}] [expr {$hold_d + 0.3}] [expr {$foot + 0.15}] 0.05
+pair_via via3 [expr {$hold_d - 0.3}] [expr {$foot - 0.15}] [expr {$hold_d + 0.3}] [expr {$foot + 0.15}] 0.05
+pair_via via4 [expr {$hold_d - 0.3}] [expr {$foot - 0.15}] [expr {$hold_d + 0.3}] [expr {$foot + 0.15}] 0.05
+pair m5 [expr {$hold_d - 0.5}] [expr {$foot - 1.0}] [lindex $trunk 1] [expr {$foot + 1.0}]
+pair_via via5 [expr {[lindex $trunk 0] + 1.1}] [expr {$foot - 0.9}] [expr {[lindex $trunk 1] - 1.1}] [expr {$foot + 0.9}]
+foreach x [list [expr {$xc - $hold_d}] [expr {$xc + $hold_d}]] {
+    place vco_tank_rhold $x $hold_y
+}
+
 # Switched pairs, one row each: the cap_cmim units of the outp and outn halves
 # with their bottom plates facing the axis, the switch on the axis between
 # them in a substrate ring, and the two bias resistors hanging below the row.
@@ -675,8 +700,8 @@ foreach name {band trim0 trim1 trim2} {
 cd $out
 foreach cell {vco_tank_var_n vco_tank_var_p vco_tank_switch_band vco_tank_switch2 vco_tank_switch1
               vco_tank_switch0 vco_tank_inv_p vco_tank_inv_n vco_tank_rbias vco_tank_rtune
-              vco_tank_rgate vco_tank_rladder vco_tank_cf vco_tank_cb vco_tank_c2 vco_tank_c1
-              vco_tank_c0 vco_tank_cc1 vco_tank_cc2 vco_tank_cc3 vco_tank} {
+              vco_tank_rgate vco_tank_rladder vco_tank_rhold vco_tank_cf vco_tank_cb vco_tank_c2
+              vco_tank_c1 vco_tank_c0 vco_tank_cc1 vco_tank_cc2 vco_tank_cc3 vco_tank} {
     load $cell
     save $cell
 }

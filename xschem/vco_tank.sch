@@ -124,6 +124,14 @@ C {lab_pin.sym} 1240 60 0 0 {name=l154 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1380 30 0 0 {name=RD model=rppd w=4u l=1.5u b=0 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l155 lab=vc_s}
 C {lab_pin.sym} 1380 60 0 0 {name=l156 lab=vtune}
+T {Common-mode hold: RCP and RCN, rhigh 2u x 14u (10 kohm), from outp and outn to VDD. With en low the core is off, and its NMOS pair alone let the tank fall to 30 mV at tt. The step to the running level at enable then reached the coupled nodes through Cc and stayed for R_G (Cc + C_var), about 15 us, which at Vtune 0.85 V kept the cal bench some 35 MHz over the settled frequency.
+Held, the tank waits at 0.345 V at tt (0.32 to 0.44 V over the corners) against 0.36 V running. Each draws about 85 uA while running, and the 20 kohm across the tank costs about 1 % of its Q.} 1000 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 200 0 0 {name=RCP model=rhigh w=2u l=14u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 1040 230 0 0 {name=l158 lab=outp}
+C {sg13g2_pr/rhigh.sym} 1140 200 0 0 {name=RCN model=rhigh w=2u l=14u b=0 m=1 body=VSS spiceprefix=X}
+C {lab_pin.sym} 1140 170 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 1140 230 0 0 {name=l160 lab=outn}
 T {Control inverters: NMOS 1u, PMOS 2u, L=0.13u (minimum, static). bandb = NOT band, tkb = NOT trimk.} 100 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -380 0 0 {name=MIBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
