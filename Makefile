@@ -103,7 +103,8 @@ REVIEW_RUNS := \
 	"bias_op --corner ss_cold" \
 	"tank_noise --corner tt" \
 	"noise_shares --corner tt,ff_cold --schematic" \
-	"sar_smoke --corner tt"
+	"sar_smoke --corner tt" \
+	"power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=18"
 
 # REVIEW_JOBS benches run at once, each with REVIEW_FLAGS (say -j 1).
 REVIEW_JOBS  ?= 12

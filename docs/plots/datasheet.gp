@@ -22,6 +22,17 @@ plot for [i=1:4] data."/freq_".word(corners,i).".dat" using 2:($1==0 ? $3 : 1/0)
      for [i=1:4] data."/freq_".word(corners,i).".dat" using 2:($1==1 ? $3 : 1/0) with points pt 5 ps 0.8 lc rgb word(colours,i) title word(corners,i)." band 1", \
      for [i=1:4] data."/freq_".word(corners,i).".dat" using 2:($1==1 ? $4 : 1/0) with lines lw 1.5 dt 2 lc rgb word(colours,i) notitle
 
+# Kvco against Vtune
+set output docs."/kvco_vtune.png"
+set title "Kvco against Vtune, DAC code 16, trim 2 (extracted VCO, slope of each quarter)"
+set xlabel "Vtune (V)"
+set ylabel "Kvco (MHz/V)"
+set xrange [0:1.2]
+set yrange [0:*]
+plot for [i=1:4] data."/kvco_".word(corners,i).".dat" using 2:($1==0 ? $3 : 1/0) with linespoints pt 7 ps 0.8 lw 1.5 lc rgb word(colours,i) title word(corners,i)." band 0", \
+     for [i=1:4] data."/kvco_".word(corners,i).".dat" using 2:($1==1 ? $3 : 1/0) with linespoints pt 5 ps 0.8 lw 1.5 dt 2 lc rgb word(colours,i) title word(corners,i)." band 1"
+set autoscale y
+
 # amplitude against DAC code
 set output docs."/amp_code.png"
 set title "Tank swing against DAC code, band 0, trim 2, Vtune 0.6 V (lines: model; points: extracted)"

@@ -41,6 +41,28 @@ foreach corner $corners {
     close $f
 }
 
+# Kvco against Vtune: each quarter's slope of the extracted VCO's five points
+# a band, at the quarter's middle (the kvco_ratio row's points)
+foreach corner $corners {
+    set points {}
+    set f [open [file join $out freq_$corner.dat]]
+    gets $f
+    while {[gets $f line] >= 0} { lappend points [lrange $line 0 2] }
+    close $f
+    set g [open [file join $out kvco_$corner.dat] w]
+    puts $g "# band vtune_v kvco_mhz_v"
+    foreach band {0 1} {
+        set own [lsort -real -index 1 [lsearch -all -inline -index 0 $points $band]]
+        if {[llength $own] != 5} { fail "model/$corner: band $band has [llength $own] points, not 5" }
+        for {set i 1} {$i < 5} {incr i} {
+            lassign [lindex $own $i-1] - v0 f0
+            lassign [lindex $own $i] - v1 f1
+            puts $g [format "%d %.3f %.2f" $band [expr {($v0 + $v1) / 2}] [expr {abs($f1 - $f0) / ($v1 - $v0) * 1e3}]]
+        }
+    }
+    close $g
+}
+
 # Amplitude against DAC code: the model at each corner's parameters (band 0,
 # trim 2, Vtune 0.6 V), in Icarus
 set tb [file join $out amp_code.sv]
@@ -108,4 +130,4 @@ if {$found == 0} { fail "no noise_shares run under $review" }
 if {[catch {exec gnuplot -e "data='$out'; docs='[file join $root docs]'; label='$label'" [file join $root docs plots datasheet.gp]} message]} {
     fail "gnuplot: $message"
 }
-puts "plots.tcl: docs/freq_vtune.png docs/amp_code.png docs/cal_tt.png docs/noise_shares.png from $spec"
+puts "plots.tcl: docs/freq_vtune.png docs/kvco_vtune.png docs/amp_code.png docs/cal_tt.png docs/noise_shares.png from $spec"
