@@ -5,8 +5,9 @@ devices, 1.08 to 1.32 V, -40 to 125 C): the local oscillator of a
 direct-conversion radio. A complementary cross-coupled core, fed from the top
 by a PMOS current source, with a cap_cmim filter capacitor on the PMOS pair's
 common source and a 1 nH tail coil resonated at twice the carrier, drives a
-3.26 nH tank tuned by inversion-mode PMOS varactors, a band capacitor and a
-three-bit coarse trim. At start-up a successive-approximation search sets a
+3.26 nH tank tuned by three slices of MOS varactors a side, each AC-coupled
+to the tank and biased apart from a resistor ladder so that Kvco stays flat
+over Vtune, a band capacitor and a three-bit coarse trim. At start-up a successive-approximation search sets a
 five-bit current DAC so that the tank swings 400 to 600 mV peak differential,
 read by an on-chip peak detector and comparator; a CML buffer delivers the LO
 to the mixer. The design follows the low-power complementary LC VCO of
@@ -33,7 +34,7 @@ which CI prints.
            ──vbn──► (bias)   PMOS pair ═╗                    │ d[4:0], done, sat
                                         ║ outp/outn ══ coil 3.26 nH (lumped, Q 7.7)
   vtune, band, trim[2:0] ──► vco_tank ══╣                  sar_cal (SV, d_cosim)
-                             PMOS varactors, band and       ▲ en (synchronised), start
+                             varactor slices (AC-coupled),  ▲ en (synchronised), start
                              trim cap_cmim (drawn)          │
                              NMOS pair ═╝──tail── coil 1 nH ∥ cap_cmim (2f0)
                                         ║                   │ cmp (kit inverter)
@@ -52,14 +53,14 @@ which CI prints.
 | iref | 20 uA into the iref pin, on whenever VDD is (the benches give it 1 Mohm of source resistance) |
 | ithr | of the V/R kind: 0.5 V across an rppd 0.5 um wide (R_T's width), 96 um long, copied into the pin (benches/refs.spice) |
 | iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.58 ms at ss_hot, 0.86 ms at ss_cold, 0.42 ms at ff_cold (`S idac_step --corner C`, extracted DAC) |
-| standby (en low) | the DAC's bias legs draw 50.6 uA at tt (`S idac_dc --corner tt`), so that its filter stays charged; the detector draws about 70 uA (`S pkdet_level --corner tt`: 71.5 uA), since it is biased from iref's diode and its threshold is then settled before the search |
+| standby (en low) | the DAC's bias legs draw 50.6 uA at tt (`S idac_dc --corner tt`), so that its filter stays charged; the detector draws about 70 uA (`S pkdet_level --corner tt`: 71.5 uA), since it is biased from iref's diode and its threshold is then settled before the search; the tank's common-mode hold draws about 170 uA (10 kohm from each side to VDD, the tank held at 0.345 V at tt), so that the varactors' coupled nodes see no large step at enable |
 | clk | 20 MHz; the code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns) |
 | calibration | starts on each rise of en (or a start pulse); done rises 1040 ns after en |
 
 ## Results
 
-Every figure below is from one clean-clone CI run of 2026-12-25 (`bash
-.ci/run`, commit 00b173a), where vco_core, vco_tank and vco_idac are drawn
+Every figure below is from one clean-clone CI run of 2026-12-26 (`bash
+.ci/run`, commit f0aef4e), where vco_core, vco_tank and vco_idac are drawn
 and simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
 schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
@@ -67,24 +68,26 @@ file). `S` stands for `signoff sim signoff/vco.toml` and C for each corner
 named; the same figures come from that command run alone. The margin is to
 the nearer limit at the worst corner. The datasheet (`docs/datasheet.md`)
 gives the same figures with their conditions. In that run
-`signoff run signoff/vco.toml` and the three drawn blocks' configurations
-each ended SIGNOFF PASS, and signoff/pending holds no open item.
+`signoff run signoff/vco.toml` ended SIGNOFF OPEN: every row of the
+specification is met, and the one row that failed, the project's own
+dac_lsb, is on signoff/pending. SIGNOFF OPEN is not a sign-off. The three
+drawn blocks' configurations each ended SIGNOFF PASS.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | kind | run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 499.5 | | | | +199.5 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| function | the same at every corner (mV) | >= 300 | 499.5 | 508.0 | 527.6 | 469.5 | +169.5 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 467.2 (14) | 458.0 (22) | 441.3 (22) | 458.8 (7) | +41.3 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 437.5 to 470.9 | | | | +37.5 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
-| power | supply power at the calibrated code (mW) | <= 9 | 7.97 | | | | +1.03 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 46.0 | 61.1 | 71.1 | 34.5 | +28.9 | extracted core, tank, DAC | `S startup --corner C` |
-| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 69.9 | 61.6 | 58.1 | 76.4 | +3.6 | extracted core, tank, DAC | `S noise --corner C` |
-| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.0993 | 1.1039 | 1.1141 | 1.0952 | +0.0159 | extracted core, tank, DAC | `S tune --corner C` |
-| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2271 | 1.2194 | 1.2128 | 1.2372 | +0.0128 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1535 | 1.1641 | 1.1738 | 1.1533 | +0.0162 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2971 | 1.2918 | 1.2854 | 1.3177 | +0.0154 | extracted core, tank, DAC | `S tune --corner C` |
-| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.61 | 0.77 | 0.44 | 0.77 | +0.23 | model against extracted core, tank, DAC | `S model --corner C` |
-| phase_noise (stretch) | Leeson estimate at 1 MHz, code 16 (dBc/Hz) | <= -120 | -123.9 | -120.95 | -123.1 | -125.7 | +0.95 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
+| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 442.7 | | | | +142.7 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| function | the same at every corner (mV) | >= 300 | 442.7 | 468.3 | 465.1 | 414.0 | +114.0 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 514.2 (16) | 511.5 (26) | 498.7 (27) | 515.6 (8) | +84.4 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 499.7 to 528.1 | | | | +71.9 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
+| power | supply power at the calibrated code (mW) | <= 9 | 8.28 | | | | +0.72 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 40.7 | 57.7 | 63.2 | 30.1 | +36.8 | extracted core, tank, DAC | `S startup --corner C` |
+| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 70.8 | 62.0 | 58.5 | 77.5 | +2.5 | extracted core, tank, DAC | `S noise --corner C` |
+| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1050 | 1.1062 | 1.0980 | 1.0984 | +0.0238 | extracted core, tank, DAC | `S tune --corner C` |
+| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2286 | 1.2246 | 1.2356 | 1.2217 | +0.0217 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1597 | 1.1648 | 1.1565 | 1.1570 | +0.0252 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2978 | 1.2960 | 1.3076 | 1.2969 | +0.0260 | extracted core, tank, DAC | `S tune --corner C` |
+| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.61 | 0.44 | 0.58 | 0.70 | +0.30 | model against extracted core, tank, DAC | `S model --corner C` |
+| phase_noise (stretch) | Leeson estimate at 1 MHz at the 500 mV code, with the tuning-node term (dBc/Hz) | <= -120 | -122.59 | -121.44 | -124.75 | -123.25 | +1.44 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
 | sar_bench | failures of the logic's Verilator bench around the model (53 cases) | 0 | 0 | | | | met | RTL and model at tt | `S sar_tb` |
 | sar_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | | met | RTL | `S sar_reset` |
 | sar_setup | worst setup slack, routed, slow and fast Liberty, 5 % derate (ns) | >= 0 | 8.683 | | | | +8.683 | routed layout | `S sar_flow` |
@@ -92,32 +95,47 @@ each ended SIGNOFF PASS, and signoff/pending holds no open item.
 | sar_route | routing and antenna violations | 0 | 0 | | | | met | routed layout | `S sar_flow` |
 
 The tune bench holds, for each band and corner, the DAC code that gives 600
-mV (band 0 at 24, 31, 31, 16 and band 1 at 19, 28, 27, 12 at tt, ss_hot,
+mV (band 0 at 24, 31, 31, 14 and band 1 at 19, 29, 29, 11 at tt, ss_hot,
 ss_cold, ff_cold), which bounds the calibrated code's coverage from below.
-Once at tt against the searched code (14): `TUNE_CODE=14 S tune --corner tt`
-gave 32.7 / 31.3 MHz of margin in band 0 and 38.0 / 30.9 in band 1 (run of
-2026-12-25 at b9958f6), against 30.7 / 27.1 and 36.5 / 27.1 at the 600 mV
-codes in the CI run. The trim codes chosen: band 0 at 2, 0, 1, 4 and band 1
-at 2, 0, 1, 3.
+The trim codes chosen: band 0 at 2, 0, 1, 5 and band 1 at 2, 0, 1, 4. These
+static runs start from the operating point with en high and see the
+varactors' AC-coupled nodes about 66 mV under their bias, which the 2 Mohm
+bias restores only after some 15 us. The settled curve sits about 12.6 MHz
+higher at band 0's low end at tt (a run by hand with the nodes held at their
+taps), so the least low-edge margin, 23.8 MHz at ss_hot, is about 11 MHz once
+settled. No bench measures the settled curve yet (signoff/pending).
 
 The project's own rows, from the same run:
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|---|
-| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 14.2 | 56.7 | 61.1 | 50.0 | +28.9 |
-| loop_crossed | steps that moved cmp within 200 ns | >= 1 | 1 | 2 | 2 | 1 | met |
+| kvco_ratio | largest over smallest Kvco of the four quarters of Vtune, code 16, the worse band | <= 4 | 1.35 | 1.74 | 1.19 | 1.25 | +2.26 |
+| cal_centred | calibrated amplitude (mV) | 460 to 540 | 514.2 | 511.5 | 498.7 | 515.6 | +24.4 |
+| cal_centred_mismatch | the same, 20 samples at tt (mV) | 460 to 540 | 499.7 to 528.1 | | | | +11.9 |
+| dac_top_margin_mv | code 31 over the trip at each band's lowest specified frequency (mV) | >= 30 | 143.2 | 37.5 | 33.5 | 236.7 | +3.5 |
+| dac_bottom_margin_mv | trip over code 0 at each band's highest specified frequency (mV) | >= 30 | 170.0 | 246.4 | 252.4 | 85.7 | +55.7 |
+| dac_lsb | one DAC code's swing step at the band ends (mV) | <= 17 | 17.34 | 15.83 | 16.09 | 18.56 | missed at tt and ff_cold (pending) |
+| power_band_edge | power at band 0's 1.13 GHz, Vtune 0.9494 V, trim 2, tt (mW) | <= 9 | 8.65 | | | | +0.35 |
+| cal_amp_band_edge | calibrated amplitude there (mV) | 400 to 600 | 506.0 | | | | +94.0 |
+| tune_node_noise | FM term of the noisiest varactor control node (dBc/Hz) | <= -126 | -134.05 | -131.89 | -137.42 | -134.69 | +5.89 |
+| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 36.6 | 26.7 | 19.6 | 28.7 | +53.4 |
+| loop_crossed | steps that moved cmp within 200 ns | >= 1 | 2 | 2 | 2 | 1 | met |
 | cal_settled | cmp at the end of the search | 0 | 0 | 0 | 0 | 0 | met |
 | cal_settled_mismatch | the same, 20 samples at tt | 0 | 0 in every sample | | | | met |
 | cal_bracketed | 0 at the final code, 1 at the next | 1 | 1 | 1 | 1 | 1 | met |
-| varactor_swing | tank C swing over Vtune at 600 mV (pF) | >= 1.05 | 1.161 | 1.087 | 1.103 | 1.248 | +0.037 |
+| varactor_swing | tank C swing over Vtune at 600 mV (pF) | >= 1.05 | 1.168 | 1.157 | 1.281 | 1.132 | +0.082 |
 | case_enable_after_reset_code, _done | search after reset, then en (logic in d_cosim) | 20, 1 | 20, 1 | | | | met |
 
-The DAC's range brackets the target: the search ends at least 7 codes from
-each rail, and from the tune bench's runs at codes 16 and 31 (band 0, trim 3,
-Vtune 0.6 V) the amplitude at code 31 is 564.8 mV at ss_hot and 568.1 at
-ss_cold, 107 and 127 mV over the amplitudes found there, and at code 0 at
-ff_cold about 401 mV (extrapolated along 13.3 mV a code), 57 mV under the
-458.8 mV found there.
+The Leeson bench finds the code that gives 500 mV (14, 25, 26, 6) and prints
+the carrier's push for one DAC step there: 351, 239, 105 and 475 kHz, from
+the varactors' AM-to-FM conversion, against the plan's aim of 100 kHz
+(signoff/pending). At band 0's lowest specified frequency the cal bench runs
+at 1.1298 GHz and the search ends at code 18; the power there, 8.65 mW, is
+0.15 mW over the plan's aim of 8.5. The budget at that point, from one static
+run (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at
+code=18`): the DAC's chain 4.95 mW, the core 2.49, the buffer 1.01, the
+tank's common-mode hold 0.20, the detector 0.09, the comparator 0.07 and the
+kit's buffers 0.01, 8.82 mW in all.
 
 Each drawn block's own configuration (`signoff run signoff/BLOCK.toml`):
 zero DRC errors in the kit's deck, an LVS match, and its row on the
@@ -125,33 +143,31 @@ extracted block:
 
 | block | area (um2) | wiring (fF) | its row, extracted | tt | ss_hot | ss_cold | ff_cold | latch-up tie margin (um) | wide-metal margin (um) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| vco_core | 35867 | 3795 | startup (ns, <= 100) | 43.9 | 58.1 | 62.9 | 31.8 | 13.12 | 0.26 | SIGNOFF PASS |
-| vco_tank | 20102 | 968 | startup (ns, <= 100) | 42.1 | 57.9 | 59.3 | 30.8 | 10.37 | 0.08 | SIGNOFF PASS |
-| vco_idac | 339743 | 7679 | noise (pA/rtHz, <= 80) | 69.9 | 61.7 | 58.3 | 76.3 | 9.07 | 0.15 | SIGNOFF PASS |
+| vco_core | 35867 | 3795 | startup (ns, <= 100) | 38.7 | 51.9 | 60.2 | 28.1 | 13.12 | 0.26 | SIGNOFF PASS |
+| vco_tank | 62557 | 2307 | startup (ns, <= 100) | 36.8 | 50.0 | 57.7 | 26.4 | 11.37 | 0.06 | SIGNOFF PASS |
+| vco_idac | 341250 | 7841 | noise (pA/rtHz, <= 80) | 70.8 | 62.1 | 58.9 | 77.4 | 9.07 | 0.15 | SIGNOFF PASS |
 
 In each block's own startup or noise bench the other blocks are
-schematics. The DAC's layout is a first cut: its bounding box holds much
-empty space beside the device rows. The planted layout faults (a substrate
-tie moved out of reach in the core and in the tank) are caught by the
-project's latch-up script (rows lu_tie). In signoff/vco.toml, the planted
-circuit faults are the detector's hold capacitor ten times too large (caught
-by loop_crossed) and one half of the tank coil typed 1.36 nH for 1.63 nH
-(caught by model_freq, since the model takes the coil as specified), and the
-logic fault is the comparator's sense inverted in the search (caught by
-sar_bench).
+schematics. The tank grew from 20102 um2 with its coupling capacitors (4.1
+to 6.9 pF a side for each slice) and gate resistors. The DAC's layout is
+still a first cut: its bounding box holds much empty space beside the
+device rows. The planted layout faults (a substrate tie moved out of reach
+in the core and in the tank) are caught by the project's latch-up script
+(rows lu_tie). In signoff/vco.toml, the planted circuit faults are the
+detector's hold capacitor ten times too large (caught by loop_settle: 107
+and 156 ns at two corners, where the clean macro settles within 36.6 ns),
+one half of the tank coil typed 1.36 nH for 1.63 nH (caught by model_freq,
+since the model takes the coil as specified), and varactor slice 1's bias
+resistors tied to VDD in place of VSS, in the schematic and the layout
+alike (caught by varactor_swing: 0.52 to 0.57 pF); the logic fault is the
+comparator's sense inverted in the search (caught by sar_bench).
 
 Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
-HOME, 8 cores, nothing else running) took 1546 s (25.8 minutes) at commit
-00b173a, within the 30 minutes asked. The macro's sign-off took 1119 s for
-its benches and 412 s for its planted faults; the drawn blocks'
-configurations and the design review's benches ran beside the faults. The
-longest bench was tune, 306 to 324 s a corner; a cal run took 133 to 159 s
-(24 of them, with the 20 samples), cal_bracket 253 to 286 s, model 195 to
-232 s, sar_flow 195 s, loop_step 142 to 160 s, startup 72 to 78 s, noise 35
-to 56 s, leeson 18 to 40 s and sar_tb 21 s. The log of `make test` ends with
-each run's time. The transient benches run on KLU with reltol 1e-3, which
-gave the same figures at tt in about a third of the time (docs/failures.md,
-the note on CI's time).
+HOME, 8 cores, nothing else running) took 2828 s (47 minutes) at f0aef4e,
+over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
+took 1961 s and its planted faults 615 s; the drawn blocks' configurations
+and the design review's benches ran beside the faults. The log of `make
+test` ends with each bench run's time.
 
 ## Using it
 
@@ -208,15 +224,18 @@ is not a sign-off.
 - `rtl/`: `sar_cal.sv` (the search) and `sar_cosim.sv` (its d_cosim wrapper).
 - `model/`: `vco_model.sv`, the real-number model, and `params_tt.txt`, its
   parameters at tt, generated by the model bench (`make model-params`). The
-  committed file was written by the bench of commit 00b173a, with the DAC's
-  one-resistor bias filter.
+  committed file was written by the bench at commit f0aef4e, with the
+  AC-coupled varactor slices and the DAC's base of 18 units.
 - `flow/`: the OpenROAD flow of sar_cal (`config.mk`, `constraint.sdc`, the
   kit's track, routing and fill settings) and `sar_flow.tcl`, which runs it
   and times the routed block at the slow and fast corners.
 - `benches/`: plain ngspice decks, the Tcl command benches (the trim search
-  `tune.tcl`, `model.tcl`, `leeson.tcl`, and `sar_tb.tcl` and
-  `sar_reset.tcl`, which build the logic's bench and reset test), the bracket
-  bench's own d_cosim wrapper, and `refs.spice` (the bench references).
+  and band-end runs `tune.tcl`, `model.tcl`, `leeson.tcl`, the block-by-block
+  supply current `power_budget.tcl`, all on `command.tcl`, the shared
+  environment check, failure test and deck runner tested by
+  `tests/command.test`; and `sar_tb.tcl` and `sar_reset.tcl`, which build the
+  logic's bench and reset test), the bracket bench's own d_cosim wrapper, and
+  `refs.spice` (the bench references).
 - `extract/`: `freq.tcl` and `amp.tcl`, the frequency and amplitude
   extractors, tested by `tests/extract.test`, and `fund.tcl`, a driven
   waveform's fundamental and mean, tested by `tests/fund.test`.

@@ -3,8 +3,10 @@
 camber-tune is a 1.2 GHz two-band LC VCO hard macro on IHP SG13G2, the local
 oscillator of a direct-conversion radio. A complementary cross-coupled core,
 fed from the top by a PMOS current source, drives a 3.26 nH tank (an external
-coil, Q 7.7) tuned by inversion-mode PMOS varactors on Vtune, a band
-capacitor and a three-bit coarse trim. At start-up, and on every `start`
+coil, Q 7.7) tuned by three slices of MOS varactors a side on Vtune, each
+AC-coupled to the tank and biased apart from a resistor ladder so that Kvco
+stays within 1.2 to 1.8 to 1 over Vtune, a band capacitor and a three-bit
+coarse trim. At start-up, and on every `start`
 pulse, the calibration logic sar_cal searches a five-bit current DAC until the
 on-chip peak detector reads the tank's swing at the threshold set by ithr. A
 CML buffer delivers the LO to the mixer input.
@@ -55,7 +57,7 @@ sar_cal:
 | iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.86 ms at ss_cold (`S idac_step --corner C`, extracted DAC) |
 | reset | rst_n is released while en is low, when every register already holds its reset value (the flow times rst_n as a bound, not a synchronised release) |
 | clk | 20 MHz. The code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns); done rises 1040 ns after en |
-| standby (en low) | 50.6 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search |
+| standby (en low) | 50.6 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search, and about 170 uA in the tank's common-mode hold (10 kohm from each side to VDD), which keeps the varactors' coupled nodes near their running level so that the tuning curve is right from the first microsecond after enable |
 
 `S` stands for `signoff sim signoff/vco.toml`, and C for each corner named.
 
@@ -68,28 +70,36 @@ the 20 fixed-seed mismatch samples at tt where the row says so. "Extracted"
 means vco_core, vco_tank and vco_idac from their layouts (C only), with the
 other blocks as schematics with junction areas and estimated wire loads.
 
-All figures are from the clean-clone CI run of 2026-12-25 at commit 00b173a
+All figures are from the clean-clone CI run of 2026-12-26 at commit f0aef4e
 (`bash .ci/run`), except where a row names another run. Limits are the
 specification's; a row marked "own" is the project's.
 
 | figure | condition | min | tt | max | limit | source | bench |
 |---|---|---|---|---|---|---|---|
-| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0952 | 1.0993 | 1.1141 | <= 1.13 | extracted | `S tune --corner C` |
-| band 0, highest frequency (GHz) | as above | 1.2128 | 1.2271 | 1.2372 | >= 1.20 | extracted | `S tune --corner C` |
-| band 1, lowest frequency (GHz) | as above | 1.1533 | 1.1535 | 1.1738 | <= 1.19 | extracted | `S tune --corner C` |
-| band 1, highest frequency (GHz) | as above | 1.2854 | 1.2971 | 1.3177 | >= 1.27 | extracted | `S tune --corner C` |
-| varactor swing (pF) | vco_tank, Vtune 0.1 to 1.1 V, 600 mV swing | 1.087 | 1.161 | 1.248 | >= 1.05 (own) | extracted | `S tank_cv --corner C` |
-| start-up time (ns) | en to 100 mV differential, DAC code 16 | 34.5 | 46.0 | 71.1 | <= 100 | extracted | `S startup --corner C` |
-| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 441.3 | 467.2 | 467.2 | 400 to 600 | extracted | `S cal --corner C` |
-| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 437.5 | | 470.9 | 400 to 600 | extracted | `S cal --corner tt --samples 20` |
-| calibrated DAC code | as the calibrated swing | 7 (ff_cold) | 14 | 22 (ss_hot, ss_cold) | | extracted | `S cal --corner C` |
+| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0980 | 1.1050 | 1.1062 | <= 1.13 | extracted | `S tune --corner C` |
+| band 0, highest frequency (GHz) | as above | 1.2217 | 1.2286 | 1.2356 | >= 1.20 | extracted | `S tune --corner C` |
+| band 1, lowest frequency (GHz) | as above | 1.1565 | 1.1597 | 1.1648 | <= 1.19 | extracted | `S tune --corner C` |
+| band 1, highest frequency (GHz) | as above | 1.2960 | 1.2978 | 1.3076 | >= 1.27 | extracted | `S tune --corner C` |
+| Kvco ratio | largest over smallest slope of the four quarters of Vtune 0.1 to 1.1 V, DAC code 16, trim 2, the worse band | 1.19 | 1.35 | 1.74 | <= 4 (own) | extracted | `S model --corner C` |
+| Kvco (MHz/V) | the same quarters, both bands | 86.6 (ss_hot) | 108.9 to 159.4 | 169.4 (ss_cold) | | extracted | `S model --corner C` |
+| varactor swing (pF) | vco_tank, Vtune 0.1 to 1.1 V, 600 mV swing | 1.132 | 1.168 | 1.281 | >= 1.05 (own) | extracted | `S tank_cv --corner C` |
+| start-up time (ns) | en to 100 mV differential, DAC code 16 | 30.1 | 40.7 | 63.2 | <= 100 | extracted | `S startup --corner C` |
+| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 498.7 | 514.2 | 515.6 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner C` |
+| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 499.7 | | 528.1 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner tt --samples 20` |
+| calibrated DAC code | as the calibrated swing | 8 (ff_cold) | 16 | 27 (ss_cold) | | extracted | `S cal --corner C` |
 | calibration time (ns) | en to done, 20 MHz clock | | 1040 | | | extracted | `S cal --corner C` (the same at every corner) |
-| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 469.5 | 499.5 | 527.6 | >= 300 | extracted | `S cal --corner C` |
-| supply power (mW) | whole macro at the calibrated code | 7.06 | 7.97 | 8.13 | <= 9 at tt | extracted | `S cal --corner C` |
-| top source noise (pA/rtHz) | 100 kHz, DAC code 31 | 58.1 | 69.9 | 76.4 | <= 80 | extracted | `S noise --corner C` |
-| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.44 | 0.61 | 0.77 | <= 1 | model | `S model --corner C` |
-| phase noise at 1 MHz (dBc/Hz) | DAC code 16, band 0, trim 3, Vtune 0.6 V | -125.7 | -123.9 | -120.95 | <= -120 (stretch) | estimate | `S leeson --corner C` |
-| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 16, 16 to 8, 8 to 0 | 14.2 | 14.2 | 61.1 | <= 90 (own) | extracted | `S loop_step --corner C` |
+| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 414.0 | 442.7 | 468.3 | >= 300 | extracted | `S cal --corner C` |
+| supply power (mW) | whole macro at the calibrated code | 7.41 | 8.28 | 8.63 | <= 9 at tt | extracted | `S cal --corner C` |
+| supply power at band 0's lowest frequency (mW) | tt, Vtune 0.9494 V, trim 2 (1.1298 GHz), after the search (code 18) | | 8.65 | | <= 9 (own) | extracted | row power_band_edge |
+| calibrated swing there (mV) | as above | | 506.0 | | 400 to 600 (own) | extracted | row cal_amp_band_edge |
+| DAC range at the band ends (mV) | code 31 over the trip at each band's lowest specified frequency; trip over code 0 at its highest | 33.5 (top, ss_cold); 85.7 (bottom, ff_cold) | 143.2; 170.0 | | >= 30 (own) | extracted | `S tune --corner C` |
+| one DAC code's swing step at the band ends (mV) | the steeper segment through a run near the trip | 15.83 | 17.34 | 18.56 | <= 17 (own, missed) | extracted | `S tune --corner C` |
+| top source noise (pA/rtHz) | 100 kHz, DAC code 31 | 58.5 | 70.8 | 77.5 | <= 80 | extracted | `S noise --corner C` |
+| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.44 | 0.61 | 0.70 | <= 1 | model | `S model --corner C` |
+| phase noise at 1 MHz (dBc/Hz) | the code that gives 500 mV, band 0, trim 3, Vtune 0.6 V, with the tuning-node term | -124.75 | -122.59 | -121.44 | <= -120 (stretch) | estimate | `S leeson --corner C` |
+| tuning-node FM term, noisiest node (dBc/Hz) | as above, each node's .noise times the whole Kvco | -137.42 | -134.05 | -131.89 | <= -126 (own) | estimate | `S leeson --corner C` |
+| push of one DAC step (kHz) | at the 500 mV code | 105 (ss_cold) | 351 | 475 (ff_cold) | aim 100 | extracted | `S leeson --corner C` |
+| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 31, 31 to 24, 24 to 16, 16 to 8, 8 to 0 | 19.6 | 36.6 | 36.6 | <= 90 (own) | extracted | `S loop_step --corner C` |
 | settled cmp at the calibrated code | every corner and the 20 samples | 0 | 0 | 0 | 0 (own) | extracted | `S cal --corner C` |
 | search bracketed (0 at the code, 1 at the next) | every corner | 1 | 1 | 1 | 1 (own) | extracted | `S cal_bracket --corner C` |
 | logic bench failures | 53 cases around the model: near ties, stuck cmp, reset before en, en toggled, start mid-search | | 0 | | 0 | model | `S sar_tb` |
@@ -114,6 +124,11 @@ the model's records below.
 
 Frequency against Vtune at DAC code 16 and trim 2, both bands, at the four
 corners: the extracted VCO (points) and the real-number model (lines).
+
+![Kvco against Vtune](kvco_vtune.png)
+
+Kvco against Vtune, the slope of each quarter of 0.1 to 1.1 V between the
+extracted VCO's points above (the kvco_ratio row's points).
 
 ![Amplitude against DAC code](amp_code.png)
 
@@ -141,7 +156,7 @@ Layouts: ![vco_core](vco_core_layout.png) ![vco_tank](vco_tank_layout.png)
 
 The curves are generated by `docs/plots/plots.tcl` with gnuplot
 (`docs/plots/datasheet.gp`, `make datasheet`) from the run named in each
-plot's footer, here the clean-clone CI run at 00b173a. The layout pictures
+plot's footer, here the clean-clone CI run at f0aef4e. The layout pictures
 are generated by `make layout-png` (KLayout through
 `docs/plots/layout_png.py`, captioned by `docs/plots/layout.gp`) from the
 layout scripts' GDS and the flow's routed sar_cal.
@@ -152,7 +167,10 @@ Records too long for CI come from the model at tt, each checked against one
 run of the extracted VCO. The tables below are generated by
 `docs/plots/records.tcl` from the log of `make model-records`, run on
 2026-12-25 from the tree of commit 00b173a; the model's parameters come from
-that run's own block runs at tt.
+that run's own block runs at tt. They describe the earlier tank (PMOS
+varactors with their gates on the tank) and the earlier DAC, and have not
+been run again with the AC-coupled slices: the held code's swing across a
+band is now in the tune bench's band-end runs (the DAC range row above).
 
 Frequency (GHz) against Vtune at every trim code, DAC code 16:
 
@@ -216,24 +234,32 @@ Leeson's formula with the differential oscillator's noise factor
     L(df) = 10 log10( 2 F k T / P_sig (1 + (f0 / (2 Q df))^2) (1 + f_c / df) )
     F = 2 + 8 gamma R I_T / (pi V0) + (8/9) gamma g_mbias R
 
-Its terms come from its own runs at each corner, at DAC code 16, band 0,
-trim 3, Vtune 0.6 V: f0 and the swing V0 from a transient of the whole macro;
-R (and Q = R / (2 pi f0 L_p)) from the extracted tank with its coil; P_sig =
-V0^2 / (2 R); I_T, the top source's current, and f_c, its flicker corner, from
-.noise; gamma from the pair devices' own .noise at their operating point; and
-gamma g_mbias from the top source's noise at 2 f0 times the share that passes
-the filter capacitor into the pairs.
+Its terms come from its own runs at each corner, at band 0, trim 3, Vtune
+0.6 V and the DAC code that gives 500 mV (found by short static runs): f0 and
+the swing V0 from a transient of the whole macro; R (and Q = R / (2 pi f0
+L_p)) from the extracted tank with its coil; P_sig = V0^2 / (2 R); I_T, the
+top source's current, and f_c, its flicker corner, from .noise; gamma from
+the pair devices' own .noise at their operating point; and gamma g_mbias from
+the top source's noise at 2 f0 times the share that passes the filter
+capacitor into the pairs. The tuning-node term is added to it: the .noise
+voltage at 1 MHz on each of the varactors' seven control nodes (vc_s, vc_d1p,
+vc_d1n, vc_g2p, vc_g2n, vc_g3p, vc_g3n) times the local Kvco (from static runs
+at Vtune +-50 mV), (K V_n)^2 / (2 df^2), summed. Counting the whole Kvco on
+every node overstates it, since each coupled node moves only its own slice
+on one side.
 
-| corner | f0 (GHz) | swing (mV) | R (ohm) | Q | P_sig (dBm) | I_T (mA) | F | f_c (kHz) | L(1 MHz) (dBc/Hz) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2073 | 504.8 | 187.8 | 7.47 | -1.68 | 1.823 | 4.52 | 129 | -123.9 |
-| ss_hot | 1.1694 | 385.0 | 173.7 | 7.13 | -3.70 | 1.565 | 4.20 | 103 | -120.95 |
-| ss_cold | 1.1779 | 365.4 | 177.7 | 7.24 | -4.25 | 1.352 | 3.84 | 115 | -123.1 |
-| ff_cold | 1.2353 | 613.9 | 197.8 | 7.69 | -0.21 | 2.201 | 5.34 | 158 | -125.7 |
+| corner | code | f0 (GHz) | swing (mV) | R (ohm) | Q | P_sig (dBm) | I_T (mA) | F | f_c (kHz) | Leeson (dBc/Hz) | tuning nodes (dBc/Hz) | L(1 MHz) (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 1.1592 | 488.6 | 172.3 | 7.13 | -1.59 | 1.855 | 4.46 | 130 | -124.00 | -128.17 | -122.59 |
+| ss_hot | 25 | 1.1266 | 496.9 | 160.9 | 6.84 | -1.15 | 2.088 | 4.25 | 114 | -123.38 | -125.89 | -121.44 |
+| ss_cold | 26 | 1.1402 | 489.1 | 166.3 | 6.99 | -1.43 | 1.881 | 3.86 | 140 | -125.82 | -131.35 | -124.75 |
+| ff_cold | 6 | 1.1880 | 486.9 | 181.4 | 7.33 | -1.85 | 1.716 | 4.68 | 133 | -124.64 | -128.86 | -123.25 |
 
-(CI run at 00b173a, `S leeson --corner C`; extracted core, tank and DAC.)
+(CI run at f0aef4e, `S leeson --corner C`; extracted core, tank and DAC.)
 The stretch row (-120 dBc/Hz or better) is met at every corner by this
-estimate, with 0.95 dB to spare at ss_hot.
+estimate, with 1.44 dB to spare at ss_hot. With the varactor slices' loss
+the tank's Q is 6.84 to 7.33 over the corners, against 7.47 at tt with the
+earlier tank.
 
 The filter capacitor's credit is worth about 6 dB: counted without it, the
 top source's term makes F 16 to 21 and the estimate -115 to -120 dBc/Hz. The

@@ -390,4 +390,65 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   the coupling capacitors onto the varactors' biased nodes, whose bias
   network (2 Mohm) takes about 15 us to restore them. The static benches
   start from the operating point with en high, so they never see the step.
-- Fix: see the next note.
+- Fix: a common-mode hold for the off state (next note).
+
+## A common-mode hold for the off state (cal bench, vco_tank)
+- Tried: resistors from outp and outn to tap2 (0.4 V). With en low the core's
+  NMOS pair acts as a diode to VSS and held the tank at 0.15 V (1 Mohm) to
+  0.28 V (10 kohm), so most of the step stayed.
+- Fix: 10 kohm from outp and outn to VDD, which holds the tank at 0.345 V at
+  tt (0.32 to 0.44 V over the corners) against about 0.36 V running. The cal
+  bench at band 0, trim 1, Vtune 0.8522 V then gave 1.1592 GHz against a
+  settled 1.1563 GHz (20 kohm left 1.1626 GHz). The cost is about 85 uA a
+  resistor, 1 % of the tank's Q and about 0.3 mW, and with en low the same
+  170 uA (an open item until the sleep mode switches it).
+- Note that the static benches start from the operating point with en high,
+  where the tank sits at 0.45 V, and leave the coupled nodes about 66 mV low
+  once it oscillates: they read some 12.6 MHz under the settled curve at
+  band 0's low end (tt). The model bench now holds the same charge (below).
+
+## The model's tank table went flat (model bench, AC-coupled tank)
+- Seen: model_freq 1.70 % at tt with the new tank (at most 1 %).
+- Cause: the table was a small-signal .ac at a DC differential offset, which
+  no longer reaches the varactors through the coupling capacitors. Stepping
+  the offset in a transient still gave 1.58 %: the coupled nodes also follow
+  the common mode's fall from 0.448 V to 0.358 V in the extracted VCO's run.
+- Fix: one transient a Vtune starts from the operating point at the DC
+  common mode, moves the common mode with the charge held, then steps the
+  offset; a 10 mV probe at 1.2 GHz is demodulated over two cycles for C and G
+  (trapezoidal and KLU, since gear's damping reads as G). 0.44 to 0.70 % over
+  the corners. The same bench on the old tank gives 1.26 % at tt, since its
+  5 kohm feed recovers within the run: the bench is for this tank.
+
+## loop_step saw no crossing at the slow corners (loop_step)
+- Seen: flips 0 at ss_hot and ss_cold, so loop_crossed failed.
+- Cause: with the lossier varactor bank the trip at Vtune 0.6 V lies above
+  code 24, the bench's top step.
+- Fix: the steps go 16, 24, 31, 24, 16, 8, 0; at ss_hot and ss_cold the
+  steps 24 to 31 and back cross the trip (19.6 and 26.7 ns to a settled cmp).
+
+## The DAC's unit did not scale with its width (idac generator)
+- Seen: scaling the unit's width and resistor left its current unchanged.
+- Cause: the generator sized the reference leg from the same parameters, and
+  a unit copies the leg's current density.
+- Fix: the reference leg has its own width and resistor parameters.
+
+## The command benches' shared runner ran one deck at a time (command.tcl)
+- Seen: two decks given to run side by side ran in turn.
+- Cause: the list of running jobs held a name and a pipe for each job, so it
+  reached the limit at half the jobs; and a read pipe with its output
+  redirected is refused by Tcl.
+- Fix: the limit counts pairs, the pipe is opened for writing, and a test
+  times two decks side by side.
+
+## The tune bench's band-end runs landed off their frequency (tune)
+- Seen: runs at the Vtune read from the sweep missed the specified frequency
+  by up to 46 MHz at code 0, and one secant jumped to Vtune -13.1 V.
+- Cause: the swing moves the frequency, a 30 ns run reads 5 to 25 MHz high
+  while the varactors' feed recovers, and the curve's knee moves at a small
+  swing.
+- Fix: a guarded secant (kept only if it brackets the target or keeps half
+  the sweep's slope, steps of at most 0.2 V), a settled 100 ns run, and the
+  swing carried to the frequency along the short runs. The trip is read on
+  the segment through a third run that brackets vdet = vthr, since the
+  straight line from code 0 to 31 missed it by 10 to 25 mV.

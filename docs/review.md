@@ -66,3 +66,23 @@ part that will answer it.
 | P3 | a search that ends low passes the settled-state check | the cal_bracket bench (its own d_cosim hold of the final code and the next, three trial times each) and row cal_bracketed, met at every corner (R1). The circuit fault planted for this issue is tests/faults/hold_cap_m10.patch (the hold capacitor ten times too large), caught by loop_settle at ss_hot (152.5 ns) and ss_cold (96.1 ns). The first cut's one-cycle trial, applied to a copy (TRIAL_CYCLES = 1 in rtl/sar_cal.sv), run once with `S cal_bracket --corner tt,ss_hot,ss_cold,ff_cold` on 2026-12-25: bracketed 0 at ss_hot (code 25, cmp 1 at the final code), 1 elsewhere; it is not a CI fault, since four more bracket runs would add some 13 minutes | met; the one-cycle case caught once, outside CI |
 | P4 | a search inside the tune bench costs 6 minutes a corner | the tune bench finds the 600 mV code by short static runs. At tt the search ends at code 14 and the 600 mV code is 24 (band 0); `TUNE_CODE=14 S tune --corner tt` at the searched code gives 32.7 / 31.3 MHz (band 0) and 38.0 / 30.9 (band 1), against 30.8 / 27.1 and 36.5 / 27.2 at the 600 mV codes, so the bound holds. A tune corner took 306 to 324 s in the CI run at 00b173a, against the plan's 5 minutes | met for coverage; the tune time is 2 to 8 % over its budget |
 | P5 | 0.95 pF of varactor swing at 500 mV leaves 6 to 7 MHz | varactors 540u a side; `S tank_cv --corner C`: 1.161 / 1.087 / 1.101 / 1.248 pF at tt / ss_hot / ss_cold / ff_cold at a 600 mV swing (row varactor_swing, at least 1.05). The worst trim alignment, made by moving the bands half a trim step with capacitance across the tank (`signoff sim signoff/crossings.toml tune --corner ss_cold --at coil_c=90f`, and 110f), on 2026-12-25 at 00b173a: band 0 at trim 0 keeps 7.00 / 22.24 MHz (low / high edge) at 90 fF a side, band 1 at trim 1 keeps 21.09 / 9.35 at 90 fF and 22.29 / 8.01 at 110 fF; both bands stay covered with at least 7 MHz | met |
+
+## Third review: the signed-off macro (T) and the plan beyond it (Q)
+
+The figures are from the clean-clone CI run at f0aef4e (2026-12-26), with
+vco_core, vco_tank and vco_idac drawn and extracted, except where a row
+names another run.
+
+| # | finding (short) | fix, test or run | status |
+|---|---|---|---|
+| T1 | Kvco 41 to 80 to 1 over Vtune, the C-V step near Vcm + \|Vth\| | the varactors are three slices a side, AC-coupled through cap_cmim and biased apart from a ladder: an NMOS slice whose channel is held at VSS, PMOS slices with their gates at VDD/3 and VDD/2, source, drain and n-well of the PMOS on vc_s (no body effect), vc_s fed from vtune through 115 ohm. Row kvco_ratio from the model bench's five extracted points a band: `S model --corner C`: 1.35 / 1.74 / 1.19 / 1.25 at tt / ss_hot / ss_cold / ff_cold (at most 4, aim 3). Band margins at least 21.7 MHz (`S tune --corner C`); varactor_swing 1.168 / 1.157 / 1.281 / 1.132 pF (`S tank_cv --corner C`) | met at every corner; the static benches see the coupled nodes before the bias settles (open item tank-settled-curve) |
+| T2 | calibrated swing 437 to 471 mV, the trip 30 mV under the detector bench's figure | R_T 40.7 um (21.3 kohm), set from the cal runs. `S cal --corner C --samples 0`: 514.2 / 511.5 / 498.7 / 515.6 mV (codes 16, 26, 27, 8); rows cal_centred and cal_centred_mismatch (460 to 540). The loop at each clock edge was read in the run's post.log at ss_cold and ff_cold: the deciding edge of the last trial sits at +0.7 and +2.7 mV (vthr - vdet), the next code above the trip at -4 to -5 mV | met at every corner and in the mismatch run |
+| T3 | the DAC's range and the power shown at one tuning point | the tune bench finds each band's specified ends at its chosen trim and runs codes 31 and 0 there with the trip read from vdet and vthr. dac_top_margin_mv 143.2 / 37.5 / 33.5 / 236.7, dac_bottom_margin_mv 170.0 / 246.4 / 252.4 / 85.7 (at least 30). A cal run at band 0's lowest specified frequency (Vtune 0.9494 V, trim 2, tt, 1.1298 GHz): 8.65 mW (power_band_edge, at most 9, aim 8.5) and 506.0 mV (cal_amp_band_edge) | met; one LSB is not (Q1) |
+| T4 | Leeson taken at code 16 | the leeson bench finds the 500 mV code by static runs (14, 25, 26, 6) and adds the tuning-node term: -122.59 / -121.44 / -124.75 / -123.25 dBc/Hz (`S leeson --corner C`) | met at every corner |
+| T5 | the DAC's drawing is mostly empty | belongs to the issue that draws the other blocks; the DAC is now 341,250 um2 | later (open item blocks-drawn) |
+| T6 | about 120 uA with en low | belongs to the issue of the modes (sleep). The tank's common-mode hold adds about 170 uA with en low (open item tank-hold-standby) | later (open item modes) |
+| Q1 | a wider full scale raises the noise at code 31; one LSB | the DAC's unit is 0.92 of its current and its base 18 units, so code 31 gives 2.7 % more current: noise 70.8 / 62.0 / 58.5 / 77.5 pA/rtHz (at most 80), start-up at ss_cold 63.2 ns, loop_step 19.6 and 26.7 ns at ss_hot and ss_cold. One LSB at the band ends 17.34 / 15.83 / 16.09 / 18.56 mV (at most 17) | range met; LSB missed at tt and ff_cold after two attempts (pending dac_lsb) |
+| Q2 | the centred trip adds current at band 0's low end | the buffer's tail 1.5 to 0.8 mA with 500 ohm loads (LO at 400 mV of drive 370.7 mV at worst, `S buf_lo --corner C`). Budget at band 0's lowest specified frequency, tt, code 18 (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=18`): DAC chain 4.95 mW, core 2.49, buffer 1.01, tank hold 0.20, detector 0.09, comparator 0.07, kit cells 0.01, 8.82 mW in all (static) | met, 8.65 mW in the cal run; the aim of 8.5 is missed by 0.15 mW |
+| Q3 | a sleeping detector leaves the threshold unsettled | belongs to the issue of the modes | later (open item modes) |
+| Q4 | a centred Kvco turns each DAC step into a carrier step | the varactors' bias no longer follows the core's common mode once settled; the push of one step at the 500 mV code is 351 / 239 / 105 / 475 kHz (`S leeson --corner C`, push_khz), from the varactors' AM-to-FM, against the aim of 100 kHz. Track and the radio holding it low in a packet belong to the modes | push printed, aim missed (open item push); track later |
+| Q5 | the tuning node's resistors make FM noise | RD 115 ohm, gate resistors 2 Mohm of rhigh; each node's .noise voltage times the whole Kvco: the noisiest node -134.1 / -131.9 / -137.4 / -134.7 dBc/Hz (row tune_node_noise, at most -126), the sum -128.2 / -125.9 / -131.4 / -128.9 | met for every node; the sum at ss_hot is 0.1 dB over -126 with the whole Kvco on every node |
