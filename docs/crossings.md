@@ -101,3 +101,24 @@ ss_cold --at coil_c=90f`, and again with 110f, at 00b173a.
 At 90 fF band 0's search moves to trim 0 and keeps 7.00 MHz at its low edge;
 band 1 keeps 8.01 MHz at 110 fF. Both bands stay covered with about half a
 trim step (7 MHz) to spare, as the 1.05 pF of varactor swing was chosen for.
+
+## The centred trip and the cut buffer (2026-12-26)
+
+The threshold resistor R_T went from 37 to 40.7 um and the buffer's tail
+from 1.5 to 0.8 mA with 500 ohm loads. The detector's and the buffer's own
+benches ran at the five crossings at 54b3e8c (`signoff sim
+signoff/crossings.toml pkdet_level buf_lo --corner ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot -j 3`):
+
+| crossing | detector trip, sine-driven (mV) | LO swing, buffer bench (mV, >= 300) |
+|---|---|---|
+| ss_lowv_cold | 534.9 | 423.7 |
+| ff_lowv_hot | 571.6 | 357.6 |
+| ss_bcs_passives | 552.5 | 351.8 |
+| ff_wcs_passives | 560.8 | 437.3 |
+| tt_highv_hot | 553.6 | 396.8 |
+
+In the macro the trip sits some 30 mV under the sine-driven figure, as
+before, so the calibrated swing at these crossings should lie near 505 to
+540 mV. The redesigned tank (AC-coupled varactor slices, common-mode hold)
+and the cal bench at the crossings were not run again for this change, nor
+the worst trim alignment; they are open in signoff/pending.
