@@ -108,11 +108,28 @@ specification's; a row marked "own" is the project's.
 | sar_cal hold slack (ns) | as above | 0.136 (fast) | | 0.396 (slow) | >= 0 | routed layout | `S sar_flow` |
 | sar_cal routing and antenna violations | | | 0 | | 0 | routed layout | `S sar_flow` |
 
-Block areas: vco_core 35867 um2, vco_tank 20102 um2, vco_idac 339743 um2
+Block areas: vco_core 35867 um2, vco_tank 62557 um2, vco_idac 341250 um2
 (Magic, `signoff run signoff/BLOCK.toml`), and sar_cal 103.5 um x 103.5 um
 with 1731 um2 of cells (ORFS, `S sar_flow`). Standby current with en low:
-50.6 uA in the DAC's bias legs (`S idac_dc --corner tt`) and 71.5 uA in the
-detector (`S pkdet_level --corner tt`), schematic.
+50.6 uA in the DAC's bias legs (`S idac_dc --corner tt`), 71.5 uA in the
+detector (`S pkdet_level --corner tt`), schematic, and about 170 uA in the
+tank's common-mode hold (the tank held at 0.345 V at tt through 10 kohm a
+side, a run by hand), about 290 uA in all.
+
+The supply power at band 0's lowest specified frequency, tt, code 18, block
+by block from one static run (`S power_budget --corner tt --at vtune=0.9494
+--at trim_code=2 --at code=18`):
+
+| block | power (mW) |
+|---|---|
+| vco_idac (units, fold and vbp diode carry the top current twice) | 4.95 |
+| vco_core (the oscillator's top current) | 2.49 |
+| vco_buf (0.8 mA tail and its bias) | 1.01 |
+| vco_tank (the common-mode hold and the ladder) | 0.20 |
+| vco_pkdet | 0.09 |
+| vco_cmp | 0.07 |
+| kit buffers and inverter | 0.01 |
+| total | 8.82 |
 
 The calibrated swing holds at the Vtune and band where the search ran. At a
 held code it moves along each band with the coil's parallel resistance: see
@@ -133,11 +150,11 @@ extracted VCO's points above (the kvco_ratio row's points).
 ![Amplitude against DAC code](amp_code.png)
 
 Tank swing against DAC code from the model at each corner's parameters
-(band 0, trim 2, Vtune 0.6 V), with the extracted VCO at code 16, where the
-model reads 3 to 5 % high. The model holds its swing inside the grid of its
-core runs, 0.1 to 0.8 V: the flat start at ss_hot means that the model finds
-no balance above 0.1 V at codes 0 to 2, and ff_cold meets the 0.8 V end at
-code 30.
+(band 0, trim 2, Vtune 0.6 V), with the extracted VCO at code 16. The
+model's largest amplitude error at its compared points is -2.1, -4.1, +9.1
+and +1.7 % at tt, ss_hot, ss_cold and ff_cold (amp_err_pct). The model holds
+its swing inside the grid of its core runs, 0.1 to 0.8 V, so a flat start or
+end of a curve marks that grid's edge.
 
 ![One calibration at tt](cal_tt.png)
 
