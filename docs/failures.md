@@ -452,3 +452,12 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   swing carried to the frequency along the short runs. The trip is read on
   the segment through a third run that brackets vdet = vthr, since the
   straight line from code 0 to 31 missed it by 10 to 25 mV.
+
+## The hold-capacitor fault escaped loop_crossed (CI at f0aef4e)
+- Seen: the planted fault hold_cap_m10 (the detector's hold capacitor ten
+  times too large) no longer failed loop_crossed.
+- Cause: with the steps through code 31, loop_step now crosses the trip at
+  every corner, with or without the fault; the fault shows in the settling
+  time instead (107 and 156 ns at two corners, against 36.6 ns at worst).
+- Fix: the fault's entry names loop_settle, the row that guards the
+  settling; the bench and its limits are unchanged.
