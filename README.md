@@ -59,8 +59,8 @@ which CI prints.
 
 ## Results
 
-Every figure below is from one clean-clone CI run of 2026-12-26 (`bash
-.ci/run`, commit f0aef4e), where vco_core, vco_tank and vco_idac are drawn
+Every figure below is from the clean-clone CI run of 2026-12-26 (`bash
+.ci/run`, commit aaeacce; the run at f0aef4e gave the same figures), where vco_core, vco_tank and vco_idac are drawn
 and simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
 schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
@@ -163,9 +163,9 @@ alike (caught by varactor_swing: 0.52 to 0.57 pF); the logic fault is the
 comparator's sense inverted in the search (caught by sar_bench).
 
 Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
-HOME, 8 cores, nothing else running) took 2828 s (47 minutes) at f0aef4e,
+HOME, 8 cores, nothing else running) took 2521 s (42 minutes) at aaeacce,
 over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
-took 1961 s and its planted faults 615 s; the drawn blocks' configurations
+took 1880 s and its planted faults 622 s; the drawn blocks' configurations
 and the design review's benches ran beside the faults. The log of `make
 test` ends with each bench run's time.
 

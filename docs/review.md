@@ -69,7 +69,7 @@ part that will answer it.
 
 ## Third review: the signed-off macro (T) and the plan beyond it (Q)
 
-The figures are from the clean-clone CI run at f0aef4e (2026-12-26), with
+The figures are from the clean-clone CI run at aaeacce (2026-12-26, the same as at f0aef4e), with
 vco_core, vco_tank and vco_idac drawn and extracted, except where a row
 names another run.
 
