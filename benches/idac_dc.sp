@@ -18,7 +18,8 @@ Vd2 d2 0 0
 Vd3 d3 0 0
 Vd4 d4 0 0
 
-xdut VDD 0 iref en d0 d1 d2 d3 d4 vbp vbn vco_idac
+* the band pin low: band 0, where the DAC carries its larger current
+xdut VDD 0 iref en d0 d1 d2 d3 d4 vbp vbn 0 vco_idac
 
 * stand-in top source: 2 x (W=2560u L=2u ng=256), drain at VDD - 0.2 V
 XT1 td vbp VDDT VDDT sg13_lv_pmos w=2560u l=2u ng=256 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u

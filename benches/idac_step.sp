@@ -39,7 +39,8 @@ XBE en en_r VDDL VSS sg13g2_buf_1
 XCA lo_s lo_s lo_s d3_s d4_s hi_s a0 a1 a2 a3 a4 aen VDDL 0 codes
 IrefA VDD irefa 20u
 RrefA VDD irefa 1meg
-XIDACA VDD 0 irefa aen a0 a1 a2 a3 a4 vbpa vbna vco_idac
+* the band pin low: band 0, where the DAC carries its larger current
+XIDACA VDD 0 irefa aen a0 a1 a2 a3 a4 vbpa vbna 0 vco_idac
 XCOREA VDD 0 VDD VDD vbpa VDD vco_core
 XWROUTEA 0 VDD VDD vbpa VDD wl_core_routes
 Vsa xcorea.top tophold 0
@@ -47,7 +48,7 @@ Vsa xcorea.top tophold 0
 XCB lo_s lo_s lo_s hi_s lo_s hi_s b0 b1 b2 b3 b4 ben VDDL 0 codes
 IrefB VDD irefb 20u
 RrefB VDD irefb 1meg
-XIDACB VDD 0 irefb ben b0 b1 b2 b3 b4 vbpb vbnb vco_idac
+XIDACB VDD 0 irefb ben b0 b1 b2 b3 b4 vbpb vbnb 0 vco_idac
 XCOREB VDD 0 VDD VDD vbpb VDD vco_core
 XWROUTEB 0 VDD VDD vbpb VDD wl_core_routes
 Vsb xcoreb.top tophold 0
@@ -55,7 +56,7 @@ Vsb xcoreb.top tophold 0
 XCC lo_s lo_s lo_s hi_s hi_s hi_s c0 c1 c2 c3 c4 cen VDDL 0 codes
 IrefC VDD irefc 20u
 RrefC VDD irefc 1meg
-XIDACC VDD 0 irefc cen c0 c1 c2 c3 c4 vbpc vbnc vco_idac
+XIDACC VDD 0 irefc cen c0 c1 c2 c3 c4 vbpc vbnc 0 vco_idac
 XCOREC VDD 0 VDD VDD vbpc VDD vco_core
 XWROUTEC 0 VDD VDD vbpc VDD wl_core_routes
 Vsc xcorec.top tophold 0
@@ -64,7 +65,7 @@ Vsc xcorec.top tophold 0
 XCD lo_s lo_s lo_s lo_s hi_s hi_s e0 e1 e2 e3 e4 een VDDL 0 codes
 IrefD VDD irefd pwl(0 0 10u 0 10.1u 20u)
 RrefD VDD irefd 1meg
-XIDACD VDD 0 irefd een e0 e1 e2 e3 e4 vbpd vbnd vco_idac
+XIDACD VDD 0 irefd een e0 e1 e2 e3 e4 vbpd vbnd 0 vco_idac
 XCORED VDD 0 VDD VDD vbpd VDD vco_core
 XWROUTED 0 VDD VDD vbpd VDD wl_core_routes
 Vsd xcored.top tophold 0

@@ -275,7 +275,7 @@ Vdd VDD 0 $vdd
 * copy B: the top source's drain held at its operating voltage
 Iref VDD iref dc 20u ac 1
 Rref VDD iref 1meg
-XIDAC VDD 0 iref en d0 d1 d2 d3 d4 vbp vbn vco_idac
+XIDAC VDD 0 iref en d0 d1 d2 d3 d4 vbp vbn band vco_idac
 XCORE VDD 0 cut cut vbp cut vco_core
 Vcut cut 0 $vdd
 Vsense xcore.top hold 0
@@ -286,7 +286,7 @@ Rout nout 0 1 noisy=0
 * copy C: outputs held at their common mode, a test current into the top node
 Irefc VDD irefc 20u
 Rrefc VDD irefc 1meg
-XIDACC VDD 0 irefc en d0 d1 d2 d3 d4 vbpc vbnc vco_idac
+XIDACC VDD 0 irefc en d0 d1 d2 d3 d4 vbpc vbnc band vco_idac
 XCOREC VDD 0 outpc outnc vbpc tailc vco_core
 XLTAILC tailc 0 coil_tail
 Vsp outpc cm 0

@@ -59,7 +59,8 @@ Rd1B hi_s d1b 100
 Rd2B hi_s d2b 100
 Rd3B hi_s d3b 100
 Rd4B hi_s d4b 100
-XIDACB VDD 0 irefb enb d0b d1b d2b d3b d4b vbpb vbnb vco_idac
+* the band pin low: band 0, where the DAC carries its larger current
+XIDACB VDD 0 irefb enb d0b d1b d2b d3b d4b vbpb vbnb 0 vco_idac
 XCOREB VDD 0 hib hib vbpb hib vco_core
 Vhib hib 0 {vdd}
 Vsense xcoreb.top tophold 0

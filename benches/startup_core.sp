@@ -6,7 +6,7 @@ camber-tune startup_core: time from enable to 100 mV of differential swing, DAC 
 .subckt vco_tank VDD VSS outp outn vtune band trim0 trim1 trim2
 .include ../build/xschem/vco_tank.spice
 .ends vco_tank
-.subckt vco_idac VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn
+.subckt vco_idac VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn band
 .include ../build/xschem/vco_idac.spice
 .ends vco_idac
 .subckt vco_pkdet VDD VSS outp outn vbn ithr vdet vthr

@@ -6,7 +6,7 @@ camber-tune startup_tank: time from enable to 100 mV of differential swing, DAC 
 .subckt vco_core VDD VSS outp outn vbp tail
 .include ../build/xschem/vco_core.spice
 .ends vco_core
-.subckt vco_idac VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn
+.subckt vco_idac VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn band
 .include ../build/xschem/vco_idac.spice
 .ends vco_idac
 .subckt vco_pkdet VDD VSS outp outn vbn ithr vdet vthr

@@ -24,7 +24,7 @@ XBD4 d4_i d4 VDD VSS sg13g2_buf_1
 XICMP cmp cmpo VDD VSS sg13g2_inv_1
 
 * Bias and DAC; the oscillator; its tank
-XIDAC VDD VSS iref en_i d0_i d1_i d2_i d3_i d4_i vbp vbn vco_idac
+XIDAC VDD VSS iref en_i d0_i d1_i d2_i d3_i d4_i vbp vbn band_i vco_idac
 XCORE VDD VSS outp outn vbp tail vco_core
 XTANK VDD VSS outp outn vtune band_i trim0_i trim1_i trim2_i vco_tank
 XLT outp outn coil_tank

@@ -4,7 +4,7 @@
 array set P {
     wu 12.15 lu 0.5 ngu 3   ru_w 2  ru_l 41.3
     wbp 4.4 rbp_l 38
-    nbase 18        ratio 3
+    nbase 24        ratio 3
     wsw 8   wd 1
     wf 560  lf 4    ngf 56
     nr 1    rf_l 338    ncap 14 capw 70
@@ -104,7 +104,7 @@ proc res {name x y plus minus w l {comment ""} {model rppd}} {
 
 # Ports, in the block's order
 set index 0
-foreach {kind net} {io VDD io VSS in iref in en in d0 in d1 in d2 in d3 in d4 out vbp out vbn} {
+foreach {kind net} {io VDD io VSS in iref in en in d0 in d1 in d2 in d3 in d4 out vbp out vbn in band} {
     port $kind $net -400 [expr {-300 + 30 * $index}] [incr index]
 }
 
@@ -136,19 +136,25 @@ mos nmos MVN [expr {$x0 + 1400}] $y1 vbn enb VSS VSS 1 0.13
 # Degenerated reference diode and the filter
 set rsheet 260.0
 set scale [expr {double($P(wu)) / $P(ratio) / $P(wbp)}]
-set iunit [expr {20 * $P(ratio) * $scale}]
+set iunit [expr {17.0 * $P(ratio) * $scale}]
 set runit [expr {$rsheet * $P(ru_l) / $P(ru_w)}]
 set vdeg [expr {$runit * $iunit * 1e-6}]
 set cfilt [expr {$P(ncap) * $P(capw) * $P(capw) * 1.5e-3}]
 set rfilt [expr {$P(nr) * 1360.0 * $P(rf_l) / 0.46 / 1e6}]
 set y2 [expr {$y1 + 400}]
+text "Band: band 1 (1.19 to 1.27 GHz) has about 1.14 times the swing per current of band 0 (its R_p = Q w L is higher), so its replica current is 7/8 of band 0's: one LSB stays under 17 mV of swing in both bands while code 31 still clears the trip at the slow corners and code 0 stays under it at the fast one. A band change moves the filtered gate by some 20 mV, which settles with the filter's RC (about 100 us) before a search gives its final code." $x0 [expr {$y2 - 160}] 0.3
 text "DAC bias: the 20 uA reference is copied to the degenerated replica MBP through a sink MBU in weak inversion, because MBP's drain sits only about 0.2 V above VSS at 1.08 V and 125 C, where a copy of MREF's density would be in triode. These legs stay on while en is low so that the filter stays charged." $x0 [expr {$y2 - 120}] 0.3
 text "Filter: about [format %.1f $rfilt] Mohm of rhigh and [format %.0f $cfilt] pF of cmim, a pole near [format %.1f [expr {1e-3 / (2 * 3.14159 * $rfilt * 1e6 * $cfilt * 1e-12)}]] kHz. rhigh falls with temperature, so the drop that the units' gate leakage makes stays small at 125 C, and it carries no leakage of its own as MOS resistors do." $x0 [expr {$y2 - 80}] 0.3
 mos nmos MBS $x0 [expr {$y2 + 250}] vbq iref VSS VSS 2 1 1 "copy of MREF, drain near VDD - 0.6 V as MREF's"
 mos pmos MBQ [expr {$x0 - 600}] [expr {$y2 + 250}] vbq vbq VDD VDD 16 1 2 "wide, so that MBS sees about the drain voltage of MREF"
 mos pmos MBR [expr {$x0 - 600}] [expr {$y2 + 450}] vbt vbq VDD VDD 8 1 1 "half of MBQ, 10 uA"
 mos nmos MBT [expr {$x0 - 200}] [expr {$y2 + 450}] vbt vbt VSS VSS 80 4 8 "weak inversion, so that MBU saturates near 0.1 V"
-mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 146 4 16 "1.825 times MBT, 18.3 uA"
+mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 119 4 14 "14 fingers of 8.5u: 1.4875 times MBT, 14.9 uA, always on"
+mos nmos MBV [expr {$x0 - 1000}] [expr {$y2 + 450}] vbpd vbv VSS VSS 17 4 2 "2 more fingers on in band 0: 17.0 uA there, 14.9 in band 1 (7 to 8)"
+mos nmos MBX [expr {$x0 - 1400}] [expr {$y2 + 450}] vbt bandb vbv VSS 1 0.13 1 "passes vbt to MBV's gate in band 0"
+mos nmos MBY [expr {$x0 - 1400}] [expr {$y2 + 600}] vbv band VSS VSS 1 0.13 1 "holds MBV off in band 1"
+mos pmos MBIP [expr {$x0 - 1800}] [expr {$y2 + 350}] bandb band VDD VDD 2 0.13 1 "band inverter"
+mos nmos MBIN [expr {$x0 - 1800}] [expr {$y2 + 450}] bandb band VSS VSS 1 0.13 1
 mos pmos MBP $x0 $y2 vbpd vbpd sbp sbp $P(wbp) $P(lu) 1 "replica over $P(ratio) resistors in series, in its own n-well as the units. A unit has [format %.2f $scale] times its W per resistor and the inverse in R, so it carries [format %.2f [expr {$P(ratio) * $scale}]] times its current at the same drops."
 mos pmos MSR [expr {$x0 - 400}] $y2 tbp VSS VDD VDD [expr {double($P(wsw)) / $P(ratio)}] 0.13 1 "replica of a unit's switch, always on"
 set top tbp
@@ -174,7 +180,7 @@ for {set i 1} {$i <= $P(ncap)} {incr i} {
 
 # DAC: degenerated units, switched at the supply
 set y3 [expr {$y2 + 600}]
-text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about [format %.0f $iunit] uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
+text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about [format %.0f $iunit] uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor in band 0, 7/8 of that in band 1. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
 text "Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back." $x0 [expr {$y3 - 40}] 0.3
 set column 0
 foreach {bit n} [list B $P(nbase) 0 1 1 2 2 4 3 8 4 16] {
