@@ -88,6 +88,20 @@ proc ::bench::run_decks {decks {jobs 1}} {
     return $logs
 }
 
+# The macro's control pins held static through 100 ohm: band, trim code and
+# DAC code from lo_s and hi_s, en high
+proc ::bench::control_pins {vdd band trim code} {
+    set lines [list "Vlo lo_s 0 0" "Vhi hi_s 0 $vdd" "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"]
+    for {set i 0} {$i < 3} {incr i} {
+        lappend lines "Rt$i [expr {($trim >> $i) & 1 ? "hi_s" : "lo_s"}] trim$i 100"
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        lappend lines "Rd$i [expr {($code >> $i) & 1 ? "hi_s" : "lo_s"}] d$i 100"
+    }
+    lappend lines "Ren hi_s en 100"
+    return [join $lines \n]
+}
+
 proc ::bench::run_deck {name text} {
     return [dict get [run_decks [list $name $text]] $name]
 }

@@ -4,7 +4,9 @@ camber-tune idac_step: top current settling after a DAC step, and the bias filte
 * through a kit buffer as in vco_top). Copies B and C hold codes 8 and 24, so
 * their operating points give the final currents that A must reach. Copy D
 * holds code 16 with en high and gets its 20 uA reference at 10 us, for the
-* time from iref on to 1% of the final top current. Each top source drain is
+* time from iref on to 1% of the final top current. Copy E holds code 16 and
+* steps its band pin from 0 to 1 at 1 ms, for the ratio of the two bands'
+* currents and the time the filtered gate takes to follow. Each top source drain is
 * held at VDD - 0.4 V (its operating point at tt) through a 0 V sensor, with
 * both pairs cut off.
 .include ../spice/vco_top.spice
@@ -70,11 +72,22 @@ XCORED VDD 0 VDD VDD vbpd VDD vco_core
 XWROUTED 0 VDD VDD vbpd VDD wl_core_routes
 Vsd xcored.top tophold 0
 
+* copy E: band 0 to band 1 at 1 ms, through a kit buffer as in vco_top
+XCE lo_s lo_s lo_s lo_s hi_s hi_s g0 g1 g2 g3 g4 gen VDDL 0 codes
+IrefE VDD irefe 20u
+Vbande bande_s 0 pwl(0 0 1m 0 1.0001m {vdd})
+Rbande bande_s bande_r 100
+XBBE bande bande_r VDDL 0 sg13g2_buf_1
+XIDACE VDD 0 irefe gen g0 g1 g2 g3 g4 vbpe vbne bande vco_idac
+XCOREE VDD 0 VDD VDD vbpe VDD vco_core
+XWROUTEE 0 VDD VDD vbpe VDD wl_core_routes
+Vse xcoree.top tophold 0
+
 * KLU: the default solver's figures in less time (it breaks .noise, not .tran)
 .option klu
 .control
 * top currents flow into the held node, so the sensors read them positive
-save i(vsa) i(vsb) i(vsc) i(vsd)
+save i(vsa) i(vsb) i(vsc) i(vsd) i(vse)
 tran 20p 900n 0 0.5n
 let ia = i(vsa)
 let i8 = i(vsb)
@@ -141,6 +154,20 @@ meas tran tb when idd16=$&lod cross=LAST from=10u to=3m
 if tb > 0
   let t_bias_us = (tb - 10.05u)*1e6
   echo "t_bias_us = $&t_bias_us"
+end
+
+* copy E: band 1's current over band 0's, and the time to 1% of band 1's
+let ie = i(vse)
+meas tran ie0 find ie at=0.999m
+meas tran ie1 find ie at=3m
+let band_ratio = ie1/ie0
+echo "band_ratio = $&band_ratio"
+let hie = 1.01*ie1
+let tbe = -1
+meas tran tbe when ie=$&hie cross=LAST from=1m to=3m
+if tbe > 0
+  let t_band_us = (tbe - 1.00005m)*1e6
+  echo "t_band_us = $&t_band_us"
 end
 .endc
 .end

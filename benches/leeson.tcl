@@ -37,13 +37,7 @@ proc figure {log name deck} {
 # Static control pins: band 0, trim 3, the DAC at $code, enabled
 proc pins {code} {
     global vdd
-    set lines [list "Vlo lo_s 0 0" "Vhi hi_s 0 $vdd" "Rband lo_s band 100"]
-    foreach i {0 1 2} b {1 1 0} { lappend lines "Rt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
-    for {set i 0} {$i < 5} {incr i} {
-        lappend lines "Rd$i [expr {($code >> $i) & 1 ? "hi_s" : "lo_s"}] d$i 100"
-    }
-    lappend lines "Ren hi_s en 100"
-    return [join $lines \n]
+    return [::bench::control_pins $vdd 0 3 $code]
 }
 
 set head ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include [file join $root spice vco_top.spice]"

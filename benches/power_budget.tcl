@@ -66,11 +66,6 @@ proc split_top {} {
 }
 lassign [split_top] top used
 
-set bits {}
-for {set i 0} {$i < 5} {incr i} { lappend bits [expr {($code >> $i) & 1}] }
-set trims {}
-for {set i 0} {$i < 3} {incr i} { lappend trims [expr {($trim_code >> $i) & 1}] }
-
 set stop_ns 200
 set deck "* power_budget: band $band, trim $trim_code, Vtune $vtune V, code $code
 .include $env(SIGNOFF_HEADER)
@@ -83,13 +78,7 @@ Vddb VDDB 0 $vdd
 XREF VDDB iref ithr bench_refs
 Vtune vt_s 0 $vtune
 Rtune vt_s vtune 1k
-Vlo lo_s 0 0
-Vhi hi_s 0 $vdd
-Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"
-foreach i {0 1 2} b $trims { append deck "\nRt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
-foreach i {0 1 2 3 4} b $bits { append deck "\nRd$i [expr {$b ? "hi_s" : "lo_s"}] d$i 100" }
-append deck "
-Ren hi_s en 100
+[::bench::control_pins $vdd $band $trim_code $code]
 XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top_split
 XLCMP cmp_l cmp VDDB 0 sg13g2_buf_1
 XMLP1 0 lop 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

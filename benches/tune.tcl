@@ -45,10 +45,6 @@ proc run_name {band trim code vtune} {
 }
 proc deck {name band trim code vtune stop {nodes {}}} {
     global vdd root
-    set bits {}
-    for {set i 0} {$i < 5} {incr i} { lappend bits [expr {($code >> $i) & 1}] }
-    set trims {}
-    for {set i 0} {$i < 3} {incr i} { lappend trims [expr {($trim >> $i) & 1}] }
     set lines [list "* tune run $name"]
     lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
     # trapezoidal, as the cal bench: closer in frequency than gear at reltol 1e-4;
@@ -57,11 +53,7 @@ proc deck {name band trim code vtune stop {nodes {}}} {
     lappend lines ".include [file join $root spice vco_top.spice]" ".include [file join $root benches refs.spice]"
     lappend lines "Vdd VDD 0 $vdd" "XREF VDD iref ithr bench_refs"
     lappend lines "Vtune vt_s 0 $vtune\nRtune vt_s vtune 1k"
-    lappend lines "Vlo lo_s 0 0\nVhi hi_s 0 $vdd"
-    lappend lines "Rband [expr {$band ? "hi_s" : "lo_s"}] band 100"
-    foreach i {0 1 2} b $trims { lappend lines "Rt$i [expr {$b ? "hi_s" : "lo_s"}] trim$i 100" }
-    foreach i {0 1 2 3 4} b $bits { lappend lines "Rd$i [expr {$b ? "hi_s" : "lo_s"}] d$i 100" }
-    lappend lines "Ren hi_s en 100"
+    lappend lines [::bench::control_pins $vdd $band $trim $code]
     lappend lines "XDUT VDD 0 vtune band trim0 trim1 trim2 en d0 d1 d2 d3 d4 cmp iref ithr lop lon vco_top"
     lappend lines "XLCMP cmp_l cmp VDD 0 sg13g2_buf_1"
     lappend lines "XCLP lop 0 cparasitic c=40f\nXCLN lon 0 cparasitic c=40f"

@@ -291,9 +291,10 @@ for {set r 0} {$r < 4} {incr r} {
     lay $items
 }
 
-# Bias legs, the reference, the vbn gate and the drain ties. Single
-# fingers wider than 8u are split in two; MBU's 9.125u fingers snap to
-# 9.13u.
+# Bias legs, the reference, the vbn gate, the band switch and the drain
+# ties. Single fingers wider than 8u are split: MDB's 24u in three, MD4's
+# 16u in two. MBV's two fingers sit between MBU's two halves of seven, so
+# that the band's 7 to 8 step shares MBU's centroid.
 set items {
     {mos MEN nmos 4 0.13 1 enb en VSS VSS}
     {mos MREF nmos 2 1 1 iref iref VSS VSS}
@@ -301,8 +302,13 @@ set items {
     {mos MVN nmos 1 0.13 1 vbn enb VSS VSS}
     {mos MBS nmos 2 1 1 vbq iref VSS VSS}
     {mos MBT nmos 80 4 8 vbt vbt VSS VSS}
-    {mos MBU nmos 146 4 16 vbpd vbt VSS VSS}
-    {mos MDB nmos 18 0.13 2 sB enb fold VSS}
+    {mos MBU nmos 59.5 4 7 vbpd vbt VSS VSS}
+    {mos MBV nmos 17 4 2 vbpd vbv VSS VSS}
+    {mos MBU nmos 59.5 4 7 vbpd vbt VSS VSS}
+    {mos MBX nmos 1 0.13 1 vbt bandb vbv VSS}
+    {mos MBY nmos 1 0.13 1 vbv band VSS VSS}
+    {mos MBIN nmos 1 0.13 1 bandb band VSS VSS}
+    {mos MDB nmos 24 0.13 3 sB enb fold VSS}
 }
 for {set k 0} {$k < 5} {incr k} {
     set w [expr {1 << $k}]
@@ -313,17 +319,19 @@ for {set k 0} {$k < 5} {incr k} {
 }
 lay $items
 
-# PMOS: enable inverter, bit NANDs, bias legs, switches, replica. MSR's
-# 2.6667u is drawn as 2.665u, on the 5 nm grid; switches keep 8u fingers.
+# PMOS: enable and band inverters, bit NANDs, bias legs, switches,
+# replica. MSR's 2.6667u is drawn as 2.665u, on the 5 nm grid; switches
+# keep 8u fingers.
 set items {
     {mos MEP pmos 8 0.13 1 enb en VDD VDD}
+    {mos MBIP pmos 2 0.13 1 bandb band VDD VDD}
     {mos MTP pmos 1 0.13 1 vbn enb iref VDD}
     {mos MBQ pmos 16 1 2 vbq vbq VDD VDD}
     {mos MBR pmos 8 1 1 vbt vbq VDD VDD}
     {mos MSR pmos 2.665 0.13 1 tbp VSS VDD VDD}
     {mos MBP pmos 4.4 0.5 1 vbpd vbpd sbp sbp}
     {mos MVU pmos 2 0.13 1 vbp en VDD VDD}
-    {mos MSB pmos 144 0.13 18 tB enb VDD VDD}
+    {mos MSB pmos 192 0.13 24 tB enb VDD VDD}
 }
 for {set k 0} {$k < 5} {incr k} {
     set w [expr {1 << $k}]
@@ -348,8 +356,8 @@ lay $items
 
 # DAC units
 #
-# One row of 51 places about the centre, a dummy at each end: bit 0 in the
-# middle, bits 1 to 4 and the 18 base units in mirrored pairs. A unit is its
+# One row of 57 places about the centre, a dummy at each end: bit 0 in the
+# middle, bits 1 to 4 and the 24 base units in mirrored pairs. A unit is its
 # PMOS (3 fingers of 4.05u/0.5u) in an n-well of its own on the bit's
 # source, with its rppd above. Drains (fold) and gates (vbpf) run along the
 # row on M3; the source and the switch side of the resistor rise to the
@@ -360,12 +368,17 @@ generate vco_idac_unit sg13_lv_pmos w $unit_w l 0.5 nf 3 m 1 guard 0 doports 0 c
     viasrc 90 viadrn 90
 generate vco_idac_unit_res rppd w 2 l $unit_l m 1 guard 0 bar 0 doports 0
 
-set pairs {4 3 B 4 2 B 4 3 B 4 1 B 4 3 B 4 2 B 4 3 B 4 B B}
-set order [lrepeat 53 X]
-lset order 26 0
-for {set i 1} {$i <= 24} {incr i} {
-    lset order [expr {26 - $i}] [lindex $pairs [expr {$i - 1}]]
-    lset order [expr {26 + $i}] [lindex $pairs [expr {$i - 1}]]
+# One side's units from the centre out. No two neighbours share a bit, and
+# each bit's mean of the squared distance to the centre is within 2 % of the
+# row's, so a quadratic gradient offsets no bit much more than the others.
+set pairs {B 4 B 3 B 4 B 2 B 4 3 B 4 B 4 1 B 3 4 B 2 4 B 3 B 4 B}
+set centre [expr {[llength $pairs] + 2}]
+set last_unit [expr {2 * $centre - 2}]
+set order [lrepeat [expr {2 * $centre + 1}] X]
+lset order $centre 0
+for {set i 1} {$i <= [llength $pairs]} {incr i} {
+    lset order [expr {$centre - $i}] [lindex $pairs [expr {$i - 1}]]
+    lset order [expr {$centre + $i}] [lindex $pairs [expr {$i - 1}]]
 }
 
 set unit_pitch 5.8
@@ -377,7 +390,7 @@ set gate_y [expr {$yu + $unit_w / 2 + 0.22}]
 set src_y [expr {$yu - $edge + 0.4}]
 set tie_y [expr {$yu - $unit_w / 2 - 1.15}]
 set first_unit [expr {$x_start + 3.0}]
-for {set i 1} {$i < 52} {incr i} {
+for {set i 1} {$i <= $last_unit + 1} {incr i} {
     set bit [lindex $order $i]
     set x [expr {$first_unit + $i * $unit_pitch}]
     place vco_idac_unit $x $yu
@@ -430,7 +443,7 @@ for {set i 1} {$i < 52} {incr i} {
 }
 # fold and vbpf lines between the dummies, their stubs after the first unit
 set x1 [expr {$first_unit + 2 * $unit_pitch - 1.6}]
-set x2 [expr {$first_unit + 50 * $unit_pitch + 1.6}]
+set x2 [expr {$first_unit + $last_unit * $unit_pitch + 1.6}]
 rect m3 $x1 [expr {$fold_y - 0.4}] $x2 [expr {$fold_y + 0.4}]
 rect m3 $x1 [expr {$gate_y - 0.15}] $x2 [expr {$gate_y + 0.15}]
 set x [expr {$first_unit + 2.5 * $unit_pitch}]
@@ -504,7 +517,7 @@ foreach item $hooks {
         dict lappend rows_of $net $r
     }
 }
-set ports {VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn}
+set ports {VDD VSS iref en d0 d1 d2 d3 d4 vbp vbn band}
 set spines {}
 set xs 2.0
 foreach net [concat $ports [dict keys $rows_of]] {

@@ -6,14 +6,15 @@
 // under a full sine. Then f = 1 / (2 pi sqrt(L C)) sqrt(1 - 1/Q^2), with
 // Q = sqrt(L/C) / R_s, and the current-limited swing is A = I1 R_p,eff: I1,
 // the core's fundamental current ((4/pi) I at full switching), scaled from
-// code 16 by the top source's DC current, against the coil's, tank's and
+// band 0's code 16 by the top source's DC current in the band at the code
+// (the band pin scales the DAC), against the coil's, tank's and
 // loads' conductance. A is found by bisection, and f with it.
 //
 // The parameter file is written by the model bench (benches/model.tcl) from
 // block runs at one corner. Its lines are "kind a b c d e v1 v2"; lines that
 // do not scan as eight fields (comments) are skipped.
 //   1 0 0 0 0 0 L R_s             coil
-//   2 code 0 0 0 0 I 0            top source DC current at a DAC code (A)
+//   2 code band 0 0 0 I 0         top source DC current at a DAC code (A)
 //   3 band trim im iv ix C G      tank at common mode im, vtune iv, offset ix
 //   4 0 0 0 0 ia C G              core driven at amplitude ia, code 16
 //   5 0 0 0 0 ia C G              detector, buffer and wires at amplitude ia
@@ -43,7 +44,7 @@ module vco_model #(
   localparam real PI = 3.14159265358979;
 
   real coil_l, coil_rs;
-  real i_code[32];
+  real i_code[2][32];
   real tank_c[2][8][NM][NV][NX], tank_g[2][8][NM][NV][NX];
   bit  tank_known[2][8];
   real core_c[NA], core_g[NA], load_c[NA], load_g[NA];
@@ -67,12 +68,12 @@ module vco_model #(
       n = $sscanf(line, "%d %d %d %d %d %d %g %g", kind, a, b, c, d, e, v1, v2);
       if (n != 8) continue;
       if (a < 0 || b < 0 || c < 0 || d < 0 || e < 0 || a >= 32 || b >= 8 || c >= NM || d >= NV
-          || e >= NX || (kind == 3 && a >= 2) || (kind == 9 && a >= NM)
+          || e >= NX || (kind == 3 && a >= 2) || (kind == 2 && b >= 2) || (kind == 9 && a >= NM)
           || ((kind == 4 || kind == 5 || kind == 8) && e >= NA))
         $fatal(1, "vco_model: index out of range in %s: %0s", PARAMS, line);
       case (kind)
         1: begin coil_l = v1; coil_rs = v2; end
-        2: i_code[a] = v1;
+        2: i_code[b][a] = v1;
         3: begin
           tank_c[a][b][c][d][e] = v1;
           tank_g[a][b][c][d][e] = v2;
@@ -88,8 +89,9 @@ module vco_model #(
       endcase
     end
     $fclose(fd);
-    if (coil_l <= 0.0 || nv < 2 || nx < 2 || na < 2 || nm < 2 || i_code[16] <= 0.0)
-      $fatal(1, "vco_model: %s lacks the coil, the code-16 current or a grid", PARAMS);
+    if (coil_l <= 0.0 || nv < 2 || nx < 2 || na < 2 || nm < 2 || i_code[0][16] <= 0.0
+        || i_code[1][16] <= 0.0)
+      $fatal(1, "vco_model: %s lacks the coil, a band's code-16 current or a grid", PARAMS);
     loaded = 1'b1;
   end
 
@@ -169,7 +171,7 @@ module vco_model #(
     g_coil = coil_rs / (coil_rs ** 2 + (w * coil_l) ** 2);
     g_loss = g_coil + g_tank + (1 - wa) * load_g[ia] + wa * load_g[ia + 1];
     g_core = (1 - wa) * core_g[ia] + wa * core_g[ia + 1];
-    excess = -g_core * a * i_code[d] / i_code[16] - a * g_loss;
+    excess = -g_core * a * i_code[b][d] / i_code[0][16] - a * g_loss;
   endtask
 
   // f_hz and amp_v read 0 until the file is read, and for a band and trim

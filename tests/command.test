@@ -163,5 +163,13 @@ test command-4.1 {the macro's lines: includes get whole paths, the rest as writt
     lrange [::bench::top_lines [file join $tmp top]] 0 2
 } -result [list ".include [file join $tmp top spice coils.spice]" ".subckt vco_top VDD VSS" "XCORE VDD VSS vco_core"]
 
+test command-5.1 {control pins: band 1, trim 5 and code 18 from the two rails} -body {
+    ::bench::control_pins 1.2 1 5 18
+} -result "Vlo lo_s 0 0\nVhi hi_s 0 1.2\nRband hi_s band 100\nRt0 hi_s trim0 100\nRt1 lo_s trim1 100\nRt2 hi_s trim2 100\nRd0 lo_s d0 100\nRd1 hi_s d1 100\nRd2 lo_s d2 100\nRd3 lo_s d3 100\nRd4 hi_s d4 100\nRen hi_s en 100"
+
+test command-5.2 {control pins: band 0 with every bit low} -body {
+    lrange [split [::bench::control_pins 1.08 0 0 0] \n] 1 2
+} -result {{Vhi hi_s 0 1.08} {Rband lo_s band 100}}
+
 file delete -force $tmp
 cleanupTests
