@@ -30,7 +30,10 @@ build/gen/vco_idac.sch: xschem/gen/idac.tcl
 
 # Drawn blocks (layout/layout.mk), and their extracted netlists with the
 # parallel fingers merged, which every bench simulates in place of Magic's
-# one device a finger (about six times faster, same capacitance).
+# one device a finger (about six times faster, same capacitance). Resistors
+# in parallel become one with m, and the interior segments of a series chain
+# one device with their inner nodes' capacitance moved to its ends (0.16 % of
+# a bias chain's resistance dropped at the joints, about 13 % faster again).
 include layout/layout.mk
 EXTRACTED  := $(DRAWN_BLOCKS:%=build/extracted/%_merged.spice)
 extracted: $(EXTRACTED)

@@ -24,7 +24,7 @@ vco_top:
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | vtune | analog in | fine tuning, 0.1 to 1.1 V |
-| band | digital in | 0: band 0 (1.13 to 1.20 GHz), 1: band 1 (1.19 to 1.27 GHz) |
+| band | digital in | 0: band 0 (1.13 to 1.20 GHz), 1: band 1 (1.19 to 1.27 GHz), where the DAC runs at 0.90 of band 0's current |
 | trim0, trim1, trim2 | digital in | coarse trim code, more code lowers the band |
 | en | digital in | enables the top current and the buffer bias |
 | d0 to d4 | digital in | DAC code from sar_cal |
@@ -40,7 +40,7 @@ sar_cal:
 | clk | in | 20 MHz calibration clock |
 | rst_n | in | asynchronous reset, active low |
 | en | in | macro enable, synchronised inside; a rise starts a search |
-| start | in | one-cycle pulse, restarts the search (after a band or trim change) |
+| start | in | one-cycle pulse, restarts the search (after a band or trim change; after a band change, once the DAC's bias has settled, below) |
 | cmp | in | from vco_top |
 | d[4:0] | out | DAC code, 16 while en is low |
 | done | out | rises with the decision of the last bit |
@@ -55,6 +55,7 @@ sar_cal:
 | iref | 20 uA into the pin, on whenever VDD is |
 | ithr | 0.5 V across an rppd resistor 0.5 um wide and 96 um long (R_T's width), copied into the pin with at least 1 Mohm of output resistance. The threshold is then ithr R_T = 0.5 V R_T / R_ref, so the rppd sheet's spread cancels. An absolute current would move the calibrated swing with the sheet (up to 12 %) |
 | iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.86 ms at ss_cold (`S idac_step --corner C`, extracted DAC) |
+| band change before a search | at least 1 ms: the band pin moves the DAC's replica current by 10 %, and the bias filter brings the top current to 1 % of its new value 0.28 ms after the change at tt (`S idac_step --corner tt`, copy E, extracted DAC) |
 | reset | rst_n is released while en is low, when every register already holds its reset value (the flow times rst_n as a bound, not a synchronised release) |
 | clk | 20 MHz. The code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns); done rises 1040 ns after en |
 | standby (en low) | 50.6 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search, and about 170 uA in the tank's common-mode hold (10 kohm from each side to VDD), which keeps the varactors' coupled nodes near their running level so that the tuning curve is right from the first microsecond after enable |

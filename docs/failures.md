@@ -461,3 +461,25 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   time instead (107 and 156 ns at two corners, against 36.6 ns at worst).
 - Fix: the fault's entry names loop_settle, the row that guards the
   settling; the bench and its limits are unchanged.
+
+## One DAC code moved the swing by more than 17 mV (dac_lsb, vco_idac)
+- Seen: once the DAC's range was set for both bands, one code moved the
+  swing by up to 18.2 mV at ss_hot (unit 60 uA, base of 13 units), and after
+  a smaller unit and a base of 18 by 17.34 mV at tt and 18.56 mV at ff_cold
+  (CI at aaeacce), with code 31 only 33.5 mV over the trip at ss_cold.
+- Cause: band 1's tank gives about 1.14 times band 0's swing per unit of
+  current (its R_p = Q w L is higher), and the swing rises faster at low codes
+  than near code 31, so the steepest step lies under the trip. One unit small
+  enough for band 1 at ff_cold left code 31 short of the trip at ss_cold in
+  band 0.
+- Fix: the band pin switches two of the sixteen fingers of the replica's
+  sink, so band 1 runs the whole DAC at 0.90 of band 0's current (band_ratio
+  0.9026 at tt, `S idac_step --corner tt` at 26fdd2d), and band 0's replica
+  current fell by 7 % with the base raised from 18 to 24 units. With the DAC
+  as a schematic (`S tune --corner C` at 9b26230) one code is at most 14.2,
+  13.1, 13.1 and 14.9 mV at tt, ss_hot, ss_cold and ff_cold, code 31 clears
+  the trip by 42.8 mV at ss_cold and code 0 stays 54.9 mV under it at
+  ff_cold. The price is the noise row at code 31: 79.15 pA/rtHz at ff_cold
+  against 80 (`S noise --corner ff_cold` at 26fdd2d), where it was 77.5, and a
+  band change that the bias filter follows in 0.28 ms at tt before a search
+  gives its final code.
