@@ -107,7 +107,7 @@ REVIEW_RUNS := \
 	"tank_noise --corner tt" \
 	"noise_shares --corner tt,ff_cold --schematic" \
 	"sar_smoke --corner tt" \
-	"power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=18"
+	"power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=16"
 
 # REVIEW_JOBS benches run at once, each with REVIEW_FLAGS (say -j 1).
 REVIEW_JOBS  ?= 12

@@ -102,6 +102,44 @@ proc ::bench::control_pins {vdd band trim code} {
     return [join $lines \n]
 }
 
+# The lowest DAC code whose swing reaches target (32 if none does), where
+# swings is a command that takes a list of codes and returns a dict of code
+# to swing for them. Codes 16 and 31 give a straight-line estimate, then a
+# walk asks for the estimate and its neighbour below, two codes at a time.
+# With strict 1 a swing must exceed target.
+proc ::bench::lowest_code_over {target swings {strict 0}} {
+    set known [dict create]
+    set over [list apply {{swing target strict} {
+        expr {$strict ? $swing > $target : $swing >= $target}
+    }}]
+    set ask [list apply {{known swings codes} {
+        set missing [lmap c [lsort -unique -integer $codes] { if {[dict exists $known $c]} continue; set c }]
+        if {[llength $missing]} {
+            set known [dict merge $known [{*}$swings $missing]]
+        }
+        return $known
+    }}]
+    set known [{*}$ask $known $swings {16 31}]
+    if {![{*}$over [dict get $known 31] $target $strict]} { return 32 }
+    set a16 [dict get $known 16]
+    set a31 [dict get $known 31]
+    set c 16
+    if {$a31 != $a16} {
+        set c [expr {int(ceil(16 + 15 * ($target - $a16) / ($a31 - $a16)))}]
+    }
+    set c [expr {max(0, min(31, $c))}]
+    for {set k 0} {$k < 33} {incr k} {
+        set known [{*}$ask $known $swings [list $c [expr {max(0, $c - 1)}]]]
+        if {![{*}$over [dict get $known $c] $target $strict]} {
+            incr c
+            continue
+        }
+        if {$c == 0 || ![{*}$over [dict get $known [expr {$c - 1}]] $target $strict]} { return $c }
+        incr c -1
+    }
+    error "lowest_code_over: the walk did not end"
+}
+
 proc ::bench::run_deck {name text} {
     return [dict get [run_decks [list $name $text]] $name]
 }

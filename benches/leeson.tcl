@@ -22,14 +22,10 @@ set stop_ns 60
 # and n-well (vw)
 set control_nodes {pattern vc* fallback {vs vw}}
 
-proc fail {message} {
-    ::bench::fail $message
-}
-
 # A value echoed as "name = number"; a missing one is a failure
 proc figure {log name deck} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![::extract::is_number $value]} {
-        fail "$deck printed no $name"
+        ::bench::fail "$deck printed no $name"
     }
     return $value
 }
@@ -91,7 +87,7 @@ if {![llength $found]} {
     }
 }
 if {![llength $found]} {
-    fail "no varactor control node ([dict get $control_nodes pattern], or [dict get $control_nodes fallback]) in vco_tank of $env(SIGNOFF_NETLIST)"
+    ::bench::fail "no varactor control node ([dict get $control_nodes pattern], or [dict get $control_nodes fallback]) in vco_tank of $env(SIGNOFF_NETLIST)"
 }
 set control_nodes $found
 
@@ -145,7 +141,7 @@ proc static_runs {runs} {
             set f [::extract::freq $name.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
             set a [::extract::amp $name.txt -p v(xdut.outp) -n v(xdut.outn) -from $from]
         } message]} {
-            fail "$name: $message"
+            ::bench::fail "$name: $message"
         }
         dict set results $name [list $f $a]
     }
@@ -169,25 +165,11 @@ proc swing_mv {c} {
     return [lindex [dict get $swings $c] 1]
 }
 
-swing_at {16 31}
-set a16 [swing_mv 16]
-set a31 [swing_mv 31]
-set code 15
-if {$a31 != $a16} {
-    set code [expr {int(floor(16 + 15 * ($target_mv - $a16) / ($a31 - $a16)))}]
+proc swings_of {codes} {
+    swing_at $codes
+    return [dict create {*}[concat {*}[lmap c $codes { list $c [swing_mv $c] }]]]
 }
-set code [expr {max(0, min(30, $code))}]
-for {set k 0} {$k < 32} {incr k} {
-    swing_at [list $code [expr {$code + 1}]]
-    if {[swing_mv $code] > $target_mv && $code > 0} {
-        incr code -1
-    } elseif {[swing_mv [expr {$code + 1}]] <= $target_mv && $code < 30} {
-        incr code
-    } else {
-        break
-    }
-}
-if {[swing_mv [expr {$code + 1}]] <= $target_mv} { incr code }
+set code [expr {max(0, min(31, [::bench::lowest_code_over $target_mv swings_of 1] - 1))}]
 set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
 swing_at [list $code $neighbour]
 set push_khz [expr {abs([lindex [dict get $swings $neighbour] 0] - [lindex [dict get $swings $code] 0]) * 1e6}]
@@ -207,7 +189,7 @@ if {[catch {
     set swing_before_mv [::extract::amp $swing_file -p v(xdut.outp) -n v(xdut.outn) -from $before -to $from]
     set wave [::extract::read_wave $swing_file {v(xdut.outp) v(xdut.outn) v(xdut.xcore.top) i(vdd)}]
 } message]} {
-    fail "swing run: $message"
+    ::bench::fail "swing run: $message"
 }
 set t [dict get $wave t]
 set vtop [::bench::mean $t [dict get $wave v(xdut.xcore.top)] $from]
@@ -248,7 +230,7 @@ echo \"in_tank = \$&in_tank\"
 set g_tank [figure $log g_tank tank]
 set l_coil [figure $log l_coil tank]
 set in_tank [figure $log in_tank tank]
-if {$g_tank <= 0 || $l_coil <= 0} { fail "tank: G = $g_tank S, L_p = $l_coil H" }
+if {$g_tank <= 0 || $l_coil <= 0} { ::bench::fail "tank: G = $g_tank S, L_p = $l_coil H" }
 set r_p [expr {1.0 / $g_tank}]
 set q [expr {$r_p / (2 * $pi * $f0 * $l_coil)}]
 
@@ -330,7 +312,7 @@ foreach name {i_top gm_n gm_p h_2f0 in_100k in_1m in_2f0 in_n in_p} {
     set $name [figure $log $name top]
 }
 if {$i_top <= 0 || $gm_n <= 0 || $gm_p <= 0} {
-    fail "top: I_T = $i_top A, gm = $gm_n S and $gm_p S"
+    ::bench::fail "top: I_T = $i_top A, gm = $gm_n S and $gm_p S"
 }
 
 # Flicker corner of the top source's current, taken as f_c, from
@@ -341,7 +323,7 @@ set s_100k [expr {$in_100k ** 2}]
 set s_1m [expr {$in_1m ** 2}]
 set flicker [expr {($s_100k - $s_1m) / (1 / 1e5 - 1 / 1e6)}]
 set s_white [expr {$s_1m - $flicker / 1e6}]
-if {$s_white <= 0} { fail "top source: no white floor under 1 MHz ($in_100k, $in_1m A/rtHz)" }
+if {$s_white <= 0} { ::bench::fail "top source: no white floor under 1 MHz ($in_100k, $in_1m A/rtHz)" }
 set f_c [expr {max(0.0, $flicker / $s_white)}]
 
 # Leeson's formula with the differential oscillator's noise factor, from
@@ -397,7 +379,7 @@ set i 0
 foreach node $control_nodes {
     set vn [figure $log vn_$i tuning]
     set term [expr {($kvco * $vn) ** 2 / (2 * $offset_hz ** 2)}]
-    if {$term <= 0} { fail "tuning: no noise on node $node" }
+    if {$term <= 0} { ::bench::fail "tuning: no noise on node $node" }
     set tune_sum [expr {$tune_sum + $term}]
     set tune_max [expr {max($tune_max, $term)}]
     lappend tune_lines [format "# tuning node %s: %.2f nV/rtHz at 1 MHz, %.1f dBc/Hz" $node [expr {$vn * 1e9}] [expr {10 * log10($term)}]]

@@ -171,5 +171,35 @@ test command-5.2 {control pins: band 0 with every bit low} -body {
     lrange [split [::bench::control_pins 1.08 0 0 0] \n] 1 2
 } -result {{Vhi hi_s 0 1.08} {Rband lo_s band 100}}
 
+# swings of 300 + 13 c mV, and the codes asked for, in order
+proc linear_swings {codes} {
+    lappend ::asked $codes
+    set swings {}
+    foreach c $codes { dict set swings $c [expr {300 + 13.0 * $c}] }
+    return $swings
+}
+
+test command-6.1 {lowest code over: the estimate and one pair} -setup {
+    set ::asked {}
+} -body {
+    list [::bench::lowest_code_over 600 linear_swings] $::asked
+} -result {24 {{16 31} {23 24}}}
+
+test command-6.2 {lowest code over: a tie counts unless strict} -body {
+    list [::bench::lowest_code_over 313 linear_swings] [::bench::lowest_code_over 313 linear_swings 1]
+} -result {1 2}
+
+test command-6.3 {lowest code over: none, and code 0} -body {
+    list [::bench::lowest_code_over 1000 linear_swings] [::bench::lowest_code_over 100 linear_swings]
+} -result {32 0}
+
+test command-6.4 {lowest code over: a curve that flattens, walked from a high estimate} -body {
+    ::bench::lowest_code_over 600 [list apply {{codes} {
+        set swings {}
+        foreach c $codes { dict set swings $c [expr {300 + 600 * (1 - exp(-$c / 10.0))}] }
+        return $swings
+    }}]
+} -result 7
+
 file delete -force $tmp
 cleanupTests
