@@ -121,4 +121,77 @@ In the macro the trip sits some 30 mV under the sine-driven figure, as
 before, so the calibrated swing at these crossings should lie near 505 to
 540 mV. The redesigned tank (AC-coupled varactor slices, common-mode hold)
 and the cal bench at the crossings were not run again for this change, nor
-the worst trim alignment; they are open in signoff/pending.
+the worst trim alignment; the next section runs them.
+
+## The band-scaled DAC (2026-12-26)
+
+The DAC's replica current now depends on the band pin (band 1 at 0.90 of
+band 0's), its base went from 18 to 24 units, and the extracted netlists
+merge parallel and chained resistors. Every bench that the tank, the DAC or
+the search touches ran again at the five crossings from commit fef8c04, with
+vco_core, vco_tank and vco_idac drawn and extracted (`signoff sim
+signoff/crossings.toml startup tank_noise idac_dc pkdet_level cmp_sweep
+buf_lo cal --corner ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot -j 3`).
+
+| crossing | final code | amp_mv (400 to 600) | cmp_end (0) | vthr - vdet (mV) | lo_mv (>= 300) | f (GHz) | power (mW) |
+|---|---|---|---|---|---|---|---|
+| ss_lowv_cold | 25 | 491.2 | 0 | +3.86 | 463.9 | 1.1447 | 7.31 |
+| ff_lowv_hot | 18 | 555.6 | 0 | +0.55 | 403.0 | 1.1762 | 8.89 |
+| ss_bcs_passives | 17 | 517.2 | 0 | +2.80 | 395.8 | 1.2006 | 7.39 |
+| ff_wcs_passives | 15 | 547.3 | 0 | +0.07 | 494.7 | 1.1186 | 11.50 |
+| tt_highv_hot | 11 | 525.0 | 0 | +2.24 | 448.6 | 1.1599 | 9.85 |
+
+The search ends inside the range at every crossing, and the swing keeps
+cal_amp's limits with at least 44.5 mV of margin. At the two fast, hot
+crossings the swing lies above the 540 mV that the project's cal_centred
+asks at the sign-off corners (555.6 and 547.3 mV): the sine-driven trip is
+highest there (571.6 and 560.8 mV below), and the trip, not the DAC's step,
+sets where the search ends. At 1.32 V and 125 C the macro draws 9.9 to
+11.5 mW, against the 9 mW that holds at tt.
+
+| crossing | startup t100 (ns, <= 100) | tank noise (pA/rtHz) | DAC top current code 0 / 31, band 0 (mA) | filter drop (mV) | detector trip, sine-driven (mV) | comparator offset (mV) / gain (dB) / delay, the larger of rise and fall (ns) | LO swing, buffer bench (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_lowv_cold | 63.2 | 8.45 | 0.94 / 2.06 | 0.42 | 534.9 | +0.01 / 43.8 / 20.9 | 423.7 |
+| ff_lowv_hot | 36.0 | 11.68 | 1.34 / 2.85 | 2.59 | 571.6 | -0.74 / 43.0 / 18.0 | 357.6 |
+| ss_bcs_passives | 46.1 | 11.32 | 1.11 / 2.37 | 0.32 | 552.5 | -0.27 / 42.4 / 19.7 | 351.8 |
+| ff_wcs_passives | 32.6 | 11.38 | 1.51 / 3.21 | 4.20 | 560.8 | -1.27 / 44.4 / 17.7 | 437.3 |
+| tt_highv_hot | 36.4 | 11.17 | 1.39 / 2.98 | 1.18 | 553.6 | -1.07 / 44.1 / 18.2 | 396.8 |
+
+Every row that these benches carry is met at every crossing. The filter's
+drop stays under the plan's 5 mV (4.20 mV at ff_wcs_passives). The
+comparator and the buffer did not change; their figures equal those above.
+
+
+The worst trim alignment ran again with the AC-coupled tank (`signoff sim
+signoff/crossings.toml tune --corner ss_cold --at coil_c=C`, fef8c04). A trim
+step is now about 11 to 13 MHz, and each band spans some 135 MHz at ss_cold
+against the 70 or 80 MHz that it must cover, so three capacitances a side
+were run to move the trim grid across most of a step:
+
+| capacitance a side | band | trim | lowest (GHz) | highest (GHz) | margin low / high (MHz) |
+|---|---|---|---|---|---|
+| 90 fF | 0 | 1 | 1.0940 | 1.2297 | 36.02 / 29.75 |
+| 90 fF | 1 | 1 | 1.1511 | 1.3029 | 38.86 / 32.90 |
+| 130 fF | 0 | 0 | 1.1036 | 1.2420 | 26.38 / 41.98 |
+| 130 fF | 1 | 1 | 1.1490 | 1.3002 | 41.04 / 30.23 |
+| 170 fF | 0 | 0 | 1.1017 | 1.2396 | 28.27 / 39.59 |
+| 170 fF | 1 | 0 | 1.1605 | 1.3141 | 29.54 / 44.15 |
+
+Both bands stay covered with at least 26.4 MHz at every alignment run. The
+DAC's range holds there too: code 31 clears the trip by 41.6 to 43.6 mV,
+code 0 stays 226.5 mV or more under it, and one code moves the swing by at
+most 13.14 mV. A run with 50 fF a side (the coil's own capacitance,
+`make crossings-coil`) was not repeated: the runs above carry more
+capacitance than it and keep every margin.
+
+The cal bench's 20 mismatch samples at ss_hot and at ff_cold (`signoff sim
+signoff/vco.toml cal --corner ss_hot,ff_cold --samples 20 -j 4`, fef8c04):
+at ss_hot amp_mv 498.4 to 529.8, final codes 22 to 27, power 7.86 to 8.29
+mW; at ff_cold amp_mv 508.3 to 538.9, final codes 3 to 8, power 8.48 to 9.06
+mW; cmp_end 0 in every sample at both corners. Every sample lies inside
+cal_centred's 460 to 540 mV, with 1.1 mV to spare at ff_cold (sample 18).
+vthr - vdet at the end runs from -4.8 to +6.4 mV: where it is negative the
+sample's comparator offset holds cmp at 0 with vdet over vthr, inside one
+LSB (about 4.4 mV at the detector). The run exits 1 because it also prints
+power_band_edge at ff_cold, 9.16 mW, a row whose 9 mW limit the
+specification sets at tt only.
