@@ -14,9 +14,14 @@
 #   3. the DAC's range at the band's specified ends: codes 31 and 0 where the
 #      sweep reaches the lowest and the highest specified frequency, with the
 #      comparator's trip there.
+# A run's first N ns do not depend on its stop, so a longer run of the same
+# deck stands in for a shorter one: the trim search's runs last 30 ns and are
+# read at 25 ns, so that the chosen trim's two are also the sweep's ends, and
+# the long runs of stage 3 are also its second short runs.
 # TUNE_CODE=N in the environment holds the DAC at code N instead of c600 (to
 # compare the bound with a searched code once, by hand).
-# Runs go two at a time. Exits non-zero when any simulation fails.
+# Runs go two at a time. Exits non-zero when any simulation fails. Prints the
+# number of runs and the nanoseconds simulated.
 
 set root [pwd]
 # amp.tcl loads freq.tcl too
@@ -32,14 +37,19 @@ set edges {0 {1.13 1.20} 1 {1.19 1.27}}
 set amp_ceiling_mv 600.0
 set jobs 2
 
-# vdet settles some 100 ns after the kick: at code 31 at tt it was within
-# 1 mV of its level at 100 ns, and 3 mV short at 80 ns
+# vdet - vthr is read at 100 ns, where it is not settled: the start's step in
+# the tank's common mode pulls vb down, and vb and vthr take some 200 ns to
+# return. At band 0's low end, runs taken on to 300 ns read within 0.3 mV of
+# the 100 ns figure at tt, but 2.2 mV under it at ff_cold.
 set edge_stop 100
 
 # One run's deck: the macro with static controls, a 100 uA kick for a quick
 # start, and a transient of $stop ns, saving the outputs and any other node
 # named.
 set runs 0
+set sim_ns 0
+# each run's stop (ns), by name
+set done [dict create]
 proc run_name {band trim code vtune} {
     return [format "b%d_t%d_c%02d_v%s" $band $trim $code [string map {. p} $vtune]]
 }
@@ -71,35 +81,50 @@ proc deck {name band trim code vtune stop {nodes {}}} {
     return [join $lines \n]
 }
 
-# Runs given as {band trim code vtune stop} each, two at a time. Returns
-# their frequencies (GHz) over the last 10 ns, or with what = amp their peak
-# differential swings (mV) there, or with what = both a pair of the two.
-proc simulate_all {points {what freq}} {
-    global dir runs jobs
+# Runs given as {band trim code vtune stop} each, two at a time, saving any
+# other node named. A run of the same deck done before to at least its stop
+# is not run again.
+proc run_all {points {nodes {}}} {
+    global done runs sim_ns jobs
     set decks {}
     foreach point $points {
         lassign $point band trim code vtune stop
         set name [run_name $band $trim $code $vtune]
         if {[dict exists $decks $name]} continue
-        dict set decks $name [deck $name $band $trim $code $vtune $stop]
+        if {[dict exists $done $name] && [dict get $done $name] >= $stop} continue
+        dict set decks $name [deck $name $band $trim $code $vtune $stop $nodes]
+        dict set done $name $stop
         incr runs
+        incr sim_ns $stop
     }
     ::bench::run_decks $decks $jobs
-    set results {}
-    foreach point $points {
-        lassign $point band trim code vtune stop
-        set file [file join $dir [run_name $band $trim $code $vtune].txt]
-        set from [expr {($stop - 10) * 1e-9}]
-        set result {}
-        if {$what in {freq both}} {
-            lappend result [::extract::freq $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
-        }
-        if {$what in {amp both}} {
-            lappend result [::extract::amp $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
-        }
-        lappend results {*}[expr {$what eq "both" ? [list $result] : $result}]
+}
+
+# Frequency (GHz) of a run over the 10 ns up to end ns, or with what = amp
+# its peak differential swing (mV) there, or with what = both a pair of the
+# two
+proc read_run {name end {what freq}} {
+    global dir
+    set file [file join $dir $name.txt]
+    set window [list -p v(xdut.outp) -n v(xdut.outn) -from [expr {($end - 10) * 1e-9}] -to [expr {$end * 1e-9}]]
+    set result {}
+    if {$what in {freq both}} {
+        lappend result [::extract::freq $file {*}$window]
     }
-    return $results
+    if {$what in {amp both}} {
+        lappend result [::extract::amp $file {*}$window]
+    }
+    return [expr {$what eq "both" ? $result : [lindex $result 0]}]
+}
+
+# Runs given as {band trim code vtune stop ?end?} each, read up to end ns
+# (their stop if not given)
+proc simulate_all {points {what freq}} {
+    run_all $points
+    return [lmap point $points {
+        lassign $point band trim code vtune stop end
+        read_run [run_name $band $trim $code $vtune] [expr {$end eq "" ? $stop : $end}] $what
+    }]
 }
 proc simulate {band trim code vtune stop {what freq}} {
     return [lindex [simulate_all [list [list $band $trim $code $vtune $stop]] $what] 0]
@@ -109,7 +134,8 @@ proc simulate {band trim code vtune stop {what freq}} {
 proc centring {band trim code} {
     global edges
     lassign [dict get $edges $band] low high
-    lassign [simulate_all [list [list $band $trim $code 0.1 25] [list $band $trim $code 1.1 25]]] fhi flo
+    # read at 25 ns; the 30 ns runs of the chosen trim are the sweep's ends
+    lassign [simulate_all [list [list $band $trim $code 0.1 30 25] [list $band $trim $code 1.1 30 25]]] fhi flo
     # margins at each end (GHz); the band is covered when both are >= 0
     set m_top [expr {$fhi - $high}]
     set m_bot [expr {$low - $flo}]
@@ -120,29 +146,17 @@ proc centring {band trim code} {
 # codes 16 and 31 and a walk from their straight-line estimate.
 proc code_at_ceiling {band} {
     global amp_ceiling_mv
-    set amp [dict create]
-    foreach c {16 31} a [simulate_all [list [list $band 3 16 0.6 60] [list $band 3 31 0.6 60]] amp] {
-        dict set amp $c $a
+    set code [::bench::lowest_code_over $amp_ceiling_mv [list ceiling_swings $band]]
+    return [expr {min($code, 31)}]
+}
+
+# Swings (mV) at band trim 3, Vtune 0.6 V, by code
+proc ceiling_swings {band codes} {
+    set swings [dict create]
+    foreach c $codes a [simulate_all [lmap c $codes { list $band 3 $c 0.6 60 }] amp] {
+        dict set swings $c $a
     }
-    if {[dict get $amp 31] < $amp_ceiling_mv} { return 31 }
-    set a16 [dict get $amp 16]
-    set a31 [dict get $amp 31]
-    set c [expr {int(ceil(16 + 15 * ($amp_ceiling_mv - $a16) / ($a31 - $a16)))}]
-    set c [expr {max(0, min(31, $c))}]
-    for {set k 0} {$k < 32} {incr k} {
-        if {![dict exists $amp $c]} { dict set amp $c [simulate $band 3 $c 0.6 60 amp] }
-        if {[dict get $amp $c] < $amp_ceiling_mv} {
-            if {$c == 31} { return 31 }
-            incr c
-            continue
-        }
-        if {$c == 0} { return 0 }
-        set below [expr {$c - 1}]
-        if {![dict exists $amp $below]} { dict set amp $below [simulate $band 3 $below 0.6 60 amp] }
-        if {[dict get $amp $below] < $amp_ceiling_mv} { return $c }
-        set c $below
-    }
-    error "code_at_ceiling: no code found for band $band"
+    return $swings
 }
 
 # The Vtune at which a sweep {vtune f ...} reaches frequency f, by straight
@@ -218,32 +232,30 @@ foreach band {0 1} {
 
 # 3. The DAC's range at each band's specified ends
 # At each end, codes 31 and 0 are run for 30 ns at the Vtune read from the
-# sweep and again one step along the sweep's slope, since the swing moves the
-# frequency. A secant step through the two then places a run of $edge_stop
-# ns, which gives the swing, vdet - vthr and cmp once the detector has
-# settled. At a small swing the curve's knee moves, so the secant is kept
-# only where it brackets the target or keeps half the sweep's slope, and no
-# step exceeds 0.2 V. The frequency still falls by some 5 to 25 MHz after
-# 30 ns (the varactors' feed recovers from the start), so the settled run's
-# swing is carried to the specified frequency along the swing against
+# sweep, then for $edge_stop ns one step along the sweep's slope, since the
+# swing moves the frequency. The long run gives the swing, vdet - vthr and
+# cmp at its end, and its first 30 ns are the second short run: a secant step
+# through the two short runs places the Vtune at the specified frequency. At
+# a small swing the curve's knee moves, so the secant is kept only where it
+# brackets the target or keeps half the sweep's slope, and no step exceeds
+# 0.2 V. The long run lies within a step of that Vtune and its frequency
+# still falls after 30 ns (the varactors' feed recovers from the start), so
+# its swing is carried to the specified frequency along the swing against
 # frequency of the two short runs. The detector is not linear over the whole
-# range (code 0 can swing under 200 mV), so a third settled run, at the code
-# of the straight-line trip between codes 0 and 31, splits the range, and
-# the trip is read on the straight line through the two runs on either side
-# of vdet = vthr.
-proc edge_run {name band trim code vt} {
-    global edge_stop
-    return [list $name [deck $name $band $trim $code $vt $edge_stop {xdut.vdet xdut.vthr cmp}]]
-}
+# range (code 0 can swing under 200 mV), so a third long run, at the code of
+# the straight-line trip between codes 0 and 31, splits the range, and the
+# trip is read on the straight line through the two runs on either side of
+# vdet = vthr.
+set edge_nodes {xdut.vdet xdut.vthr cmp}
 
-# Swing, vdet - vthr and cmp over the last 10 ns of an edge run
+# Swing, vdet - vthr and cmp over the last 10 ns of a long run, and the
+# change of vdet - vthr from the 10 ns before
 proc edge_figures {name} {
     global dir edge_stop vdd
     set from [expr {($edge_stop - 10) * 1e-9}]
     set file [file join $dir $name.txt]
     if {[catch {
-        set f [::extract::freq $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
-        set amp [::extract::amp $file -p v(xdut.outp) -n v(xdut.outn) -from $from]
+        lassign [read_run $name $edge_stop both] f amp
         set wave [::extract::read_wave $file {v(xdut.vdet) v(xdut.vthr) v(cmp)}]
     } message]} {
         ::bench::fail "$name: $message"
@@ -251,15 +263,19 @@ proc edge_figures {name} {
     set t [dict get $wave t]
     set diff [lmap a [dict get $wave v(xdut.vdet)] b [dict get $wave v(xdut.vthr)] { expr {$a - $b} }]
     set diff_mv [expr {1e3 * [::bench::mean $t $diff $from]}]
+    set last [lsearch -sorted -real -bisect $t $from]
+    set before_mv [expr {1e3 * [::bench::mean [lrange $t 0 $last] [lrange $diff 0 $last] [expr {$from - 10e-9}]]}]
+    set change_mv [expr {$diff_mv - $before_mv}]
     set cmp [expr {[::bench::mean $t [dict get $wave v(cmp)] $from] > $vdd / 2}]
     # cmp is 1 above the trip, where vdet exceeds vthr; within 3 mV the
     # comparator's own offset may decide
     if {abs($diff_mv) > 3 && $cmp != ($diff_mv > 0)} {
         ::bench::fail "$name: cmp is $cmp with vdet - vthr at [format %.2f $diff_mv] mV"
     }
-    return [list $f $amp $diff_mv $cmp]
+    return [list $f $amp $diff_mv $change_mv $cmp]
 }
 
+# Codes 31 and 0 at each end
 set points {}
 dict for {band entry} $sweeps {
     lassign $entry trim - sweep
@@ -270,6 +286,8 @@ dict for {band entry} $sweeps {
         }
     }
 }
+
+# First short runs
 set first [simulate_all [lmap p $points { list [lindex $p 0] [lindex $p 2] [lindex $p 3] [lindex $p 5] 30 }] both]
 proc step {from f_target f slope} {
     set step [expr {($f_target - $f) / $slope}]
@@ -279,10 +297,14 @@ set steps [lmap p $points r $first {
     lassign $p - - - - f vt slope
     step $vt $f [lindex $r 0] $slope
 }]
-set second [simulate_all [lmap p $points vt $steps { list [lindex $p 0] [lindex $p 2] [lindex $p 3] $vt 30 }] both]
 
-set decks {}
-set settled {}
+# Long runs, read at 30 ns for the second short runs
+set long [lmap p $points vt $steps { list [lindex $p 0] [lindex $p 2] [lindex $p 3] $vt $edge_stop }]
+run_all $long $edge_nodes
+set second [simulate_all [lmap run $long { lreplace $run end end 30 }] both]
+
+# Vtune at the specified frequency, and the swing carried there
+set edge [dict create]
 foreach point $points r1 $first vt1 $steps r2 $second {
     lassign $point band end trim code f vt0 slope
     lassign $r1 f1 a1
@@ -294,48 +316,40 @@ foreach point $points r1 $first vt1 $steps r2 $second {
     set vt [step $vt1 $f $f2 $slope]
     # under 1 MHz apart, the two short runs' swing against frequency is noise
     set amp_per_ghz [expr {abs($f2 - $f1) >= 1e-3 ? ($a2 - $a1) / ($f2 - $f1) : 0.0}]
-    set name edge_[run_name $band $trim $code $vt]
-    lappend decks {*}[edge_run $name $band $trim $code $vt]
-    incr runs
-    lappend settled [list $name $vt $amp_per_ghz]
-}
-::bench::run_decks $decks $jobs
-
-set edge [dict create]
-foreach point $points run $settled {
-    lassign $point band end trim code f
-    lassign $run name vt amp_per_ghz
-    lassign [edge_figures $name] fx amp diff_mv cmp
+    lassign [edge_figures [run_name $band $trim $code $vt1]] fx amp diff_mv change_mv cmp
     set amp_target [expr {$amp + $amp_per_ghz * ($f - $fx)}]
-    puts [format "# dac range: band %d %s end, code %d, Vtune %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV, cmp %d; swing at %.2f GHz %.1f mV" \
-              $band $end $code $vt $fx $amp $diff_mv $cmp $f $amp_target]
+    puts [format "# dac range: band %d %s end, code %d at Vtune %.4f V; run at %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV (%+.2f in its last 10 ns), cmp %d; swing at %.2f GHz %.1f mV" \
+              $band $end $code $vt $vt1 $fx $amp $diff_mv $change_mv $cmp $f $amp_target]
     dict set edge $band $end trim $trim
     dict set edge $band $end $code [list $vt $amp_target $diff_mv $amp]
 }
 
 # the splitting run, at the Vtune between those of codes 0 and 31 in
 # proportion to its code
-set decks {}
 set splits {}
 dict for {band ends} $edge {
     dict for {end entry} $ends {
-        lassign [dict get $entry 31] vt31 a31 d31
-        lassign [dict get $entry 0] vt0 a0 d0
+        lassign [dict get $entry 31] vt31 a31 d31 run31
+        lassign [dict get $entry 0] vt0 a0 d0 run0
         if {$d31 == $d0} { ::bench::fail "band $band $end end: vdet - vthr is the same at codes 0 and 31" }
+        # Carry vdet - vthr with the swing to the specified frequency, along
+        # its straight line through the two runs: with code 0 run 2 MHz off
+        # at ff_cold, the figures of the runs themselves picked the next code.
+        set per_mv [expr {($d31 - $d0) / ($run31 - $run0)}]
+        set d31 [expr {$d31 + $per_mv * ($a31 - $run31)}]
+        set d0 [expr {$d0 + $per_mv * ($a0 - $run0)}]
         set code [expr {int(round(31.0 * (0 - $d0) / ($d31 - $d0)))}]
         set code [expr {max(1, min(30, $code))}]
         set vt [format %.4f [expr {$vt0 + ($vt31 - $vt0) * $code / 31.0}]]
-        set name edge_[run_name $band [dict get $entry trim] $code $vt]
-        lappend decks {*}[edge_run $name $band [dict get $entry trim] $code $vt]
-        incr runs
-        lappend splits $band $end $code $name $vt
+        lappend splits [list $band [dict get $entry trim] $code $vt $edge_stop] $end
     }
 }
-::bench::run_decks $decks $jobs
-foreach {band end code name vt} $splits {
-    lassign [edge_figures $name] fx amp diff_mv cmp
-    puts [format "# dac range: band %d %s end, code %d, Vtune %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV, cmp %d" \
-              $band $end $code $vt $fx $amp $diff_mv $cmp]
+run_all [dict keys $splits] $edge_nodes
+dict for {run end} $splits {
+    lassign $run band trim code vt
+    lassign [edge_figures [run_name $band $trim $code $vt]] fx amp diff_mv change_mv cmp
+    puts [format "# dac range: band %d %s end, code %d, Vtune %.4f V: %.5f GHz, swing %.1f mV, vdet - vthr %+.2f mV (%+.2f in its last 10 ns), cmp %d" \
+              $band $end $code $vt $fx $amp $diff_mv $change_mv $cmp]
     dict set edge $band $end $code [list $vt $amp $diff_mv $amp]
     dict set edge $band $end split $code
 }
@@ -358,8 +372,9 @@ dict for {band ends} $edge {
         set trip [expr {$a_low + ($a_high - $a_low) * (0 - $d_low) / ($d_high - $d_low)}]
         # one LSB, the steeper of the two segments either side of the split
         # run: codes under the oscillator's start give no swing and would
-        # dilute a slope taken from code 0 to 31
-        set lsb_max [expr {max($lsb_max, ($am - $run0) / $split, ($run31 - $am) / (31 - $split))}]
+        # dilute a slope taken from code 0 to 31. Codes 0 and 31 count at the
+        # specified frequency, since their runs lie up to a step from it.
+        set lsb_max [expr {max($lsb_max, ($am - $a0) / $split, ($a31 - $am) / (31 - $split))}]
         if {$end eq "low"} {
             puts [format "b%d_vt_low = %.4f" $band $vt31]
             puts [format "b%d_amp31_low_mv = %.1f" $band $a31]
@@ -379,3 +394,4 @@ puts [format "dac_top_margin_mv = %.1f" $top_margin]
 puts [format "dac_bottom_margin_mv = %.1f" $bottom_margin]
 puts [format "lsb_max_mv = %.2f" $lsb_max]
 puts "tune_runs = $runs"
+puts "tune_sim_ns = $sim_ns"
