@@ -60,7 +60,7 @@ which CI prints.
 ## Results
 
 Every figure below is from the clean-clone CI run of 2026-12-26 (`bash
-.ci/run`, commit aaeacce; the run at f0aef4e gave the same figures), where vco_core, vco_tank and vco_idac are drawn
+.ci/run`, commit f8f567e), where vco_core, vco_tank and vco_idac are drawn
 and simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
 schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
@@ -68,26 +68,25 @@ file). `S` stands for `signoff sim signoff/vco.toml` and C for each corner
 named; the same figures come from that command run alone. The margin is to
 the nearer limit at the worst corner. The datasheet (`docs/datasheet.md`)
 gives the same figures with their conditions. In that run
-`signoff run signoff/vco.toml` ended SIGNOFF OPEN: every row of the
-specification is met, and the one row that failed, the project's own
-dac_lsb, is on signoff/pending. SIGNOFF OPEN is not a sign-off. The three
-drawn blocks' configurations each ended SIGNOFF PASS.
+`signoff run signoff/vco.toml` ended SIGNOFF PASS: every row of the
+specification and every row of the project's own is met. The three drawn
+blocks' configurations each ended SIGNOFF PASS.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | kind | run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 442.7 | | | | +142.7 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| function | the same at every corner (mV) | >= 300 | 442.7 | 468.3 | 465.1 | 414.0 | +114.0 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 514.2 (16) | 511.5 (26) | 498.7 (27) | 515.6 (8) | +84.4 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 499.7 to 528.1 | | | | +71.9 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
-| power | supply power at the calibrated code (mW) | <= 9 | 8.28 | | | | +0.72 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 40.7 | 57.7 | 63.2 | 30.1 | +36.8 | extracted core, tank, DAC | `S startup --corner C` |
-| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 70.8 | 62.0 | 58.5 | 77.5 | +2.5 | extracted core, tank, DAC | `S noise --corner C` |
-| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1050 | 1.1062 | 1.0980 | 1.0984 | +0.0238 | extracted core, tank, DAC | `S tune --corner C` |
-| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2286 | 1.2246 | 1.2356 | 1.2217 | +0.0217 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1597 | 1.1648 | 1.1565 | 1.1570 | +0.0252 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2978 | 1.2960 | 1.3076 | 1.2969 | +0.0260 | extracted core, tank, DAC | `S tune --corner C` |
-| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.61 | 0.44 | 0.58 | 0.70 | +0.30 | model against extracted core, tank, DAC | `S model --corner C` |
-| phase_noise (stretch) | Leeson estimate at 1 MHz at the 500 mV code, with the tuning-node term (dBc/Hz) | <= -120 | -122.59 | -121.44 | -124.75 | -123.25 | +1.44 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
+| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 442.4 | | | | +142.4 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| function | the same at every corner (mV) | >= 300 | 442.4 | 469.0 | 463.9 | 414.5 | +114.5 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 511.6 (13) | 516.5 (24) | 491.2 (25) | 520.3 (5) | +79.7 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 501.1 to 536.3 | | | | +63.7 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
+| power | supply power at the calibrated code (mW) | <= 9 | 8.23 | | | | +0.77 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 38.9 | 52.4 | 63.2 | 28.4 | +36.8 | extracted core, tank, DAC | `S startup --corner C` |
+| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 72.4 | 64.5 | 59.6 | 79.2 | +0.8 | extracted core, tank, DAC | `S noise --corner C` |
+| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1050 | 1.1061 | 1.0981 | 1.0985 | +0.0239 | extracted core, tank, DAC | `S tune --corner C` |
+| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2285 | 1.2233 | 1.2351 | 1.2211 | +0.0211 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1597 | 1.1649 | 1.1561 | 1.1570 | +0.0251 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2978 | 1.2964 | 1.3090 | 1.2976 | +0.0264 | extracted core, tank, DAC | `S tune --corner C` |
+| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.61 | 0.48 | 0.59 | 0.69 | +0.31 | model against extracted core, tank, DAC | `S model --corner C` |
+| phase_noise (stretch) | Leeson estimate at 1 MHz at the 500 mV code, with the tuning-node term (dBc/Hz) | <= -120 | -122.62 | -121.44 | -124.84 | -123.35 | +1.44 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
 | sar_bench | failures of the logic's Verilator bench around the model (53 cases) | 0 | 0 | | | | met | RTL and model at tt | `S sar_tb` |
 | sar_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | | met | RTL | `S sar_reset` |
 | sar_setup | worst setup slack, routed, slow and fast Liberty, 5 % derate (ns) | >= 0 | 8.683 | | | | +8.683 | routed layout | `S sar_flow` |
@@ -95,47 +94,61 @@ drawn blocks' configurations each ended SIGNOFF PASS.
 | sar_route | routing and antenna violations | 0 | 0 | | | | met | routed layout | `S sar_flow` |
 
 The tune bench holds, for each band and corner, the DAC code that gives 600
-mV (band 0 at 24, 31, 31, 14 and band 1 at 19, 29, 29, 11 at tt, ss_hot,
+mV (band 0 at 22, 31, 31, 12 and band 1 at 21, 31, 31, 11 at tt, ss_hot,
 ss_cold, ff_cold), which bounds the calibrated code's coverage from below.
 The trim codes chosen: band 0 at 2, 0, 1, 5 and band 1 at 2, 0, 1, 4. These
 static runs start from the operating point with en high and see the
 varactors' AC-coupled nodes about 66 mV under their bias, which the 2 Mohm
 bias restores only after some 15 us. The settled curve sits about 12.6 MHz
 higher at band 0's low end at tt (a run by hand with the nodes held at their
-taps), so the least low-edge margin, 23.8 MHz at ss_hot, is about 11 MHz once
-settled. No bench measures the settled curve yet (signoff/pending).
+taps), so the least low-edge margin, 23.9 MHz at ss_hot, is about 11 MHz once
+settled. No bench measures the settled curve yet (signoff/pending). The same
+start moves the detector: the band-end runs read vdet - vthr at 100 ns while
+vb and vthr are still recovering, so the DAC's margins below carry an error of
+a few mV (6.3 to 6.6 mV on the trips at ff_cold in a run by hand with vb and
+vthr held through the start; signoff/pending, tune-detector-settled).
 
 The project's own rows, from the same run:
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|---|
-| kvco_ratio | largest over smallest Kvco of the four quarters of Vtune, code 16, the worse band | <= 4 | 1.35 | 1.74 | 1.19 | 1.25 | +2.26 |
-| cal_centred | calibrated amplitude (mV) | 460 to 540 | 514.2 | 511.5 | 498.7 | 515.6 | +24.4 |
-| cal_centred_mismatch | the same, 20 samples at tt (mV) | 460 to 540 | 499.7 to 528.1 | | | | +11.9 |
-| dac_top_margin_mv | code 31 over the trip at each band's lowest specified frequency (mV) | >= 30 | 143.2 | 37.5 | 33.5 | 236.7 | +3.5 |
-| dac_bottom_margin_mv | trip over code 0 at each band's highest specified frequency (mV) | >= 30 | 170.0 | 246.4 | 252.4 | 85.7 | +55.7 |
-| dac_lsb | one DAC code's swing step at the band ends (mV) | <= 17 | 17.34 | 15.83 | 16.09 | 18.56 | missed at tt and ff_cold (pending) |
-| power_band_edge | power at band 0's 1.13 GHz, Vtune 0.9494 V, trim 2, tt (mW) | <= 9 | 8.65 | | | | +0.35 |
-| cal_amp_band_edge | calibrated amplitude there (mV) | 400 to 600 | 506.0 | | | | +94.0 |
-| tune_node_noise | FM term of the noisiest varactor control node (dBc/Hz) | <= -126 | -134.05 | -131.89 | -137.42 | -134.69 | +5.89 |
-| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 36.6 | 26.7 | 19.6 | 28.7 | +53.4 |
-| loop_crossed | steps that moved cmp within 200 ns | >= 1 | 2 | 2 | 2 | 1 | met |
+| kvco_ratio | largest over smallest Kvco of the four quarters of Vtune, code 16, the worse band | <= 4 | 1.30 | 1.75 | 1.16 | 1.17 | +2.25 |
+| cal_centred | calibrated amplitude (mV) | 460 to 540 | 511.6 | 516.5 | 491.2 | 520.3 | +19.7 |
+| cal_centred_mismatch | the same, 20 samples at tt (mV) | 460 to 540 | 501.1 to 536.3 | | | | +3.7 |
+| dac_top_margin_mv | code 31 over the trip at each band's lowest specified frequency (mV) | >= 30 | 154.0 | 57.9 | 44.4 | 239.3 | +14.4 |
+| dac_bottom_margin_mv | trip over code 0 at each band's highest specified frequency (mV) | >= 30 | 136.2 | 207.8 | 226.4 | 53.4 | +23.4 |
+| dac_lsb | one DAC code's swing step at the band ends (mV) | <= 17 | 14.16 | 13.07 | 13.14 | 15.07 | +1.93 |
+| power_band_edge | power at band 0's 1.13 GHz, Vtune 0.9494 V, trim 2, tt (mW) | <= 9 | 8.75 | | | | +0.25 |
+| cal_amp_band_edge | calibrated amplitude there (mV) | 400 to 600 | 512.2 | | | | +87.8 |
+| tune_node_noise | FM term of the noisiest varactor control node (dBc/Hz) | <= -126 | -134.14 | -131.99 | -137.53 | -134.76 | +5.99 |
+| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 13.7 | 47.0 | 23.6 | 11.3 | +43.0 |
+| loop_crossed | steps that moved cmp within 200 ns | >= 1 | 1 | 2 | 2 | 1 | met |
 | cal_settled | cmp at the end of the search | 0 | 0 | 0 | 0 | 0 | met |
 | cal_settled_mismatch | the same, 20 samples at tt | 0 | 0 in every sample | | | | met |
 | cal_bracketed | 0 at the final code, 1 at the next | 1 | 1 | 1 | 1 | 1 | met |
 | varactor_swing | tank C swing over Vtune at 600 mV (pF) | >= 1.05 | 1.168 | 1.157 | 1.281 | 1.132 | +0.082 |
 | case_enable_after_reset_code, _done | search after reset, then en (logic in d_cosim) | 20, 1 | 20, 1 | | | | met |
 
-The Leeson bench finds the code that gives 500 mV (14, 25, 26, 6) and prints
-the carrier's push for one DAC step there: 351, 239, 105 and 475 kHz, from
+The Leeson bench finds the code that gives 500 mV (11, 22, 25, 3) and prints
+the carrier's push for one DAC step there: 323, 227, 98 and 423 kHz, from
 the varactors' AM-to-FM conversion, against the plan's aim of 100 kHz
 (signoff/pending). At band 0's lowest specified frequency the cal bench runs
-at 1.1298 GHz and the search ends at code 18; the power there, 8.65 mW, is
-0.15 mW over the plan's aim of 8.5. The budget at that point, from one static
+at 1.1297 GHz and the search ends at code 16; the power there, 8.75 mW, is
+0.25 mW over the plan's aim of 8.5. The budget at that point, from one static
 run (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at
-code=18`): the DAC's chain 4.95 mW, the core 2.49, the buffer 1.01, the
+code=16`): the DAC's chain 5.04 mW, the core 2.53, the buffer 1.01, the
 tank's common-mode hold 0.20, the detector 0.09, the comparator 0.07 and the
-kit's buffers 0.01, 8.82 mW in all.
+kit's buffers under 0.01, 8.94 mW in all, at 513 mV of swing. The static
+run reads 0.19 mW more than the cal run after its search; the difference
+was not traced.
+
+The band pin also scales the DAC: band 1 runs it at 0.90 of band 0's
+current (band_ratio 0.903, 0.910, 0.904 and 0.901 at tt, ss_hot, ss_cold and
+ff_cold), since band 1's tank gives more swing for the same current. After
+a band change the bias filter brings the top current to 1 % of its new value
+in 0.28, 0.29, 0.44 and 0.22 ms (`S idac_step --corner C`, copy E, in the
+design review's runs of the same CI), so a search should start at least 1 ms
+after a band change.
 
 Each drawn block's own configuration (`signoff run signoff/BLOCK.toml`):
 zero DRC errors in the kit's deck, an LVS match, and its row on the
@@ -143,19 +156,21 @@ extracted block:
 
 | block | area (um2) | wiring (fF) | its row, extracted | tt | ss_hot | ss_cold | ff_cold | latch-up tie margin (um) | wide-metal margin (um) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| vco_core | 35867 | 3795 | startup (ns, <= 100) | 38.7 | 51.9 | 60.2 | 28.1 | 13.12 | 0.26 | SIGNOFF PASS |
-| vco_tank | 62557 | 2307 | startup (ns, <= 100) | 36.8 | 50.0 | 57.7 | 26.4 | 11.37 | 0.06 | SIGNOFF PASS |
-| vco_idac | 341250 | 7841 | noise (pA/rtHz, <= 80) | 70.8 | 62.1 | 58.9 | 77.4 | 9.07 | 0.15 | SIGNOFF PASS |
+| vco_core | 35867 | 3795 | startup (ns, <= 100) | 36.8 | 48.4 | 58.7 | 26.5 | 13.12 | 0.26 | SIGNOFF PASS |
+| vco_tank | 62557 | 2306 | startup (ns, <= 100) | 35.1 | 46.6 | 55.2 | 25.5 | 11.37 | 0.06 | SIGNOFF PASS |
+| vco_idac | 344370 | 8210 | noise (pA/rtHz, <= 80) | 72.4 | 64.5 | 59.9 | 79.1 | 9.07 | 0.15 | SIGNOFF PASS |
 
 In each block's own startup or noise bench the other blocks are
 schematics. The tank grew from 20102 um2 with its coupling capacitors (4.1
 to 6.9 pF a side for each slice) and gate resistors. The DAC's layout is
 still a first cut: its bounding box holds much empty space beside the
-device rows. The planted layout faults (a substrate tie moved out of reach
+device rows. Its row of units now holds 57 places (24 base units and the
+bits' 31 in mirrored pairs about bit 0, a dummy at each end), and the
+replica's sink is 14 fingers with the two band-0 fingers between its halves. The planted layout faults (a substrate tie moved out of reach
 in the core and in the tank) are caught by the project's latch-up script
 (rows lu_tie). In signoff/vco.toml, the planted circuit faults are the
-detector's hold capacitor ten times too large (caught by loop_settle: 107
-and 156 ns at two corners, where the clean macro settles within 36.6 ns),
+detector's hold capacitor ten times too large (caught by loop_settle: 113.7
+ns at ss_cold, where the clean macro settles within 47.0 ns at every corner),
 one half of the tank coil typed 1.36 nH for 1.63 nH (caught by model_freq,
 since the model takes the coil as specified), and varactor slice 1's bias
 resistors tied to VDD in place of VSS, in the schematic and the layout
@@ -163,11 +178,12 @@ alike (caught by varactor_swing: 0.52 to 0.57 pF); the logic fault is the
 comparator's sense inverted in the search (caught by sar_bench).
 
 Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
-HOME, 8 cores, nothing else running) took 2521 s (42 minutes) at aaeacce,
+HOME, 8 cores, nothing else running) took 2338 s (39 minutes) at f8f567e,
 over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
-took 1880 s and its planted faults 622 s; the drawn blocks' configurations
-and the design review's benches ran beside the faults. The log of `make
-test` ends with each bench run's time.
+took 1721 s and its planted faults 485 s; the drawn blocks' configurations
+and the design review's benches ran beside the faults. The longest bench is
+tune, 566 to 649 s a corner. The log of `make test` ends with each bench
+run's time.
 
 ## Using it
 
@@ -186,8 +202,8 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 `make netlists` writes the six leaves' netlists from xschem into
 build/xschem; `make layout` draws the three blocks into build/layout;
-`make extracted` extracts them and merges their parallel fingers into
-build/extracted; `make cosim` builds the search for d_cosim with
+`make extracted` extracts them and merges their parallel fingers, parallel
+resistors and the interior segments of resistor chains into build/extracted; `make cosim` builds the search for d_cosim with
 `ngspice vlnggen`. `make crossings` runs the crossings once, outside CI
 (docs/crossings.md).
 
@@ -217,7 +233,8 @@ is not a sign-off.
   `vco_idac.sch`, which `xschem/gen/idac.tcl` types out (its title says so).
 - `layout/`: one Magic script a drawn block (`vco_core.tcl`, `vco_tank.tcl`,
   `vco_idac.tcl`), `layout.mk`, `extract.toml` (the extraction run),
-  `merge_fingers.tcl`, and `rules.py`, the KLayout script that measures the
+  `merge_fingers.tcl` (the merge of parallel devices and resistor chains,
+  tested by `tests/merge.test`), and `rules.py`, the KLayout script that measures the
   latch-up tie distance (LU.a, LU.b) and the wide-metal spaces.
 - `spice/`: hand-written levels above: `vco_top.spice` (the macro),
   `coils.spice`, `wireloads.spice`, `sar_cal_dig.spice` (the d_cosim bridges).

@@ -475,11 +475,11 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
 - Fix: the band pin switches two of the sixteen fingers of the replica's
   sink, so band 1 runs the whole DAC at 0.90 of band 0's current (band_ratio
   0.9026 at tt, `S idac_step --corner tt` at 26fdd2d), and band 0's replica
-  current fell by 7 % with the base raised from 18 to 24 units. With the DAC
-  as a schematic (`S tune --corner C` at 9b26230) one code is at most 14.2,
-  13.1, 13.1 and 14.9 mV at tt, ss_hot, ss_cold and ff_cold, code 31 clears
-  the trip by 42.8 mV at ss_cold and code 0 stays 54.9 mV under it at
-  ff_cold. The price is the noise row at code 31: 79.15 pA/rtHz at ff_cold
-  against 80 (`S noise --corner ff_cold` at 26fdd2d), where it was 77.5, and a
-  band change that the bias filter follows in 0.28 ms at tt before a search
-  gives its final code.
+  current fell by 7 % with the base raised from 18 to 24 units. In the CI
+  run at f8f567e (`S tune --corner C`) one code is at most 14.16, 13.07,
+  13.14 and 15.07 mV at tt, ss_hot, ss_cold and ff_cold, code 31 clears the
+  trip by 44.4 mV at ss_cold and code 0 stays 53.4 mV under it at ff_cold.
+  The price is the noise row at code 31: 79.2 pA/rtHz at ff_cold against 80
+  (`S noise --corner ff_cold`), where it was 77.5, and a band change that the
+  bias filter follows in 0.22 to 0.44 ms before a search gives its final
+  code.

@@ -60,29 +60,29 @@ part that will answer it.
 | R6 | the comparator had 29 to 36 dB and -12 mV of offset at ss_hot | two-stage OTA, 48u/0.5u PMOS input pair in weak inversion, output balance at the kit inverter's trip. `S cmp_sweep --corner C`: offset -0.51 / -0.27 / +0.01 / -0.81 mV, gain 44.2 / 42.4 / 43.8 / 45.7 dB, delay at one LSB (2.8 mV) of overdrive 15.3 to 20.9 ns at tt / ss_hot / ss_cold / ff_cold | met: under 3 mV and 25 ns at every corner |
 | R7 | three open behaviours of the bias | the detector is biased from iref's diode node, which is on in standby, so ithr always has a path (pkdet-ithr-off-state mended). The DAC's standby current (50.6 uA at tt, `S idac_dc --corner tt`) and its filter's charge at power-up (0.54 ms at tt, 0.86 ms at ss_cold to 1 % of the top current, `S idac_step --corner C`) are stated in the README's operating conditions | mended or stated |
 | R8 | four of six schematics typed out by Python | vco_pkdet, vco_cmp and vco_buf are drawn by hand in xschem; vco_idac alone is generated, by xschem/gen/idac.tcl (its title says so), and signoff's rebuilt check compares it with a fresh copy | done |
-| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run. Attempt 1 (trapezoidal integration, three-cycle trials): 78 minutes at 25ac84b, 121 at d6a150f with the model, logic and Leeson benches. Attempt 2 (KLU and reltol 1e-3 on the transient benches, the same figures at tt in a third of the time): 37.5 minutes at efee9c3. Attempt 3 (the bracket row ahead of the project's other rows, the blocks' configurations and review benches at low priority beside the macro's faults, the model's drive runs at a 4 ps step): 32.2 minutes at 112510e. Attempt 4 (the cal and bracket benches at a 25 ps step, the same codes at every corner): 1546 s (25.8 minutes) at 00b173a, against the plan's 30; the longest bench is tune, 306 to 324 s a corner | met |
+| R9 | CI time | the README gives the clean-clone CI time and each bench's time from the same run. Attempt 1 (trapezoidal integration, three-cycle trials): 78 minutes at 25ac84b, 121 at d6a150f with the model, logic and Leeson benches. Attempt 2 (KLU and reltol 1e-3 on the transient benches, the same figures at tt in a third of the time): 37.5 minutes at efee9c3. Attempt 3 (the bracket row ahead of the project's other rows, the blocks' configurations and review benches at low priority beside the macro's faults, the model's drive runs at a 4 ps step): 32.2 minutes at 112510e. Attempt 4 (the cal and bracket benches at a 25 ps step, the same codes at every corner): 1546 s (25.8 minutes) at 00b173a, against the plan's 30; the longest bench is tune, 306 to 324 s a corner. The third review's benches (the band-end runs, the model's tank table, longer loop steps, the band-edge cal run, a fourth fault) took it to 2521 s (42 minutes) at aaeacce. Attempt 5 (the model's oscillator runs two at a time, parallel and chained resistors merged in the extracted netlists, about 13 % faster a step, the tune bench's runs serving twice, 10 to 12 % fewer simulated ns): 2338 s (39 minutes) at f8f567e, the macro's benches 1721 s and its faults 485 s | met at 00b173a; 39 minutes now, open (pending ci-time) |
 | P1 | a longer noise chain slows the loop and the start-up | ratio-1 mirror; three-cycle trials (R1); `S startup --corner ss_cold` with the three blocks extracted: 71.1 ns (limit 100); `S idac_step --corner C` with the DAC extracted (the review benches of the CI run at 00b173a): the top current settles to 1 % in 28.9 / 38.1 / 20.3 / 23.6 ns after a step down at tt / ss_hot / ss_cold / ff_cold | met |
 | P2 | the V/R threshold uncovers the comparator's and the replica's drifts | comparator offset under 1 mV (R6); replica on its own sink (O3); followers and replica 24u/0.6u, 14.4 um2 of gate each; 20 mismatch samples at ss_hot and ff_cold in `make crossings` | met; mismatch at the crossings in docs/crossings.md |
 | P3 | a search that ends low passes the settled-state check | the cal_bracket bench (its own d_cosim hold of the final code and the next, three trial times each) and row cal_bracketed, met at every corner (R1). The circuit fault planted for this issue is tests/faults/hold_cap_m10.patch (the hold capacitor ten times too large), caught by loop_settle at ss_hot (152.5 ns) and ss_cold (96.1 ns). The first cut's one-cycle trial, applied to a copy (TRIAL_CYCLES = 1 in rtl/sar_cal.sv), run once with `S cal_bracket --corner tt,ss_hot,ss_cold,ff_cold` on 2026-12-25: bracketed 0 at ss_hot (code 25, cmp 1 at the final code), 1 elsewhere; it is not a CI fault, since four more bracket runs would add some 13 minutes | met; the one-cycle case caught once, outside CI |
 | P4 | a search inside the tune bench costs 6 minutes a corner | the tune bench finds the 600 mV code by short static runs. At tt the search ends at code 14 and the 600 mV code is 24 (band 0); `TUNE_CODE=14 S tune --corner tt` at the searched code gives 32.7 / 31.3 MHz (band 0) and 38.0 / 30.9 (band 1), against 30.8 / 27.1 and 36.5 / 27.2 at the 600 mV codes, so the bound holds. A tune corner took 306 to 324 s in the CI run at 00b173a, against the plan's 5 minutes | met for coverage; the tune time is 2 to 8 % over its budget |
-| P5 | 0.95 pF of varactor swing at 500 mV leaves 6 to 7 MHz | varactors 540u a side; `S tank_cv --corner C`: 1.161 / 1.087 / 1.101 / 1.248 pF at tt / ss_hot / ss_cold / ff_cold at a 600 mV swing (row varactor_swing, at least 1.05). The worst trim alignment, made by moving the bands half a trim step with capacitance across the tank (`signoff sim signoff/crossings.toml tune --corner ss_cold --at coil_c=90f`, and 110f), on 2026-12-25 at 00b173a: band 0 at trim 0 keeps 7.00 / 22.24 MHz (low / high edge) at 90 fF a side, band 1 at trim 1 keeps 21.09 / 9.35 at 90 fF and 22.29 / 8.01 at 110 fF; both bands stay covered with at least 7 MHz | met |
+| P5 | 0.95 pF of varactor swing at 500 mV leaves 6 to 7 MHz | varactors 540u a side; `S tank_cv --corner C`: 1.161 / 1.087 / 1.101 / 1.248 pF at tt / ss_hot / ss_cold / ff_cold at a 600 mV swing (row varactor_swing, at least 1.05). The worst trim alignment, made by moving the bands half a trim step with capacitance across the tank (`signoff sim signoff/crossings.toml tune --corner ss_cold --at coil_c=90f`, and 110f), on 2026-12-25 at 00b173a: band 0 at trim 0 keeps 7.00 / 22.24 MHz (low / high edge) at 90 fF a side, band 1 at trim 1 keeps 21.09 / 9.35 at 90 fF and 22.29 / 8.01 at 110 fF; both bands stay covered with at least 7 MHz. With the AC-coupled slices (1.157 to 1.281 pF of swing) and the trim grid moved across most of a step (90, 130 and 170 fF, at fef8c04, docs/crossings.md) at least 26.4 MHz | met |
 
 ## Third review: the signed-off macro (T) and the plan beyond it (Q)
 
-The figures are from the clean-clone CI run at aaeacce (2026-12-26, the same as at f0aef4e), with
+The figures are from the clean-clone CI run at f8f567e (2026-12-26), with
 vco_core, vco_tank and vco_idac drawn and extracted, except where a row
 names another run.
 
 | # | finding (short) | fix, test or run | status |
 |---|---|---|---|
-| T1 | Kvco 41 to 80 to 1 over Vtune, the C-V step near Vcm + \|Vth\| | the varactors are three slices a side, AC-coupled through cap_cmim and biased apart from a ladder: an NMOS slice whose channel is held at VSS, PMOS slices with their gates at VDD/3 and VDD/2, source, drain and n-well of the PMOS on vc_s (no body effect), vc_s fed from vtune through 115 ohm. Row kvco_ratio from the model bench's five extracted points a band: `S model --corner C`: 1.35 / 1.74 / 1.19 / 1.25 at tt / ss_hot / ss_cold / ff_cold (at most 4, aim 3). Band margins at least 21.7 MHz (`S tune --corner C`); varactor_swing 1.168 / 1.157 / 1.281 / 1.132 pF (`S tank_cv --corner C`) | met at every corner; the static benches see the coupled nodes before the bias settles (open item tank-settled-curve) |
-| T2 | calibrated swing 437 to 471 mV, the trip 30 mV under the detector bench's figure | R_T 40.7 um (21.3 kohm), set from the cal runs. `S cal --corner C --samples 0`: 514.2 / 511.5 / 498.7 / 515.6 mV (codes 16, 26, 27, 8); rows cal_centred and cal_centred_mismatch (460 to 540). The loop at each clock edge was read in the run's post.log at ss_cold and ff_cold: the deciding edge of the last trial sits at +0.7 and +2.7 mV (vthr - vdet), the next code above the trip at -4 to -5 mV | met at every corner and in the mismatch run |
-| T3 | the DAC's range and the power shown at one tuning point | the tune bench finds each band's specified ends at its chosen trim and runs codes 31 and 0 there with the trip read from vdet and vthr. dac_top_margin_mv 143.2 / 37.5 / 33.5 / 236.7, dac_bottom_margin_mv 170.0 / 246.4 / 252.4 / 85.7 (at least 30). A cal run at band 0's lowest specified frequency (Vtune 0.9494 V, trim 2, tt, 1.1298 GHz): 8.65 mW (power_band_edge, at most 9, aim 8.5) and 506.0 mV (cal_amp_band_edge) | met; one LSB is not (Q1) |
-| T4 | Leeson taken at code 16 | the leeson bench finds the 500 mV code by static runs (14, 25, 26, 6) and adds the tuning-node term: -122.59 / -121.44 / -124.75 / -123.25 dBc/Hz (`S leeson --corner C`) | met at every corner |
-| T5 | the DAC's drawing is mostly empty | belongs to the issue that draws the other blocks; the DAC is now 341,250 um2 | later (open item blocks-drawn) |
+| T1 | Kvco 41 to 80 to 1 over Vtune, the C-V step near Vcm + \|Vth\| | the varactors are three slices a side, AC-coupled through cap_cmim and biased apart from a ladder: an NMOS slice whose channel is held at VSS, PMOS slices with their gates at VDD/3 and VDD/2, source, drain and n-well of the PMOS on vc_s (no body effect), vc_s fed from vtune through 115 ohm. Row kvco_ratio from the model bench's five extracted points a band: `S model --corner C`: 1.30 / 1.75 / 1.16 / 1.17 at tt / ss_hot / ss_cold / ff_cold (at most 4, aim 3). Band margins at least 21.1 MHz (`S tune --corner C`); varactor_swing 1.168 / 1.157 / 1.281 / 1.132 pF (`S tank_cv --corner C`). The worst trim alignment at ss_cold (90, 130 and 170 fF a side, docs/crossings.md): at least 26.4 MHz | met at every corner; the static benches see the coupled nodes before the bias settles (open item tank-settled-curve) |
+| T2 | calibrated swing 437 to 471 mV, the trip 30 mV under the detector bench's figure | R_T 40.7 um (21.3 kohm), set from the cal runs. `S cal --corner C --samples 0`: 511.6 / 516.5 / 491.2 / 520.3 mV (codes 13, 24, 25, 5); rows cal_centred and cal_centred_mismatch (460 to 540; the 20 samples at tt 501.1 to 536.3 mV). The loop at each clock edge was read in the CI run's post.log at ss_cold and ff_cold: the last trial decides at +4.4 mV (vthr - vdet, code 25) and +1.0 mV (code 5), the code above at -0.55 and -2.25 mV. At the crossings the mismatch samples at ss_hot and ff_cold give 498.4 to 538.9 mV | met at every corner and in the mismatch run |
+| T3 | the DAC's range and the power shown at one tuning point | the tune bench finds each band's specified ends at its chosen trim and runs codes 31 and 0 there with the trip read from vdet and vthr. dac_top_margin_mv 154.0 / 57.9 / 44.4 / 239.3, dac_bottom_margin_mv 136.2 / 207.8 / 226.4 / 53.4 (at least 30). A cal run at band 0's lowest specified frequency (Vtune 0.9494 V, trim 2, tt, 1.1297 GHz): 8.75 mW (power_band_edge, at most 9, aim 8.5) and 512.2 mV (cal_amp_band_edge). The trips are read at 100 ns, before the detector has settled from the start (open item tune-detector-settled) | met |
+| T4 | Leeson taken at code 16 | the leeson bench finds the 500 mV code by static runs (11, 22, 25, 3; the search is ::bench::lowest_code_over, shared with the tune bench) and adds the tuning-node term: -122.62 / -121.44 / -124.84 / -123.35 dBc/Hz (`S leeson --corner C`) | met at every corner |
+| T5 | the DAC's drawing is mostly empty | belongs to the issue that draws the other blocks; the DAC is now 344,370 um2 with its row of 57 places | later (open item blocks-drawn) |
 | T6 | about 120 uA with en low | belongs to the issue of the modes (sleep). The tank's common-mode hold adds about 170 uA with en low (open item tank-hold-standby) | later (open item modes) |
-| Q1 | a wider full scale raises the noise at code 31; one LSB | the DAC's unit is 0.92 of its current and its base 18 units, so code 31 gives 2.7 % more current: noise 70.8 / 62.0 / 58.5 / 77.5 pA/rtHz (at most 80), start-up at ss_cold 63.2 ns, loop_step 19.6 and 26.7 ns at ss_hot and ss_cold. One LSB at the band ends 17.34 / 15.83 / 16.09 / 18.56 mV (at most 17) | range met; LSB missed at tt and ff_cold after two attempts (pending dac_lsb) |
-| Q2 | the centred trip adds current at band 0's low end | the buffer's tail 1.5 to 0.8 mA with 500 ohm loads (LO at 400 mV of drive 370.7 mV at worst, `S buf_lo --corner C`). Budget at band 0's lowest specified frequency, tt, code 18 (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=18`): DAC chain 4.95 mW, core 2.49, buffer 1.01, tank hold 0.20, detector 0.09, comparator 0.07, kit cells 0.01, 8.82 mW in all (static) | met, 8.65 mW in the cal run; the aim of 8.5 is missed by 0.15 mW |
+| Q1 | a wider full scale raises the noise at code 31; one LSB | attempt 3: the band pin switches two of the sixteen fingers of the DAC's replica sink, so band 1 (more swing per current) runs the whole DAC at 0.90 of band 0's current (band_ratio 0.903 / 0.910 / 0.904 / 0.901, `S idac_step --corner C`); band 0's replica current fell by 7 % and the base rose from 18 to 24 units. One LSB at the band ends 14.16 / 13.07 / 13.14 / 15.07 mV (at most 17), the range 44.4 mV over and 53.4 mV under the trip at worst. Code 31 carries 4.6 % more current than before: noise 72.4 / 64.5 / 59.6 / 79.2 pA/rtHz (at most 80, 0.8 to spare at ff_cold), start-up 63.2 ns at ss_cold, loop_settle at most 47.0 ns. A band change settles in 0.22 to 0.44 ms (the datasheet's operating conditions) | met; the noise row's margin is thin (docs/failures.md) |
+| Q2 | the centred trip adds current at band 0's low end | the buffer's tail 1.5 to 0.8 mA with 500 ohm loads (LO at 400 mV of drive 370.7 mV at worst, `S buf_lo --corner C` at 54b3e8c; the buffer has not changed since). Budget at band 0's lowest specified frequency, tt, code 16 (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=16`): DAC chain 5.04 mW, core 2.53, buffer 1.01, tank hold 0.20, detector 0.09, comparator 0.07, kit cells under 0.01, 8.94 mW in all (static) | met, 8.75 mW in the cal run; the aim of 8.5 is missed by 0.25 mW |
 | Q3 | a sleeping detector leaves the threshold unsettled | belongs to the issue of the modes | later (open item modes) |
-| Q4 | a centred Kvco turns each DAC step into a carrier step | the varactors' bias no longer follows the core's common mode once settled; the push of one step at the 500 mV code is 351 / 239 / 105 / 475 kHz (`S leeson --corner C`, push_khz), from the varactors' AM-to-FM, against the aim of 100 kHz. Track and the radio holding it low in a packet belong to the modes | push printed, aim missed (open item push); track later |
-| Q5 | the tuning node's resistors make FM noise | RD 115 ohm, gate resistors 2 Mohm of rhigh; each node's .noise voltage times the whole Kvco: the noisiest node -134.1 / -131.9 / -137.4 / -134.7 dBc/Hz (row tune_node_noise, at most -126), the sum -128.2 / -125.9 / -131.4 / -128.9 | met for every node; the sum at ss_hot is 0.1 dB over -126 with the whole Kvco on every node |
+| Q4 | a centred Kvco turns each DAC step into a carrier step | the varactors' bias no longer follows the core's common mode once settled; the push of one step at the 500 mV code is 323 / 227 / 98 / 423 kHz (`S leeson --corner C`, push_khz), from the varactors' AM-to-FM, against the aim of 100 kHz; the smaller LSB took it down from 351 / 239 / 105 / 475. Track and the radio holding it low in a packet belong to the modes | push printed, aim missed except at ss_cold (open item push); track later |
+| Q5 | the tuning node's resistors make FM noise | RD 115 ohm, gate resistors 2 Mohm of rhigh; each node's .noise voltage times the whole Kvco: the noisiest node -134.1 / -132.0 / -137.5 / -134.8 dBc/Hz (row tune_node_noise, at most -126), the sum -128.3 / -126.0 / -131.4 / -128.9 | met for every node; the sum at ss_hot sits at -126.0 with the whole Kvco on every node |
