@@ -126,9 +126,6 @@ proc simulate_all {points {what freq}} {
         read_run [run_name $band $trim $code $vtune] [expr {$end eq "" ? $stop : $end}] $what
     }]
 }
-proc simulate {band trim code vtune stop {what freq}} {
-    return [lindex [simulate_all [list [list $band $trim $code $vtune $stop]] $what] 0]
-}
 
 # Centring error of a trim code: positive when the band sits too high.
 proc centring {band trim code} {
