@@ -182,8 +182,9 @@ HOME, 8 cores, nothing else running) took 2338 s (39 minutes) at f8f567e,
 over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
 took 1721 s and its planted faults 485 s; the drawn blocks' configurations
 and the design review's benches ran beside the faults. The longest bench is
-tune, 566 to 649 s a corner. The log of `make test` ends with each bench
-run's time.
+tune, 566 to 649 s a corner. A second clean-clone run at 5036c76, after a
+change that only removed an unused proc, gave the same figures in 2242 s
+(37 minutes). The log of `make test` ends with each bench run's time.
 
 ## Using it
 
