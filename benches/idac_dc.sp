@@ -21,9 +21,9 @@ Vd4 d4 0 0
 * the band pin low: band 0, where the DAC carries its larger current
 xdut VDD 0 iref en d0 d1 d2 d3 d4 vbp vbn 0 vco_idac
 
-* stand-in top source: 2 x (W=2560u L=2u ng=256), drain at VDD - 0.2 V
-XT1 td vbp VDDT VDDT sg13_lv_pmos w=2560u l=2u ng=256 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u
-XT2 td vbp VDDT VDDT sg13_lv_pmos w=2560u l=2u ng=256 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u
+* stand-in top source: 2 x (W=2560u L=2.5u ng=256), drain at VDD - 0.2 V
+XT1 td vbp VDDT VDDT sg13_lv_pmos w=2560u l=2.5u ng=256 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u
+XT2 td vbp VDDT VDDT sg13_lv_pmos w=2560u l=2.5u ng=256 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u
 Vsense td tdh 0
 Vtd tdh 0 {vdd-0.2}
 

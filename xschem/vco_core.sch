@@ -13,17 +13,18 @@ C {iopin.sym} -20 -380 0 0 {name=p3 lab=outp}
 C {iopin.sym} -20 -350 0 0 {name=p4 lab=outn}
 C {ipin.sym} -20 -320 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -20 -290 0 0 {name=p6 lab=tail}
-T {Top source: two copies of the vbp diode in vco_idac (mirror ratio 2, no more: the diode's noise reaches the output times sqrt(2)).
-W=2560u (256 x 10u) L=2u each, exactly the vbp diode: 95 % of 1.6 mA down to V_SD = 0.14 V (tt).
-L=2u because flicker at 100 kHz falls with L (one copy: 63 pA at 0.5u, 26 pA at 2u), hardly with W.} 200 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -380 0 0 {name=MT1 l=2u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Top source: MT1 and MT2 copy the vbp diode's two devices in vco_idac (mirror ratio 1: the diode's noise reaches the output once).
+W=2560u (256 x 10u) L=2.5u each, exactly the vbp diode: the current at V_SD = 0.15 V is 2 to 7 % under its value at 0.2 V.
+L=2.5u because flicker at 100 kHz falls with L (one copy's flicker at code 31, 1.32 V, 125 C, fast: 19.9 pA at 2u, 16.5 pA at 2.5u),
+hardly with W; W kept at 2560u, so that vbp's gate area, which the start-up must charge, grows only as L.} 200 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -380 0 0 {name=MT1 l=2.5u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u}
 C {lab_pin.sym} 240 -410 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 200 -380 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 240 -350 0 0 {name=l3 lab=top}
 C {lab_pin.sym} 240 -380 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -380 0 0 {name=MT2 l=2u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -380 0 0 {name=MT2 l=2.5u w=2560u ng=256 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=489.4p ad=486.4p ps=2677.88u pd=2657.28u}
 C {lab_pin.sym} 440 -410 0 0 {name=l5 lab=VDD}

@@ -2,13 +2,13 @@
 # Writes xschem/vco_idac.sch: tclsh xschem/gen/idac.tcl xschem/vco_idac.sch ?name value ...?
 
 array set P {
-    wu 12.15 lu 0.5 ngu 3   ru_w 2  ru_l 41.3
-    wbp 4.4 rbp_l 38
+    wu 17.01 lu 0.7 ngu 3   ru_w 2  ru_l 41.3
+    wbp 6.16 rbp_l 38
     nbase 24        ratio 3
     wsw 8   wd 1
-    wf 560  lf 4    ngf 56
-    nr 1    rf_l 338    ncap 14 capw 70
-    ffw 17.5
+    wf 840  lf 6    ngf 84
+    nr 1    rf_l 338    ncap 28 capw 70
+    ffw 19.6
 }
 foreach {name value} [lrange $argv 1 end] {
     set P($name) $value
@@ -88,11 +88,19 @@ as=[fmt $as]p ad=[fmt $ad]p ps=[fmt $ps]u pd=[fmt $pd]u}"
     note $name $comment [expr {$x + 60}] [expr {$y - 20}]
 }
 
+# A cap_cmim device holds at most 5625 um2 (MIM.g): a larger one is split
+# into equal pieces side by side, named A, B and so on.
 proc cap {name x y top bottom w l {comment ""}} {
-    emit "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=[fmt $w]u l=[fmt $l]u m=1 spiceprefix=X}"
-    lab $top $x [expr {$y - 30}]
-    lab $bottom $x [expr {$y + 30}]
-    note $name $comment [expr {$x + 40}] [expr {$y - 10}]
+    set pieces [expr {int(ceil($w * $l / 5625.0))}]
+    set l [expr {double($l) / $pieces}]
+    for {set i 0} {$i < $pieces} {incr i} {
+        set piece [expr {$pieces > 1 ? "$name[string index ABCDEFGH $i]" : $name}]
+        set xi [expr {$x + 80 * $i}]
+        emit "C {sg13g2_pr/cap_cmim.sym} $xi $y 0 0 {name=$piece model=cap_cmim w=[fmt $w]u l=[fmt $l]u m=1 spiceprefix=X}"
+        lab $top $xi [expr {$y - 30}]
+        lab $bottom $xi [expr {$y + 30}]
+    }
+    note $name $comment [expr {$x + 40 + 80 * ($pieces - 1)}] [expr {$y - 10}]
 }
 
 proc res {name x y plus minus w l {comment ""} {model rppd}} {
@@ -112,8 +120,8 @@ foreach {kind net} {io VDD io VSS in iref in en in d0 in d1 in d2 in d3 in d4 ou
 set x0 0
 set y0 200
 text "Enable: enb from an inverter. NAND(d_k, en) drives the PMOS switch of bit k (low is on)." $x0 [expr {$y0 - 80}] 0.3
-mos pmos MEP $x0 $y0 enb en VDD VDD 8 0.13 1 "drives the base switch and the gate of the vbn TG"
-mos nmos MEN $x0 [expr {$y0 + 100}] enb en VSS VSS 4 0.13
+mos pmos MEP $x0 $y0 enb en VDD VDD 32 0.13 4 "drives the base switch, the gate of the vbn TG and the base's feed-forward capacitor CFFB (some 14 pF) in a few ns"
+mos nmos MEN $x0 [expr {$y0 + 100}] enb en VSS VSS 16 0.13 2
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {$x0 + 600 + 500 * $k}]
     set wp [expr {1 << $k}]
@@ -142,12 +150,12 @@ set vdeg [expr {$runit * $iunit * 1e-6}]
 set cfilt [expr {$P(ncap) * $P(capw) * $P(capw) * 1.5e-3}]
 set rfilt [expr {$P(nr) * 1360.0 * $P(rf_l) / 0.46 / 1e6}]
 set y2 [expr {$y1 + 400}]
-text "Band: band 1 (1.19 to 1.27 GHz) has about 1.14 times the swing per current of band 0 (its R_p = Q w L is higher), so its replica current is 7/8 of band 0's: one LSB stays under 17 mV of swing in both bands while code 31 still clears the trip at the slow corners and code 0 stays under it at the fast one. A band change moves the filtered gate by some 20 mV, which settles with the filter's RC (about 100 us) before a search gives its final code." $x0 [expr {$y2 - 160}] 0.3
+text "Band: band 1 (1.19 to 1.27 GHz) has about 1.14 times the swing per current of band 0 (its R_p = Q w L is higher), so its replica current is 7/8 of band 0's: one LSB stays under 17 mV of swing in both bands while code 31 still clears the trip at the slow corners and code 0 stays under it at the fast one. A band change moves the filtered gate by some 20 mV, which settles with the filter's RC (about 200 us) before a search gives its final code." $x0 [expr {$y2 - 160}] 0.3
 text "DAC bias: the 20 uA reference is copied to the degenerated replica MBP through a sink MBU in weak inversion, because MBP's drain sits only about 0.2 V above VSS at 1.08 V and 125 C, where a copy of MREF's density would be in triode. These legs stay on while en is low so that the filter stays charged." $x0 [expr {$y2 - 120}] 0.3
 text "Filter: about [format %.1f $rfilt] Mohm of rhigh and [format %.0f $cfilt] pF of cmim, a pole near [format %.1f [expr {1e-3 / (2 * 3.14159 * $rfilt * 1e6 * $cfilt * 1e-12)}]] kHz. rhigh falls with temperature, so the drop that the units' gate leakage makes stays small at 125 C, and it carries no leakage of its own as MOS resistors do." $x0 [expr {$y2 - 80}] 0.3
 mos nmos MBS $x0 [expr {$y2 + 250}] vbq iref VSS VSS 2 1 1 "copy of MREF, drain near VDD - 0.6 V as MREF's"
-mos pmos MBQ [expr {$x0 - 600}] [expr {$y2 + 250}] vbq vbq VDD VDD 16 1 2 "wide, so that MBS sees about the drain voltage of MREF"
-mos pmos MBR [expr {$x0 - 600}] [expr {$y2 + 450}] vbt vbq VDD VDD 8 1 1 "half of MBQ, 10 uA"
+mos pmos MBQ [expr {$x0 - 600}] [expr {$y2 + 250}] vbq vbq VDD VDD 32 2 4 "wide, so that MBS sees about the drain voltage of MREF; L 2u for flicker, which the bias filter passes at about 1/130 at 100 kHz to some 150 times the current"
+mos pmos MBR [expr {$x0 - 600}] [expr {$y2 + 450}] vbt vbq VDD VDD 16 2 2 "half of MBQ, 10 uA"
 mos nmos MBT [expr {$x0 - 200}] [expr {$y2 + 450}] vbt vbt VSS VSS 80 4 8 "weak inversion, so that MBU saturates near 0.1 V"
 mos nmos MBU $x0 [expr {$y2 + 450}] vbpd vbt VSS VSS 119 4 14 "14 fingers of 8.5u: 1.4875 times MBT, 14.9 uA, always on"
 mos nmos MBV [expr {$x0 - 1000}] [expr {$y2 + 450}] vbpd vbv VSS VSS 17 4 2 "2 more fingers on in band 0: 17.0 uA there, 14.9 in band 1 (7 to 8)"
@@ -180,8 +188,8 @@ for {set i 1} {$i <= $P(ncap)} {incr i} {
 
 # DAC: degenerated units, switched at the supply
 set y3 [expr {$y2 + 600}]
-text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about [format %.0f $iunit] uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor in band 0, 7/8 of that in band 1. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
-text "Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 100 us to give it back." $x0 [expr {$y3 - 40}] 0.3
+text "DAC: a unit is a PMOS W=[fmt $P(wu)]u L=[fmt $P(lu)]u over an rppd of [format %.1f [expr {$runit / 1000.0}]] kohm, about [format %.0f $iunit] uA with [format %.0f [expr {$vdeg * 1000}]] mV across the resistor in band 0, 7/8 of that in band 1. The resistor sets the current, so the units' flicker and the filter's noise reach the output divided by about three. L is 0.7u for flicker, whose current noise falls as 1/L^2 at a fixed W/L; the units' gate area sets their leakage's drop across the filter resistor, under 5 mV at 1.32 V and 125 C. Bit k has 2^k units, the base $P(nbase)." $x0 [expr {$y3 - 80}] 0.3
+text "Each bit is switched between VDD and its resistor, not at the drain: an idle unit then floats toward cut-off instead of filling its channel, so toggling a bit moves little charge on the filtered gate, whose RC takes some 200 us to give it back." $x0 [expr {$y3 - 40}] 0.3
 set column 0
 foreach {bit n} [list B $P(nbase) 0 1 1 2 2 4 3 8 4 16] {
     set x [expr {$x0 + 600 * $column}]
@@ -200,19 +208,20 @@ foreach {bit n} [list B $P(nbase) 0 1 1 2 2 4 3 8 4 16] {
 # Fold and vbp diode, ratio 1 to the core's top source
 set y4 [expr {$y3 + 450}]
 text "Fold 1:1 into the vbp diode. The diode is two copies of the core's top source device, so the mirror ratio is 1 and the diode's noise reaches the output once." $x0 [expr {$y4 - 80}] 0.3
-mos nmos MF1 $x0 $y4 fold fold VSS VSS $P(wf) $P(lf) $P(ngf) "L long for flicker at 100 kHz. Its gate area sets the fold pole, about 3 ns."
+mos nmos MF1 $x0 $y4 fold fold VSS VSS $P(wf) $P(lf) $P(ngf) "L long for flicker at 100 kHz, whose current noise falls as 1/L^2 at a fixed W/L. Its gate area sets the fold pole, about 6 ns."
 mos nmos MF2 [expr {$x0 + 700}] $y4 vbp fold VSS VSS $P(wf) $P(lf) $P(ngf)
-mos pmos MVP1 [expr {$x0 + 1400}] $y4 vbp vbp VDD VDD 2560 2 256 "same as XMT1 and XMT2 in vco_core"
-mos pmos MVP2 [expr {$x0 + 2100}] $y4 vbp vbp VDD VDD 2560 2 256
+mos pmos MVP1 [expr {$x0 + 1400}] $y4 vbp vbp VDD VDD 2560 2.5 256 "same as XMT1 and XMT2 in vco_core"
+mos pmos MVP2 [expr {$x0 + 2100}] $y4 vbp vbp VDD VDD 2560 2.5 256
 mos pmos MVU [expr {$x0 + 2800}] $y4 vbp en VDD VDD 2 0.13 1 "vbp to VDD while en is low"
 
 # Feed-forward of each bit onto vbp
 set y5 [expr {$y4 + 300}]
-text "Feed-forward: the switch drive of bit k steps vbp through 2^k cmim units of [fmt $P(ffw)]u x [fmt $P(ffw)]u, so vbp's own pole (some 7 ns) only has to close what is left. vbp moves by n kT/q per e-fold of current, so one size is short at 125 C and long at -40 C. It is set so that the down step settles in about the same time at ss_hot and at ss_cold." $x0 [expr {$y5 - 80}] 0.3
+text "Feed-forward: the switch drive of bit k steps vbp through 2^k cmim units of [fmt $P(ffw)]u x [fmt $P(ffw)]u, and enb, when en rises, through the base's $P(nbase), so vbp's own pole (some 9 ns) only has to close what is left. Their size follows vbp's gate area. vbp moves by n kT/q per e-fold of current, so one size is short at 125 C and long at -40 C. It is set so that the down step settles in about the same time at ss_hot and at ss_cold." $x0 [expr {$y5 - 80}] 0.3
 if {$P(ffw) > 0} {
     for {set k 0} {$k < 5} {incr k} {
         cap CFF$k [expr {$x0 + 400 * $k}] $y5 sw$k vbp $P(ffw) [expr {$P(ffw) * (1 << $k)}]
     }
+    cap CFFB [expr {$x0 + 2000}] $y5 enb vbp $P(ffw) [expr {$P(ffw) * $P(nbase)}] "the base's $P(nbase) units, stepped by enb when en rises: vbp starts at VDD and has some 0.5 V to fall before the top source conducts"
 }
 
 # Write the schematic
