@@ -105,9 +105,11 @@ proc pin {name index layer x1 y1 x2 y2} {
 generate vco_core_pmos_unit sg13_lv_pmos w 10 l 0.13 nf 2 m 1 guard 0 doports 0 conn_gates 1
 generate vco_core_nmos_unit sg13_lv_nmos w 10 l 0.13 nf 2 m 1 guard 0 doports 0 conn_gates 1
 
-# At l = 2 um the generator runs the source and drain M2 up to 0.1 um from the
+# At long l the generator runs the source and drain M2 up to 0.1 um from the
 # gate strap (M2.b); 90% via coverage keeps them 0.5 um short of it.
-generate vco_core_source_unit sg13_lv_pmos w 10 l 2 nf 16 m 1 guard 0 doports 0 conn_gates 1 \
+set source_l 2.5
+set source_step [expr {$source_l + 0.38}]
+generate vco_core_source_unit sg13_lv_pmos w 10 l $source_l nf 16 m 1 guard 0 doports 0 conn_gates 1 \
     viasrc 90 viadrn 90
 
 # The generator caps a cap_cmim side at 30 um; the kit's MIM rules allow up
@@ -129,7 +131,8 @@ set yp 28.4
 set bus_y1 [expr {$yp + 6.6}]
 set bus_y2 [expr {$yp + 8.6}]
 set x0 2.0
-set column 39.6
+set column [expr {16 * $source_step + 1.52}]
+set right [expr {$x0 + 4 * $column + 1.6}]
 set ya0 63.0
 set row 13.0
 set top_y 164.0
@@ -188,7 +191,7 @@ pair_row vco_core_pmos_unit $yp 36
 tie_ring n [expr {$xc - 35.65}] [expr {$yp - 7.45}] [expr {$xc + 35.65}] [expr {$yp + 7.45}]
 
 # Node top bus over the PMOS ring's upper side
-rect m3 $x0 $bus_y1 194.0 $bus_y2
+rect m3 $x0 $bus_y1 [expr {$right + 32.0}] $bus_y2
 foreach dx {-30 -20 -10 0 10 20 30} {
     set x [expr {$xc + $dx}]
     stack {via1 via2} [expr {$x - 0.8}] [expr {$yp + 7.05}] [expr {$x + 0.8}] [expr {$yp + 7.35}]
@@ -222,7 +225,7 @@ foreach dx {-31.5 -23.1 -16.6 16.6 23.1 31.5} {
     via3 [expr {$x - 0.7}] [expr {$bus_y1 + 0.1}] [expr {$x + 0.7}] [expr {$bus_y2 - 0.1}]
 }
 
-# Top source: 32 units of 16 fingers (10u/2u) in 4 columns and 8 rows, one
+# Top source: 32 units of 16 fingers (10u/2.5u) in 4 columns and 8 rows, one
 # n-well on VDD with a tie strip between rows so that no P+ area lies more
 # than 7 um from a tie. M3 per row: drains (top), sources (VDD), gates (vbp).
 set xr [expr {$x0 + 4 * $column}]
@@ -230,20 +233,20 @@ rect nwell [expr {$x0 - 1.0}] [expr {$ya0 - 7.3}] [expr {$xr + 0.8}] [expr {$ya0
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$ya0 + $k * $row}]
     rect m3 $x0 [expr {$y + 0.6}] [expr {$xr - 0.4}] [expr {$y + 4.4}]
-    rect m3 $x0 [expr {$y - 4.4}] 163.5 [expr {$y - 0.6}]
+    rect m3 $x0 [expr {$y - 4.4}] [expr {$right + 1.5}] [expr {$y - 0.6}]
     rect m3 $x0 [expr {$y + 4.9}] [expr {$xr - 0.4}] [expr {$y + 5.8}]
     for {set c 0} {$c < 4} {incr c} {
         set x [expr {$x0 + ($c + 0.5) * $column}]
         place vco_core_source_unit $x $y
         for {set s 0} {$s <= 16} {incr s} {
-            set xs [expr {$x - 19.04 + 2.38 * $s}]
+            set xs [expr {$x + ($s - 8) * $source_step}]
             if {$s % 2 == 0} {
                 via via2 [expr {$xs - 0.1}] [expr {$y + 0.7}] [expr {$xs + 0.1}] [expr {$y + 4.3}]
             } else {
                 via via2 [expr {$xs - 0.1}] [expr {$y - 4.3}] [expr {$xs + 0.1}] [expr {$y - 0.7}]
             }
         }
-        via via2 [expr {$x - 18.9}] [expr {$y + 5.12}] [expr {$x + 18.9}] [expr {$y + 5.32}]
+        via via2 [expr {$x - 8 * $source_step + 0.14}] [expr {$y + 5.12}] [expr {$x + 8 * $source_step - 0.14}] [expr {$y + 5.32}]
     }
 }
 set strips {}
@@ -286,20 +289,21 @@ for {set c 0} {$c < 4} {incr c} {
 
 # Filter capacitor beside the top source: bottom plate on VDD through an M4
 # bus under its left edge, top plate down to the top bus
-set cf {160.5 76.0}
+set cf [list [expr {$right - 1.5}] 76.0]
 place vco_core_filter_cap [expr {[lindex $cf 0] + 29.6}] [expr {[lindex $cf 1] + 29.6}]
-trunk 162.0 2.0 [expr {$ya0 - 4.4}] [expr {$ytop_row - 0.6}]
+trunk $right 2.0 [expr {$ya0 - 4.4}] [expr {$ytop_row - 0.6}]
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$ya0 + $k * $row}]
-    via3 161.1 [expr {$y - 4.3}] 162.9 [expr {$y - 0.7}]
+    via3 [expr {$right - 0.9}] [expr {$y - 4.3}] [expr {$right + 0.9}] [expr {$y - 0.7}]
 }
-via via4 161.1 [expr {[lindex $cf 1] + 1.0}] 162.9 [expr {[lindex $cf 1] + 58.0}]
-rect m6 186.0 [expr {$bus_y1 - 0.6}] 194.0 [expr {[lindex $cf 1] + 1.5}]
-rect m5 186.5 [expr {$bus_y1 - 0.5}] 193.5 [expr {$bus_y2 + 0.5}]
-rect m4 186.5 [expr {$bus_y1 - 0.5}] 193.5 [expr {$bus_y2 + 0.5}]
-via via3 187.0 [expr {$bus_y1 + 0.1}] 193.0 [expr {$bus_y2 - 0.1}]
-via via4 187.0 [expr {$bus_y1 + 0.1}] 193.0 [expr {$bus_y2 - 0.1}]
-via via5 187.0 $bus_y1 193.0 $bus_y2
+via via4 [expr {$right - 0.9}] [expr {[lindex $cf 1] + 1.0}] [expr {$right + 0.9}] [expr {[lindex $cf 1] + 58.0}]
+set xb [expr {$right + 24.0}]
+rect m6 $xb [expr {$bus_y1 - 0.6}] [expr {$xb + 8.0}] [expr {[lindex $cf 1] + 1.5}]
+rect m5 [expr {$xb + 0.5}] [expr {$bus_y1 - 0.5}] [expr {$xb + 7.5}] [expr {$bus_y2 + 0.5}]
+rect m4 [expr {$xb + 0.5}] [expr {$bus_y1 - 0.5}] [expr {$xb + 7.5}] [expr {$bus_y2 + 0.5}]
+via via3 [expr {$xb + 1.0}] [expr {$bus_y1 + 0.1}] [expr {$xb + 7.0}] [expr {$bus_y2 - 0.1}]
+via via4 [expr {$xb + 1.0}] [expr {$bus_y1 + 0.1}] [expr {$xb + 7.0}] [expr {$bus_y2 - 0.1}]
+via via5 [expr {$xb + 1.0}] $bus_y1 [expr {$xb + 7.0}] $bus_y2
 
 # 2f0 capacitor beside the NMOS pair: bottom plate on VSS from the ring's
 # right side, top plate to the tail strap

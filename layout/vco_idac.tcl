@@ -268,25 +268,25 @@ proc lay {items} {
 set x_start 70.0
 set row_top 4.0
 
-# Fold: MF1 (A, drain fold) and MF2 (B, drain vbp) in units of 8 fingers of
-# 10u/4u, ABABABA over BABABAB, so that the pair shares one centroid.
+# Fold: MF1 (A, drain fold) and MF2 (B, drain vbp) in units of 12 fingers
+# of 10u/6u, ABABABA over BABABAB, so that the pair shares one centroid.
 foreach order {{A B A B A B A} {B A B A B A B}} {
     set items {}
     foreach side $order {
         set drain [expr {$side eq "A" ? "fold" : "vbp"}]
-        lappend items [list mos MF$side nmos 80 4 8 $drain fold VSS VSS]
+        lappend items [list mos MF$side nmos 120 6 12 $drain fold VSS VSS]
     }
     lay $items
 }
 
-# vbp diode: MVP1 and MVP2 in units of 16 fingers of 10u/2u, alternated
+# vbp diode: MVP1 and MVP2 in units of 16 fingers of 10u/2.5u, alternated
 # along each row and from row to row. Both are diodes on the same nets, so
 # the order only keeps their halves matched.
 for {set r 0} {$r < 4} {incr r} {
     set items {}
     for {set k 0} {$k < 8} {incr k} {
         set side [expr {($r + $k) % 2 ? 2 : 1}]
-        lappend items [list mos MVP$side pmos 160 2 16 vbp vbp VDD VDD]
+        lappend items [list mos MVP$side pmos 160 2.5 16 vbp vbp VDD VDD]
     }
     lay $items
 }
@@ -296,7 +296,7 @@ for {set r 0} {$r < 4} {incr r} {
 # 16u in two. MBV's two fingers sit between MBU's two halves of seven, so
 # that the band's 7 to 8 step shares MBU's centroid.
 set items {
-    {mos MEN nmos 4 0.13 1 enb en VSS VSS}
+    {mos MEN nmos 16 0.13 2 enb en VSS VSS}
     {mos MREF nmos 2 1 1 iref iref VSS VSS}
     {mos MTN nmos 1 0.13 1 iref en vbn VSS}
     {mos MVN nmos 1 0.13 1 vbn enb VSS VSS}
@@ -323,13 +323,13 @@ lay $items
 # replica. MSR's 2.6667u is drawn as 2.665u, on the 5 nm grid; switches
 # keep 8u fingers.
 set items {
-    {mos MEP pmos 8 0.13 1 enb en VDD VDD}
+    {mos MEP pmos 32 0.13 4 enb en VDD VDD}
     {mos MBIP pmos 2 0.13 1 bandb band VDD VDD}
     {mos MTP pmos 1 0.13 1 vbn enb iref VDD}
-    {mos MBQ pmos 16 1 2 vbq vbq VDD VDD}
-    {mos MBR pmos 8 1 1 vbt vbq VDD VDD}
+    {mos MBQ pmos 32 2 4 vbq vbq VDD VDD}
+    {mos MBR pmos 16 2 2 vbt vbq VDD VDD}
     {mos MSR pmos 2.665 0.13 1 tbp VSS VDD VDD}
-    {mos MBP pmos 4.4 0.5 1 vbpd vbpd sbp sbp}
+    {mos MBP pmos 6.16 0.7 1 vbpd vbpd sbp sbp}
     {mos MVU pmos 2 0.13 1 vbp en VDD VDD}
     {mos MSB pmos 192 0.13 24 tB enb VDD VDD}
 }
@@ -358,15 +358,17 @@ lay $items
 #
 # One row of 57 places about the centre, a dummy at each end: bit 0 in the
 # middle, bits 1 to 4 and the 24 base units in mirrored pairs. A unit is its
-# PMOS (3 fingers of 4.05u/0.5u) in an n-well of its own on the bit's
+# PMOS (3 fingers of 5.67u/0.7u) in an n-well of its own on the bit's
 # source, with its rppd above. Drains (fold) and gates (vbpf) run along the
 # row on M3; the source and the switch side of the resistor rise to the
 # bit's tracks.
-set unit_w 4.05
-set unit_l 41.3
-generate vco_idac_unit sg13_lv_pmos w $unit_w l 0.5 nf 3 m 1 guard 0 doports 0 conn_gates 1 \
+set unit_w 5.67
+set unit_l 0.7
+set unit_nf 3
+set res_l 41.3
+generate vco_idac_unit sg13_lv_pmos w $unit_w l $unit_l nf $unit_nf m 1 guard 0 doports 0 conn_gates 1 \
     viasrc 90 viadrn 90
-generate vco_idac_unit_res rppd w 2 l $unit_l m 1 guard 0 bar 0 doports 0
+generate vco_idac_unit_res rppd w 2 l $res_l m 1 guard 0 bar 0 doports 0
 
 # One side's units from the centre out. No two neighbours share a bit, and
 # each bit's mean of the squared distance to the centre is within 2 % of the
@@ -381,10 +383,27 @@ for {set i 1} {$i <= [llength $pairs]} {incr i} {
     lset order [expr {$centre + $i}] [lindex $pairs [expr {$i - 1}]]
 }
 
-set unit_pitch 5.8
+# Unit geometry from the outer bar, bars at l + 0.38 um and sources on the
+# even ones, as in mos. Wells of two bits stay 2 um apart (NW.b1, 1.8 um).
+set unit_step [expr {$unit_l + 0.38}]
+set outer [expr {$unit_nf * $unit_step / 2}]
+set strap [expr {$outer + 0.28}]
+set well [expr {$outer + 0.58}]
+set tie_half [expr {$outer + 0.08}]
+set unit_pitch [expr {2 * $well + 2.0}]
+set source_bars {}
+set drain_bars {}
+for {set k 0} {$k <= $unit_nf} {incr k} {
+    set bar [expr {$k * $unit_step - $outer}]
+    if {$k % 2} {
+        lappend drain_bars $bar
+    } else {
+        lappend source_bars $bar
+    }
+}
 set edge [expr {0.45 * $unit_w - 0.185}]
 set yu [expr {$row_top + 3.0}]
-set yr [expr {$yu + $unit_w / 2 + 6.4 + $unit_l / 2}]
+set yr [expr {$yu + $unit_w / 2 + 6.4 + $res_l / 2}]
 set fold_y [expr {$yu + $edge - 0.4}]
 set gate_y [expr {$yu + $unit_w / 2 + 0.22}]
 set src_y [expr {$yu - $edge + 0.4}]
@@ -399,30 +418,30 @@ for {set i 1} {$i <= $last_unit + 1} {incr i} {
     set top [expr {$bit eq "X" ? "VDD" : "t$bit"}]
 
     # straps: sources low, drains high, gate over the top contact
-    rect m3 [expr {$x - 1.6}] [expr {$src_y - 0.4}] [expr {$x + 1.6}] [expr {$src_y + 0.4}]
-    foreach dx {-1.32 0.44} {
+    rect m3 [expr {$x - $strap}] [expr {$src_y - 0.4}] [expr {$x + $strap}] [expr {$src_y + 0.4}]
+    foreach dx $source_bars {
         via via2 [expr {$x + $dx - 0.1}] [expr {$src_y - 0.35}] [expr {$x + $dx + 0.1}] [expr {$src_y + 0.35}]
     }
-    foreach dx {-0.44 1.32} {
+    foreach dx $drain_bars {
         via via2 [expr {$x + $dx - 0.1}] [expr {$fold_y - 0.35}] [expr {$x + $dx + 0.1}] [expr {$fold_y + 0.35}]
     }
     via via2 [expr {$x - 0.4}] [expr {$gate_y - 0.1}] [expr {$x + 0.4}] [expr {$gate_y + 0.1}]
 
     # n-well and its tie under the unit, on the bit's source
-    rect nwell [expr {$x - 1.9}] [expr {$tie_y - 0.7}] [expr {$x + 1.9}] [expr {$yu + $unit_w / 2 + 0.5}]
-    tie n [expr {$x - 1.4}] [expr {$tie_y - 0.25}] [expr {$x + 1.4}] [expr {$tie_y + 0.25}]
+    rect nwell [expr {$x - $well}] [expr {$tie_y - 0.7}] [expr {$x + $well}] [expr {$yu + $unit_w / 2 + 0.5}]
+    tie n [expr {$x - $tie_half}] [expr {$tie_y - 0.25}] [expr {$x + $tie_half}] [expr {$tie_y + 0.25}]
     via13 [expr {$x - 0.4}] $tie_y
     rect m3 [expr {$x - 0.6}] [expr {$tie_y - 0.2}] [expr {$x - 0.2}] [expr {$src_y}]
 
     # resistor pads: lower to the source, upper to the switch
-    set low [expr {$yr - $unit_l / 2 - 0.24}]
-    set high [expr {$yr + $unit_l / 2 + 0.24}]
+    set low [expr {$yr - $res_l / 2 - 0.24}]
+    set high [expr {$yr + $res_l / 2 + 0.24}]
     foreach y [list $low $high] {
         via via2 [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x + 0.8}] [expr {$y + 0.1}]
         rect m3 [expr {$x - 0.85}] [expr {$y - 0.2}] [expr {$x + 0.85}] [expr {$y + 0.2}]
     }
     set xm 1.18
-    set ym [expr {$unit_l / 2 + 0.61}]
+    set ym [expr {$res_l / 2 + 0.61}]
     lappend marks [list 111 0 [expr {$x - $xm}] [expr {$yr - $ym}] [expr {$x + $xm}] [expr {$yr + $ym}]]
 
     # source stub from the source strap through the lower pad
@@ -434,36 +453,39 @@ for {set i 1} {$i <= $last_unit + 1} {incr i} {
 
     if {$bit eq "X"} {
         # dummy: drain and gate on its source, all on VDD
-        rect m3 [expr {$x - 1.6}] [expr {$fold_y - 0.4}] [expr {$x + 1.6}] [expr {$fold_y + 0.4}]
-        rect m3 [expr {$x - 1.6}] [expr {$gate_y - 0.15}] [expr {$x + 1.6}] [expr {$gate_y + 0.15}]
+        rect m3 [expr {$x - $strap}] [expr {$fold_y - 0.4}] [expr {$x + $strap}] [expr {$fold_y + 0.4}]
+        rect m3 [expr {$x - $strap}] [expr {$gate_y - 0.15}] [expr {$x + $strap}] [expr {$gate_y + 0.15}]
         foreach y [list $fold_y $gate_y] {
             via via3 [expr {$x - 0.5}] [expr {$y - 0.1}] [expr {$x - 0.3}] [expr {$y + 0.1}]
         }
     }
 }
 # fold and vbpf lines between the dummies, their stubs after the first unit
-set x1 [expr {$first_unit + 2 * $unit_pitch - 1.6}]
-set x2 [expr {$first_unit + $last_unit * $unit_pitch + 1.6}]
+set x1 [expr {$first_unit + 2 * $unit_pitch - $strap}]
+set x2 [expr {$first_unit + $last_unit * $unit_pitch + $strap}]
 rect m3 $x1 [expr {$fold_y - 0.4}] $x2 [expr {$fold_y + 0.4}]
 rect m3 $x1 [expr {$gate_y - 0.15}] $x2 [expr {$gate_y + 0.15}]
 set x [expr {$first_unit + 2.5 * $unit_pitch}]
 hook fold [expr {$x - 0.4}] $fold_y
 hook vbpf [expr {$x + 0.4}] $gate_y
-set row_top [channel [expr {$yr + $unit_l / 2 + 1.0}]]
+set row_top [channel [expr {$yr + $res_l / 2 + 1.0}]]
 
 # Capacitors
 #
-# Filter: 14 units of 70u x 70u in a 4 x 4 grid (two places left empty),
+# Filter: 28 units of 70u x 70u in a 6 x 5 grid (two places left empty),
 # bottom plates (M5) on VDD and top plates (TopMetal1) on vbpf joined
-# across the gaps. Feed-forward caps stand to the right, tallest last.
+# across the gaps. Feed-forward caps stand to the right in columns of two.
 generate vco_idac_filter_cap cap_cmim w 70 l 70 wmax 70 lmax 70 doports 0
 set cap_pitch 73.2
+set cap_units 28
+set cap_columns 6
+set cap_rows 5
 set yc0 [expr {$row_top + 38.0}]
 set xc0 [expr {$x_start + 38.0}]
 set n 0
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 4} {incr c} {
-        if {[incr n] > 14} {
+for {set r 0} {$r < $cap_rows} {incr r} {
+    for {set c 0} {$c < $cap_columns} {incr c} {
+        if {[incr n] > $cap_units} {
             break
         }
         set x [expr {$xc0 + $c * $cap_pitch}]
@@ -493,19 +515,35 @@ proc cap_taps {x top_y half top bottom} {
     via via4 [expr {$x + $half - 0.3}] [expr {$ym + 2.5}] [expr {$x + $half + 0.3}] [expr {$ym + 3.1}]
     hook $top [expr {$x + $half}] [expr {$ym + 2.5}] 0
 }
-set ytop [expr {$yc0 + 3 * $cap_pitch + 35.6}]
+set ytop [expr {$yc0 + ($cap_rows - 1) * $cap_pitch + 35.6}]
 cap_taps [expr {$xc0 + $cap_pitch}] $ytop 8.0 vbpf VDD
 set top_y $ytop
 
-set x [expr {$xc0 + 3 * $cap_pitch + 36.0 + 14.0}]
-for {set k 0} {$k < 5} {incr k} {
-    set l [expr {17.5 * (1 << $k)}]
-    set cell vco_idac_ff_cap$k
-    generate $cell cap_cmim w 17.5 l $l wmax 300 lmax 300 doports 0
-    set y [expr {$ytop - $l / 2 - 0.6}]
-    place $cell $x $y
-    cap_taps $x [expr {$y + $l / 2 + 0.6}] 5.0 sw$k vbp
-    set x [expr {$x + 24.0}]
+# Feed-forward pieces 19.6u wide, each named by its top plate's net, the
+# bottom plates all on vbp; each column hangs from the filter's top edge.
+# The lower piece's taps sit nearer the middle, so that its M4 stubs pass
+# under the upper piece clear of the upper's own. The 8 um between the two
+# leaves the lower's TopMetal1 tab 2.8 um from the upper plate (TM1.b 1.64).
+set columns {
+    {{sw3 156.8} {sw0 19.6}}
+    {{sw4 156.8} {sw4 156.8}}
+    {{enb 235.2} {sw2 78.4}}
+    {{enb 235.2} {sw1 39.2}}
+}
+set x [expr {$xc0 + ($cap_columns - 1) * $cap_pitch + 35.0 + 6.4 + 9.8}]
+foreach column $columns {
+    set top_edge [expr {$ytop - 0.6}]
+    set half 7.0
+    foreach piece $column {
+        lassign $piece net l
+        set cell vco_idac_ff_cap_[string map {. p} $l]
+        generate $cell cap_cmim w 19.6 l $l wmax 300 lmax 300 doports 0
+        place $cell $x [expr {$top_edge - $l / 2}]
+        cap_taps $x [expr {$top_edge + 0.6}] $half $net vbp
+        set top_edge [expr {$top_edge - $l - 8.0}]
+        set half 3.0
+    }
+    set x [expr {$x + 26.0}]
 }
 set row_top [channel [expr {$top_y + 6.0}]]
 
