@@ -13,7 +13,7 @@ LEAVES     := vco_core vco_tank vco_idac vco_pkdet vco_cmp vco_buf
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists cosim sim test unit review signoff extracted \
-        crossings crossings-extremes crossings-mismatch crossings-coil \
+        crossings crossings-extremes crossings-mismatch crossings-coil crossings-noise \
         model-params model-records logic flow layout-png datasheet
 all: netlists cosim extracted
 
@@ -106,6 +106,7 @@ REVIEW_RUNS := \
 	"bias_op --corner ss_cold" \
 	"tank_noise --corner tt" \
 	"noise_shares --corner tt,ff_cold --schematic" \
+	"noise_shares --corner ff_cold --at vdd=1.32 --at temp=125 --schematic" \
 	"sar_smoke --corner tt" \
 	"power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=16"
 
@@ -167,13 +168,14 @@ signoff: netlists cosim extracted
 # The crossings: each block's shortest bench and the cal bench at the supply,
 # temperature and passive extremes apart from the sign-off corners; the cal
 # bench's 20 mismatch samples at ss_hot and ff_cold; the tune bench at ss_cold
-# with 50 fF a side of coil capacitance. Outside CI: `make -j3 crossings` runs
-# the three side by side, about an hour on 8 cores.
+# with 50 fF a side of coil capacitance; the noise bench at every pairing of
+# the supply and temperature ends. Outside CI: `make -j4 crossings` runs the
+# four side by side, about an hour on 8 cores.
 CROSSINGS  := signoff/crossings.toml
 CROSS_AT   := ss_lowv_cold,ff_lowv_hot,ss_bcs_passives,ff_wcs_passives,tt_highv_hot
 CROSS_BENCHES := startup tank_noise idac_dc pkdet_level cmp_sweep buf_lo cal
 
-crossings: crossings-extremes crossings-mismatch crossings-coil
+crossings: crossings-extremes crossings-mismatch crossings-coil crossings-noise
 
 crossings-extremes: netlists cosim extracted
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_AT) --out build/crossings/extremes
@@ -183,6 +185,11 @@ crossings-mismatch: netlists cosim extracted
 
 crossings-coil: netlists cosim extracted
 	$(SIGNOFF) sim $(CROSSINGS) tune --corner ss_cold --at coil_c=50f --out build/crossings/coil
+
+# The noise row at every pairing of 1.08 and 1.32 V with -40 and 125 C, for
+# typical, slow and fast devices, each with its corner's passives
+crossings-noise: netlists cosim extracted
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_cold --at vdd=1.08,1.32 --at temp=-40,125 --out build/crossings/noise
 
 # The model's parameters at tt, which the logic's bench reads: written by the
 # model bench from its block runs (its first line says so).

@@ -76,4 +76,5 @@ set xrange [*:*]
 set yrange [0:*]
 set xtics rotate by -20
 plot data."/noise_tt.dat" using 2:xtic(1) lc rgb "#1f77b4" title "tt", \
-     data."/noise_ff_cold.dat" using 2 lc rgb "#9467bd" title "ff_cold"
+     data."/noise_ff_cold.dat" using 2 lc rgb "#9467bd" title "ff_cold", \
+     data."/noise_ff_cold_temp_125.0_vdd_1.32.dat" using 2 lc rgb "#d62728" title "ff, 1.32 V, 125 C"
