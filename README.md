@@ -52,15 +52,15 @@ which CI prints.
 | temperature | -40 to 125 C |
 | iref | 20 uA into the iref pin, on whenever VDD is (the benches give it 1 Mohm of source resistance) |
 | ithr | of the V/R kind: 0.5 V across an rppd 0.5 um wide (R_T's width), 96 um long, copied into the pin (benches/refs.spice) |
-| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.58 ms at ss_hot, 0.86 ms at ss_cold, 0.42 ms at ff_cold (`S idac_step --corner C`, extracted DAC) |
-| standby (en low) | the DAC's bias legs draw 50.6 uA at tt (`S idac_dc --corner tt`), so that its filter stays charged; the detector draws about 70 uA (`S pkdet_level --corner tt`: 71.5 uA), since it is biased from iref's diode and its threshold is then settled before the search; the tank's common-mode hold draws about 170 uA (10 kohm from each side to VDD, the tank held at 0.345 V at tt), so that the varactors' coupled nodes see no large step at enable |
+| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 1.08 ms after iref starts at tt, 1.17 ms at ss_hot, 1.72 ms at ss_cold, 0.84 ms at ff_cold (`S idac_step --corner C`, extracted DAC) |
+| standby (en low) | the DAC's bias legs draw 48.9 uA at tt (`S idac_dc --corner tt`), so that its filter stays charged; the detector draws about 70 uA (`S pkdet_level --corner tt`: 71.5 uA), since it is biased from iref's diode and its threshold is then settled before the search; the tank's common-mode hold draws about 170 uA (10 kohm from each side to VDD, the tank held at 0.345 V at tt), so that the varactors' coupled nodes see no large step at enable |
 | clk | 20 MHz; the code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns) |
 | calibration | starts on each rise of en (or a start pulse); done rises 1040 ns after en |
 
 ## Results
 
 Every figure below is from the clean-clone CI run of 2026-12-26 (`bash
-.ci/run`, commit f8f567e), where vco_core, vco_tank and vco_idac are drawn
+.ci/run`, commit 7f4153c), where vco_core, vco_tank and vco_idac are drawn
 and simulated extracted (C only) and vco_pkdet, vco_cmp and vco_buf are
 schematics with junction areas and estimated wire loads. Limits are the
 specification's (`signoff/vco.limits.toml`, an exact copy of the locked
@@ -74,19 +74,20 @@ blocks' configurations each ended SIGNOFF PASS.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | kind | run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 442.4 | | | | +142.4 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| function | the same at every corner (mV) | >= 300 | 442.4 | 469.0 | 463.9 | 414.5 | +114.5 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 511.6 (13) | 516.5 (24) | 491.2 (25) | 520.3 (5) | +79.7 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
-| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 501.1 to 536.3 | | | | +63.7 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
-| power | supply power at the calibrated code (mW) | <= 9 | 8.23 | | | | +0.77 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
-| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 38.9 | 52.4 | 63.2 | 28.4 | +36.8 | extracted core, tank, DAC | `S startup --corner C` |
-| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 72.4 | 64.5 | 59.6 | 79.2 | +0.8 | extracted core, tank, DAC | `S noise --corner C` |
-| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1050 | 1.1061 | 1.0981 | 1.0985 | +0.0239 | extracted core, tank, DAC | `S tune --corner C` |
-| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2285 | 1.2233 | 1.2351 | 1.2211 | +0.0211 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1597 | 1.1649 | 1.1561 | 1.1570 | +0.0251 | extracted core, tank, DAC | `S tune --corner C` |
-| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2978 | 1.2964 | 1.3090 | 1.2976 | +0.0264 | extracted core, tank, DAC | `S tune --corner C` |
-| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.61 | 0.48 | 0.59 | 0.69 | +0.31 | model against extracted core, tank, DAC | `S model --corner C` |
-| phase_noise (stretch) | Leeson estimate at 1 MHz at the 500 mV code, with the tuning-node term (dBc/Hz) | <= -120 | -122.62 | -121.44 | -124.84 | -123.35 | +1.44 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
+| function_tt | LO swing at the mixer input after calibration (mV) | >= 300 | 443.4 | | | | +143.4 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| function | the same at every corner (mV) | >= 300 | 443.4 | 469.3 | 464.5 | 415.1 | +115.1 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp | tank amplitude after calibration (mV), final code | 400 to 600 | 520.7 (14) | 518.5 (24) | 496.7 (25) | 526.7 (6) | +73.3 | extracted core, tank, DAC | `S cal --corner C --samples 0` |
+| cal_amp_mismatch | the same, 20 fixed-seed mismatch samples at tt (mV) | 400 to 600 | 501.6 to 528.6 | | | | +71.4 | extracted core, tank, DAC | `S cal --corner tt --samples 20` |
+| power | supply power at the calibrated code (mW) | <= 9 | 8.40 | | | | +0.60 | extracted core, tank, DAC | `S cal --corner tt --samples 0` |
+| startup | enable to 100 mV differential, code 16 (ns) | <= 100 | 46.6 | 64.0 | 74.6 | 34.4 | +25.4 | extracted core, tank, DAC | `S startup --corner C` |
+| noise | top source output noise at 100 kHz, code 31 (pA/rtHz) | <= 80 | 59.8 | 55.6 | 50.5 | 63.0 | +17.0 | extracted core, tank, DAC | `S noise --corner C` |
+| noise, worst crossing | the same with fast devices at 1.32 V and 125 C (best-case passives), the worst of the twelve pairings of 1.08 and 1.32 V with -40 and 125 C (row noise_hot_1v32) | <= 80 | | | | 74.70 | +5.30 | extracted core, tank, DAC | `S noise --corner ff_cold --at vdd=1.32 --at temp=125` |
+| band0_low | lowest band-0 frequency, Vtune 0.1-1.1 V (GHz) | <= 1.13 | 1.1050 | 1.1061 | 1.0989 | 1.0984 | +0.0239 | extracted core, tank, DAC | `S tune --corner C` |
+| band0_high | highest band-0 frequency (GHz) | >= 1.20 | 1.2287 | 1.2231 | 1.2342 | 1.2216 | +0.0216 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_low | lowest band-1 frequency (GHz) | <= 1.19 | 1.1597 | 1.1649 | 1.1567 | 1.1570 | +0.0251 | extracted core, tank, DAC | `S tune --corner C` |
+| band1_high | highest band-1 frequency (GHz) | >= 1.27 | 1.2981 | 1.2962 | 1.3082 | 1.2972 | +0.0262 | extracted core, tank, DAC | `S tune --corner C` |
+| model_freq | largest frequency error of the model against the extracted VCO, both bands, five Vtune points each (%) | <= 1 | 0.62 | 0.48 | 0.58 | 0.69 | +0.31 | model against extracted core, tank, DAC | `S model --corner C` |
+| phase_noise (stretch) | Leeson estimate at 1 MHz at the 500 mV code, with the tuning-node term (dBc/Hz) | <= -120 | -122.92 | -121.65 | -125.11 | -123.52 | +1.65 | estimate from extracted tank Q, swing and .noise | `S leeson --corner C` |
 | sar_bench | failures of the logic's Verilator bench around the model (53 cases) | 0 | 0 | | | | met | RTL and model at tt | `S sar_tb` |
 | sar_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | | met | RTL | `S sar_reset` |
 | sar_setup | worst setup slack, routed, slow and fast Liberty, 5 % derate (ns) | >= 0 | 8.683 | | | | +8.683 | routed layout | `S sar_flow` |
@@ -94,7 +95,7 @@ blocks' configurations each ended SIGNOFF PASS.
 | sar_route | routing and antenna violations | 0 | 0 | | | | met | routed layout | `S sar_flow` |
 
 The tune bench holds, for each band and corner, the DAC code that gives 600
-mV (band 0 at 22, 31, 31, 12 and band 1 at 21, 31, 31, 11 at tt, ss_hot,
+mV (band 0 at 22, 31, 31, 12 and band 1 at 21, 31, 31, 12 at tt, ss_hot,
 ss_cold, ff_cold), which bounds the calibrated code's coverage from below.
 The trim codes chosen: band 0 at 2, 0, 1, 5 and band 1 at 2, 0, 1, 4. These
 static runs start from the operating point with en high and see the
@@ -112,41 +113,42 @@ The project's own rows, from the same run:
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin |
 |---|---|---|---|---|---|---|---|
-| kvco_ratio | largest over smallest Kvco of the four quarters of Vtune, code 16, the worse band | <= 4 | 1.30 | 1.75 | 1.16 | 1.17 | +2.25 |
-| cal_centred | calibrated amplitude (mV) | 460 to 540 | 511.6 | 516.5 | 491.2 | 520.3 | +19.7 |
-| cal_centred_mismatch | the same, 20 samples at tt (mV) | 460 to 540 | 501.1 to 536.3 | | | | +3.7 |
-| dac_top_margin_mv | code 31 over the trip at each band's lowest specified frequency (mV) | >= 30 | 154.0 | 57.9 | 44.4 | 239.3 | +14.4 |
-| dac_bottom_margin_mv | trip over code 0 at each band's highest specified frequency (mV) | >= 30 | 136.2 | 207.8 | 226.4 | 53.4 | +23.4 |
-| dac_lsb | one DAC code's swing step at the band ends (mV) | <= 17 | 14.16 | 13.07 | 13.14 | 15.07 | +1.93 |
-| power_band_edge | power at band 0's 1.13 GHz, Vtune 0.9494 V, trim 2, tt (mW) | <= 9 | 8.75 | | | | +0.25 |
-| cal_amp_band_edge | calibrated amplitude there (mV) | 400 to 600 | 512.2 | | | | +87.8 |
-| tune_node_noise | FM term of the noisiest varactor control node (dBc/Hz) | <= -126 | -134.14 | -131.99 | -137.53 | -134.76 | +5.99 |
-| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 13.7 | 47.0 | 23.6 | 11.3 | +43.0 |
+| kvco_ratio | largest over smallest Kvco of the four quarters of Vtune, code 16, the worse band | <= 4 | 1.30 | 1.74 | 1.15 | 1.18 | +2.26 |
+| cal_centred | calibrated amplitude (mV) | 460 to 540 | 520.7 | 518.5 | 496.7 | 526.7 | +13.3 |
+| cal_centred_mismatch | the same, 20 samples at tt (mV) | 460 to 540 | 501.6 to 528.6 | | | | +11.4 |
+| dac_top_margin_mv | code 31 over the trip at each band's lowest specified frequency (mV) | >= 30 | 150.1 | 59.4 | 48.6 | 229.6 | +18.6 |
+| dac_bottom_margin_mv | trip over code 0 at each band's highest specified frequency (mV) | >= 30 | 141.6 | 210.0 | 224.3 | 62.7 | +32.7 |
+| dac_lsb | one DAC code's swing step at the band ends (mV) | <= 17 | 14.20 | 13.14 | 13.20 | 14.89 | +2.11 |
+| power_band_edge | power at band 0's 1.13 GHz, Vtune 0.9494 V, trim 2, tt (mW) | <= 9 | 8.73 | | | | +0.27 |
+| cal_amp_band_edge | calibrated amplitude there (mV) | 400 to 600 | 510.0 | | | | +90.0 |
+| tune_node_noise | FM term of the noisiest varactor control node (dBc/Hz) | <= -126 | -134.09 | -132.00 | -137.46 | -134.76 | +6.00 |
+| loop_settle | DAC step to a settled cmp (ns) | <= 90 | 14.5 | 66.1 | 30.8 | 11.2 | +23.9 |
 | loop_crossed | steps that moved cmp within 200 ns | >= 1 | 1 | 2 | 2 | 1 | met |
 | cal_settled | cmp at the end of the search | 0 | 0 | 0 | 0 | 0 | met |
 | cal_settled_mismatch | the same, 20 samples at tt | 0 | 0 in every sample | | | | met |
 | cal_bracketed | 0 at the final code, 1 at the next | 1 | 1 | 1 | 1 | 1 | met |
 | varactor_swing | tank C swing over Vtune at 600 mV (pF) | >= 1.05 | 1.168 | 1.157 | 1.281 | 1.132 | +0.082 |
 | case_enable_after_reset_code, _done | search after reset, then en (logic in d_cosim) | 20, 1 | 20, 1 | | | | met |
+| noise_hot_1v32 | top source noise at 100 kHz, code 31, at 1.32 V and 125 C; fast devices with best-case passives (pA/rtHz) | <= 80 | 66.45 | | | 74.70 | +5.30 |
 
-The Leeson bench finds the code that gives 500 mV (11, 22, 25, 3) and prints
-the carrier's push for one DAC step there: 323, 227, 98 and 423 kHz, from
+The Leeson bench finds the code that gives 500 mV (12, 22, 25, 3) and prints
+the carrier's push for one DAC step there: 319, 224, 97 and 425 kHz, from
 the varactors' AM-to-FM conversion, against the plan's aim of 100 kHz
 (signoff/pending). At band 0's lowest specified frequency the cal bench runs
-at 1.1297 GHz and the search ends at code 16; the power there, 8.75 mW, is
-0.25 mW over the plan's aim of 8.5. The budget at that point, from one static
+at 1.1297 GHz and the search ends at code 16; the power there, 8.73 mW, is
+0.23 mW over the plan's aim of 8.5. The budget at that point, from one static
 run (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at
-code=16`): the DAC's chain 5.04 mW, the core 2.53, the buffer 1.01, the
+code=16`): the DAC's chain 5.01 mW, the core 2.51, the buffer 1.01, the
 tank's common-mode hold 0.20, the detector 0.09, the comparator 0.07 and the
-kit's buffers under 0.01, 8.94 mW in all, at 513 mV of swing. The static
-run reads 0.19 mW more than the cal run after its search; the difference
+kit's buffers under 0.01, 8.89 mW in all, at 509 mV of swing. The static
+run reads 0.16 mW more than the cal run after its search; the difference
 was not traced.
 
 The band pin also scales the DAC: band 1 runs it at 0.90 of band 0's
-current (band_ratio 0.903, 0.910, 0.904 and 0.901 at tt, ss_hot, ss_cold and
+current (band_ratio 0.902, 0.908, 0.903 and 0.900 at tt, ss_hot, ss_cold and
 ff_cold), since band 1's tank gives more swing for the same current. After
 a band change the bias filter brings the top current to 1 % of its new value
-in 0.28, 0.29, 0.44 and 0.22 ms (`S idac_step --corner C`, copy E, in the
+in 0.55, 0.59, 0.86 and 0.44 ms (`S idac_step --corner C`, copy E, in the
 design review's runs of the same CI), so a search should start at least 1 ms
 after a band change.
 
@@ -156,9 +158,9 @@ extracted block:
 
 | block | area (um2) | wiring (fF) | its row, extracted | tt | ss_hot | ss_cold | ff_cold | latch-up tie margin (um) | wide-metal margin (um) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| vco_core | 35867 | 3795 | startup (ns, <= 100) | 36.8 | 48.4 | 58.7 | 26.5 | 13.12 | 0.26 | SIGNOFF PASS |
-| vco_tank | 62557 | 2306 | startup (ns, <= 100) | 35.1 | 46.6 | 55.2 | 25.5 | 11.37 | 0.06 | SIGNOFF PASS |
-| vco_idac | 344370 | 8210 | noise (pA/rtHz, <= 80) | 72.4 | 64.5 | 59.9 | 79.1 | 9.07 | 0.15 | SIGNOFF PASS |
+| vco_core | 41115 | 4220 | startup (ns, <= 100) | 43.8 | 59.3 | 67.0 | 32.5 | 13.12 | 0.26 | SIGNOFF PASS |
+| vco_tank | 62557 | 2306 | startup (ns, <= 100) | 42.1 | 58.3 | 63.4 | 31.7 | 11.37 | 0.06 | SIGNOFF PASS |
+| vco_idac | 496064 | 10772 | noise (pA/rtHz, <= 80) | 59.8 | 55.6 | 50.8 | 63.0 | 9.07 | 0.15 | SIGNOFF PASS |
 
 In each block's own startup or noise bench the other blocks are
 schematics. The tank grew from 20102 um2 with its coupling capacitors (4.1
@@ -166,11 +168,15 @@ to 6.9 pF a side for each slice) and gate resistors. The DAC's layout is
 still a first cut: its bounding box holds much empty space beside the
 device rows. Its row of units now holds 57 places (24 base units and the
 bits' 31 in mirrored pairs about bit 0, a dummy at each end), and the
-replica's sink is 14 fingers with the two band-0 fingers between its halves. The planted layout faults (a substrate tie moved out of reach
+replica's sink is 14 fingers with the two band-0 fingers between its halves.
+The bias filter's 28 cmim units of 70 um (206 pF) stand in a grid of six by
+five, and the fold's units of twelve 10u/6u fingers set the block's width.
+The planted layout faults (a substrate tie moved out of reach
 in the core and in the tank) are caught by the project's latch-up script
 (rows lu_tie). In signoff/vco.toml, the planted circuit faults are the
-detector's hold capacitor ten times too large (caught by loop_settle: 113.7
-ns at ss_cold, where the clean macro settles within 47.0 ns at every corner),
+detector's hold capacitor ten times too large (caught by loop_settle: 144.4
+ns at ss_cold, and cmp does not settle in the window at tt, where the clean
+macro settles within 66.1 ns at every corner),
 one half of the tank coil typed 1.36 nH for 1.63 nH (caught by model_freq,
 since the model takes the coil as specified), and varactor slice 1's bias
 resistors tied to VDD in place of VSS, in the schematic and the layout
@@ -178,13 +184,12 @@ alike (caught by varactor_swing: 0.52 to 0.57 pF); the logic fault is the
 comparator's sense inverted in the search (caught by sar_bench).
 
 Run times. The whole of CI (`bash .ci/run` in a clean clone, with an empty
-HOME, 8 cores, nothing else running) took 2338 s (39 minutes) at f8f567e,
+HOME, 8 cores, nothing else running) took 3412 s (57 minutes) at 7f4153c,
 over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
-took 1721 s and its planted faults 485 s; the drawn blocks' configurations
+took 2446 s and its planted faults 795 s; the drawn blocks' configurations
 and the design review's benches ran beside the faults. The longest bench is
-tune, 566 to 649 s a corner. A second clean-clone run at 5036c76, after a
-change that only removed an unused proc, gave the same figures in 2242 s
-(37 minutes). The log of `make test` ends with each bench run's time.
+tune, 758 to 825 s a corner. The log of `make test` ends with each bench
+run's time.
 
 ## Using it
 

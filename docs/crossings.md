@@ -39,6 +39,11 @@ touch ran again from commit 00b173a:
 | ff_wcs_passives | ff | 1.32 | 125 | worst case |
 | tt_highv_hot | tt | 1.32 | 125 | typical |
 
+Each section names the commit of its runs. Those before the noise
+row's section predate the noise change at 1.32 V and 125 C (longer bias
+chain devices, a bias filter twice as large, the top source at L 2.5 um) and
+were not run again after it.
+
 ## The calibrated macro (cal bench)
 
 | crossing | final code | amp_mv (400 to 600) | cmp_end (0) | vthr - vdet (mV) | lo_mv (>= 300) | f (GHz) | power (mW) |
@@ -195,3 +200,49 @@ sample's comparator offset holds cmp at 0 with vdet over vthr, inside one
 LSB (about 4.4 mV at the detector). The run exits 1 because it also prints
 power_band_edge at ff_cold, 9.16 mW, a row whose 9 mW limit the
 specification sets at tt only.
+
+## The noise row (2026-12-26)
+
+The noise row peaks at the top of the supply and temperature range, a pairing
+that the sign-off corners leave out for fast devices. The noise bench ran at
+every pairing of 1.08 and 1.32 V with -40 and 125 C, for typical, slow and
+fast devices, each with its corner's passives (`make crossings-noise`, that
+is `signoff sim signoff/vco.toml noise --corner tt,ss_cold,ff_cold --at
+vdd=1.08,1.32 --at temp=-40,125 -j 4`), with vco_core, vco_tank and vco_idac
+extracted at 46dfae6, after the chain's devices were lengthened and the
+bias filter doubled. The column before gives the same bench at 9a18944
+where it was run.
+
+| devices | passives | VDD (V) | temperature (C) | top current, code 31 (mA) | noise (pA/rtHz, at most 80) | before (9a18944) |
+|---|---|---|---|---|---|---|
+| tt | typical | 1.08 | -40 | 2.43 | 53.84 | |
+| tt | typical | 1.08 | 125 | 2.72 | 59.36 | |
+| tt | typical | 1.32 | -40 | 3.05 | 59.81 | |
+| tt | typical | 1.32 | 125 | 3.39 | 66.45 | 81.00 |
+| ss | worst case | 1.08 | -40 | 2.15 | 50.48 | 59.6 |
+| ss | worst case | 1.08 | 125 | 2.45 | 55.57 | 64.5 |
+| ss | worst case | 1.32 | -40 | 2.77 | 57.21 | |
+| ss | worst case | 1.32 | 125 | 3.02 | 62.73 | |
+| ff | best case | 1.08 | -40 | 2.70 | 57.20 | |
+| ff | best case | 1.08 | 125 | 3.07 | 64.30 | |
+| ff | best case | 1.32 | -40 | 3.33 | 63.00 | 79.2 |
+| ff | best case | 1.32 | 125 | 3.94 | 74.70 | 93.05 |
+
+The worst pairing is fast devices at 1.32 V and 125 C, 5.30 pA/rtHz under
+the limit; the own row noise_hot_1v32 holds it and typical devices there in
+CI. The rows at 9a18944 marked with one decimal are the CI run at f8f567e
+(ss at 1.08 V and -40 C is ss_cold, at 125 C ss_hot, ff at 1.32 V and -40 C
+ff_cold), with the same circuit as 9a18944. The top current includes about
+0.14 mA that the cut-off PMOS pair leaks into the sensor at 1.32 V and 125
+C with fast devices (an operating point read at 9a18944; the pair has not
+changed), and the bench counts that leakage's noise too.
+
+The DAC units' longer gates leak more into the bias filter. At code 31 the
+drop across the filter resistor is 3.99 mV with fast devices and 1.95 mV
+with typical devices at 1.32 V and 125 C (`S idac_dc --corner ff_cold,tt
+--at vdd=1.32 --at temp=125`, 46dfae6), under the plan's 5 mV at the
+pairings the specification names. At the crossed pairing of fast devices
+with worst-case passives (ff_wcs_passives, `signoff sim
+signoff/crossings.toml idac_dc`) it is 6.69 mV, over 5 mV: the rhigh
+resistor is largest there. The drop lowers the units' current against the
+replica's, which the search removes.

@@ -54,11 +54,11 @@ sar_cal:
 | temperature | -40 to 125 C |
 | iref | 20 uA into the pin, on whenever VDD is |
 | ithr | 0.5 V across an rppd resistor 0.5 um wide and 96 um long (R_T's width), copied into the pin with at least 1 Mohm of output resistance. The threshold is then ithr R_T = 0.5 V R_T / R_ref, so the rppd sheet's spread cancels. An absolute current would move the calibrated swing with the sheet (up to 12 %) |
-| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 0.54 ms after iref starts at tt, 0.86 ms at ss_cold (`S idac_step --corner C`, extracted DAC) |
-| band change before a search | at least 1 ms: the band pin moves the DAC's replica current by 10 % (band 1 at 0.901 to 0.910 of band 0's), and the bias filter brings the top current to 1 % of its new value 0.28, 0.29, 0.44 and 0.22 ms after the change at tt, ss_hot, ss_cold and ff_cold (`S idac_step --corner C`, copy E, extracted DAC) |
+| iref before the first enable | at least 2 ms: the DAC's bias filter brings the top current to 1 % of its final value 1.08 ms after iref starts at tt, 1.72 ms at ss_cold (`S idac_step --corner C`, extracted DAC) |
+| band change before a search | at least 1 ms: the band pin moves the DAC's replica current by 10 % (band 1 at 0.900 to 0.908 of band 0's), and the bias filter brings the top current to 1 % of its new value 0.55, 0.59, 0.86 and 0.44 ms after the change at tt, ss_hot, ss_cold and ff_cold (`S idac_step --corner C`, copy E, extracted DAC) |
 | reset | rst_n is released while en is low, when every register already holds its reset value (the flow times rst_n as a bound, not a synchronised release) |
 | clk | 20 MHz. The code is held at 16 for six cycles (300 ns) after en, then a trial takes three cycles (150 ns); done rises 1040 ns after en |
-| standby (en low) | 49.0 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search, and about 170 uA in the tank's common-mode hold (10 kohm from each side to VDD), which keeps the varactors' coupled nodes near their running level so that the tuning curve is right from the first microsecond after enable |
+| standby (en low) | 48.9 uA in the DAC's bias legs and about 70 uA in the detector, so that the bias filter stays charged and the threshold is settled before a search, and about 170 uA in the tank's common-mode hold (10 kohm from each side to VDD), which keeps the varactors' coupled nodes near their running level so that the tuning curve is right from the first microsecond after enable |
 
 `S` stands for `signoff sim signoff/vco.toml`, and C for each corner named.
 
@@ -71,36 +71,37 @@ the 20 fixed-seed mismatch samples at tt where the row says so. "Extracted"
 means vco_core, vco_tank and vco_idac from their layouts (C only), with the
 other blocks as schematics with junction areas and estimated wire loads.
 
-All figures are from the clean-clone CI run of 2026-12-26 at commit f8f567e
+All figures are from the clean-clone CI run of 2026-12-26 at commit 7f4153c
 (`bash .ci/run`), except where a row names another run. Limits are the
 specification's; a row marked "own" is the project's.
 
 | figure | condition | min | tt | max | limit | source | bench |
 |---|---|---|---|---|---|---|---|
-| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0981 | 1.1050 | 1.1061 | <= 1.13 | extracted | `S tune --corner C` |
-| band 0, highest frequency (GHz) | as above | 1.2211 | 1.2285 | 1.2351 | >= 1.20 | extracted | `S tune --corner C` |
-| band 1, lowest frequency (GHz) | as above | 1.1561 | 1.1597 | 1.1649 | <= 1.19 | extracted | `S tune --corner C` |
-| band 1, highest frequency (GHz) | as above | 1.2964 | 1.2978 | 1.3090 | >= 1.27 | extracted | `S tune --corner C` |
-| Kvco ratio | largest over smallest slope of the four quarters of Vtune 0.1 to 1.1 V, DAC code 16, trim 2, the worse band | 1.16 | 1.30 | 1.75 | <= 4 (own) | extracted | `S model --corner C` |
-| Kvco (MHz/V) | the same quarters, both bands | 85.2 (ss_hot) | 112.2 to 160.8 | 171.6 (ss_cold) | | extracted | `S model --corner C` |
+| band 0, lowest frequency (GHz) | Vtune 0.1 to 1.1 V, the trim found for the band, DAC at the code that gives 600 mV | 1.0984 | 1.1050 | 1.1061 | <= 1.13 | extracted | `S tune --corner C` |
+| band 0, highest frequency (GHz) | as above | 1.2216 | 1.2287 | 1.2342 | >= 1.20 | extracted | `S tune --corner C` |
+| band 1, lowest frequency (GHz) | as above | 1.1567 | 1.1597 | 1.1649 | <= 1.19 | extracted | `S tune --corner C` |
+| band 1, highest frequency (GHz) | as above | 1.2962 | 1.2981 | 1.3082 | >= 1.27 | extracted | `S tune --corner C` |
+| Kvco ratio | largest over smallest slope of the four quarters of Vtune 0.1 to 1.1 V, DAC code 16, trim 2, the worse band | 1.15 | 1.30 | 1.74 | <= 4 (own) | extracted | `S model --corner C` |
+| Kvco (MHz/V) | the same quarters, both bands | 85.3 (ss_hot) | 111.8 to 161.2 | 170.4 (ss_cold) | | extracted | `S model --corner C` |
 | varactor swing (pF) | vco_tank, Vtune 0.1 to 1.1 V, 600 mV swing | 1.132 | 1.168 | 1.281 | >= 1.05 (own) | extracted | `S tank_cv --corner C` |
-| start-up time (ns) | en to 100 mV differential, DAC code 16 | 28.4 | 38.9 | 63.2 | <= 100 | extracted | `S startup --corner C` |
-| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 491.2 | 511.6 | 520.3 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner C` |
-| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 501.1 | | 536.3 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner tt --samples 20` |
-| calibrated DAC code | as the calibrated swing | 5 (ff_cold) | 13 | 25 (ss_cold) | | extracted | `S cal --corner C` |
+| start-up time (ns) | en to 100 mV differential, DAC code 16 | 34.4 | 46.6 | 74.6 | <= 100 | extracted | `S startup --corner C` |
+| calibrated swing (mV peak differential) | band 0, trim 3, Vtune 0.6 V, after the search | 496.7 | 520.7 | 526.7 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner C` |
+| calibrated swing, mismatch (mV) | 20 fixed-seed samples at tt | 501.6 | | 528.6 | 400 to 600; 460 to 540 (own) | extracted | `S cal --corner tt --samples 20` |
+| calibrated DAC code | as the calibrated swing | 6 (ff_cold) | 14 | 25 (ss_cold) | | extracted | `S cal --corner C` |
 | calibration time (ns) | en to done, 20 MHz clock | | 1040 | | | extracted | `S cal --corner C` (the same at every corner) |
-| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 414.5 | 442.4 | 469.0 | >= 300 | extracted | `S cal --corner C` |
-| supply power (mW) | whole macro at the calibrated code | 7.31 | 8.23 | 8.70 | <= 9 at tt | extracted | `S cal --corner C` |
-| supply power at band 0's lowest frequency (mW) | tt, Vtune 0.9494 V, trim 2 (1.1297 GHz), after the search (code 16) | | 8.75 | | <= 9 (own) | extracted | row power_band_edge |
-| calibrated swing there (mV) | as above | | 512.2 | | 400 to 600 (own) | extracted | row cal_amp_band_edge |
-| DAC range at the band ends (mV) | code 31 over the trip at each band's lowest specified frequency; trip over code 0 at its highest | 44.4 (top, ss_cold); 53.4 (bottom, ff_cold) | 154.0; 136.2 | | >= 30 (own) | extracted | `S tune --corner C` |
-| one DAC code's swing step at the band ends (mV) | the steeper segment through a run near the trip, swings carried to the specified frequency | 13.07 | 14.16 | 15.07 | <= 17 (own) | extracted | `S tune --corner C` |
-| top source noise (pA/rtHz) | 100 kHz, DAC code 31, band 0 | 59.6 | 72.4 | 79.2 | <= 80 | extracted | `S noise --corner C` |
-| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.48 | 0.61 | 0.69 | <= 1 | model | `S model --corner C` |
-| phase noise at 1 MHz (dBc/Hz) | the code that gives 500 mV, band 0, trim 3, Vtune 0.6 V, with the tuning-node term | -124.84 | -122.62 | -121.44 | <= -120 (stretch) | estimate | `S leeson --corner C` |
-| tuning-node FM term, noisiest node (dBc/Hz) | as above, each node's .noise times the whole Kvco | -137.53 | -134.14 | -131.99 | <= -126 (own) | estimate | `S leeson --corner C` |
-| push of one DAC step (kHz) | at the 500 mV code | 98 (ss_cold) | 323 | 423 (ff_cold) | aim 100 | extracted | `S leeson --corner C` |
-| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 31, 31 to 24, 24 to 16, 16 to 8, 8 to 0 | 11.3 | 13.7 | 47.0 | <= 90 (own) | extracted | `S loop_step --corner C` |
+| LO swing at the mixer input (mV peak differential) | after the search, two sg13_lv gates and 20 fF a side | 415.1 | 443.4 | 469.3 | >= 300 | extracted | `S cal --corner C` |
+| supply power (mW) | whole macro at the calibrated code | 7.37 | 8.40 | 8.88 | <= 9 at tt | extracted | `S cal --corner C` |
+| supply power at band 0's lowest frequency (mW) | tt, Vtune 0.9494 V, trim 2 (1.1297 GHz), after the search (code 16) | | 8.73 | | <= 9 (own) | extracted | row power_band_edge |
+| calibrated swing there (mV) | as above | | 510.0 | | 400 to 600 (own) | extracted | row cal_amp_band_edge |
+| DAC range at the band ends (mV) | code 31 over the trip at each band's lowest specified frequency; trip over code 0 at its highest | 48.6 (top, ss_cold); 62.7 (bottom, ff_cold) | 150.1; 141.6 | | >= 30 (own) | extracted | `S tune --corner C` |
+| one DAC code's swing step at the band ends (mV) | the steeper segment through a run near the trip, swings carried to the specified frequency | 13.14 | 14.20 | 14.89 | <= 17 (own) | extracted | `S tune --corner C` |
+| top source noise (pA/rtHz) | 100 kHz, DAC code 31, band 0 | 50.5 | 59.8 | 63.0 | <= 80 | extracted | `S noise --corner C` |
+| top source noise, worst crossing (pA/rtHz) | as above, fast devices with best-case passives at 1.32 V and 125 C, the worst of the twelve pairings of 1.08 and 1.32 V with -40 and 125 C; typical devices there 66.45 | | | 74.70 | <= 80; row noise_hot_1v32 (own) | extracted | `S noise --corner tt,ff_cold --at vdd=1.32 --at temp=125` |
+| model against the extracted VCO (%) | largest frequency error, DAC code 16, trim 2, Vtune 0.1 to 1.1 V, both bands | 0.48 | 0.62 | 0.69 | <= 1 | model | `S model --corner C` |
+| phase noise at 1 MHz (dBc/Hz) | the code that gives 500 mV, band 0, trim 3, Vtune 0.6 V, with the tuning-node term | -125.11 | -122.92 | -121.65 | <= -120 (stretch) | estimate | `S leeson --corner C` |
+| tuning-node FM term, noisiest node (dBc/Hz) | as above, each node's .noise times the whole Kvco | -137.46 | -134.09 | -132.00 | <= -126 (own) | estimate | `S leeson --corner C` |
+| push of one DAC step (kHz) | at the 500 mV code | 97 (ss_cold) | 319 | 425 (ff_cold) | aim 100 | extracted | `S leeson --corner C` |
+| DAC step to a settled cmp (ns) | steps 16 to 24, 24 to 31, 31 to 24, 24 to 16, 16 to 8, 8 to 0 | 11.2 | 14.5 | 66.1 | <= 90 (own) | extracted | `S loop_step --corner C` |
 | settled cmp at the calibrated code | every corner and the 20 samples | 0 | 0 | 0 | 0 (own) | extracted | `S cal --corner C` |
 | search bracketed (0 at the code, 1 at the next) | every corner | 1 | 1 | 1 | 1 (own) | extracted | `S cal_bracket --corner C` |
 | logic bench failures | 53 cases around the model: near ties, stuck cmp, reset before en, en toggled, start mid-search | | 0 | | 0 | model | `S sar_tb` |
@@ -109,30 +110,30 @@ specification's; a row marked "own" is the project's.
 | sar_cal hold slack (ns) | as above | 0.136 (fast) | | 0.396 (slow) | >= 0 | routed layout | `S sar_flow` |
 | sar_cal routing and antenna violations | | | 0 | | 0 | routed layout | `S sar_flow` |
 
-Block areas: vco_core 35867 um2, vco_tank 62557 um2, vco_idac 344370 um2
+Block areas: vco_core 41115 um2, vco_tank 62557 um2, vco_idac 496064 um2
 (Magic, `signoff run signoff/BLOCK.toml`), and sar_cal 103.5 um x 103.5 um
 with 1731 um2 of cells (ORFS, `S sar_flow`). Standby current with en low:
-49.0 uA in the DAC's bias legs (`S idac_dc --corner tt`), 71.5 uA in the
+48.9 uA in the DAC's bias legs (`S idac_dc --corner tt`), 71.5 uA in the
 detector (`S pkdet_level --corner tt`), schematic, and about 170 uA in the
 tank's common-mode hold (the tank held at 0.345 V at tt through 10 kohm a
 side, a run by hand), about 290 uA in all.
 
 The supply power at band 0's lowest specified frequency, tt, code 16 (the
 search's code there), block by block from one static run (`S power_budget
---corner tt --at vtune=0.9494 --at trim_code=2 --at code=16`, 513 mV of
-swing). It reads 0.19 mW over the cal run's 8.75 mW; the difference was not
+--corner tt --at vtune=0.9494 --at trim_code=2 --at code=16`, 509 mV of
+swing). It reads 0.16 mW over the cal run's 8.73 mW; the difference was not
 traced.
 
 | block | power (mW) |
 |---|---|
-| vco_idac (units, fold and vbp diode carry the top current twice) | 5.04 |
-| vco_core (the oscillator's top current) | 2.53 |
+| vco_idac (units, fold and vbp diode carry the top current twice) | 5.01 |
+| vco_core (the oscillator's top current) | 2.51 |
 | vco_buf (0.8 mA tail and its bias) | 1.01 |
 | vco_tank (the common-mode hold and the ladder) | 0.20 |
 | vco_pkdet | 0.09 |
 | vco_cmp | 0.07 |
 | kit buffers and inverter | under 0.01 |
-| total | 8.94 |
+| total | 8.89 |
 
 The calibrated swing holds at the Vtune and band where the search ran. At a
 held code it moves along each band with the coil's parallel resistance: see
@@ -154,10 +155,10 @@ extracted VCO's points above (the kvco_ratio row's points).
 
 Tank swing against DAC code from the model at each corner's parameters
 (band 0, trim 2, Vtune 0.6 V), with the extracted VCO at code 16. The
-model's largest amplitude error at its compared points is -2.7, -3.4, +14.8
-and +1.9 % at tt, ss_hot, ss_cold and ff_cold (amp_err_pct). At ss_cold it
-grows along Vtune in both bands, to +7.4 % in band 0 and +14.8 % in band 1
-at 1.1 V (signoff/pending, model-swing). The model holds
+model's largest amplitude error at its compared points is -3.0, -3.4, +14.0
+and +1.7 % at tt, ss_hot, ss_cold and ff_cold (amp_err_pct). At ss_cold it
+grows along Vtune in both bands, to +6.1 % in band 0 (at 0.85 V) and +14.0 %
+in band 1 (at 1.1 V) (signoff/pending, model-swing). The model holds
 its swing inside the grid of its core runs, 0.1 to 0.8 V, so a flat start or
 end of a curve marks that grid's edge.
 
@@ -171,14 +172,15 @@ the threshold's crossing.
 ![Noise shares](noise_shares.png)
 
 The top source's output noise at 100 kHz and code 31, by device group, on the
-schematic at tt and ff_cold.
+schematic at tt, at ff_cold, and with fast devices at 1.32 V and 125 C, the
+worst pairing of supply and temperature.
 
 Layouts: ![vco_core](vco_core_layout.png) ![vco_tank](vco_tank_layout.png)
 ![vco_idac](vco_idac_layout.png) ![sar_cal](sar_cal_layout.png)
 
 The curves are generated by `docs/plots/plots.tcl` with gnuplot
 (`docs/plots/datasheet.gp`, `make datasheet`) from the run named in each
-plot's footer, here the clean-clone CI run at f8f567e. The layout pictures
+plot's footer, here the clean-clone CI run at 7f4153c. The layout pictures
 are generated by `make layout-png` (KLayout through
 `docs/plots/layout_png.py`, captioned by `docs/plots/layout.gp`) from the
 layout scripts' GDS and the flow's routed sar_cal.
@@ -272,14 +274,14 @@ on one side.
 
 | corner | code | f0 (GHz) | swing (mV) | R (ohm) | Q | P_sig (dBm) | I_T (mA) | F | f_c (kHz) | Leeson (dBc/Hz) | tuning nodes (dBc/Hz) | L(1 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 1.1592 | 489.9 | 172.3 | 7.13 | -1.57 | 1.861 | 4.46 | 133 | -124.01 | -128.25 | -122.62 |
-| ss_hot | 22 | 1.1267 | 495.2 | 160.9 | 6.84 | -1.18 | 2.080 | 4.25 | 121 | -123.32 | -125.97 | -121.44 |
-| ss_cold | 25 | 1.1402 | 495.5 | 166.3 | 6.99 | -1.32 | 1.905 | 3.86 | 143 | -125.92 | -131.43 | -124.84 |
-| ff_cold | 3 | 1.1878 | 496.8 | 181.4 | 7.33 | -1.67 | 1.757 | 4.72 | 138 | -124.76 | -128.92 | -123.35 |
+| tt | 12 | 1.1590 | 497.8 | 172.2 | 7.13 | -1.43 | 1.893 | 4.39 | 76 | -124.44 | -128.20 | -122.92 |
+| ss_hot | 22 | 1.1267 | 496.1 | 160.9 | 6.84 | -1.17 | 2.082 | 4.14 | 72 | -123.64 | -125.98 | -121.65 |
+| ss_cold | 25 | 1.1401 | 499.6 | 166.3 | 6.99 | -1.25 | 1.919 | 3.80 | 85 | -126.29 | -131.36 | -125.11 |
+| ff_cold | 3 | 1.1880 | 488.3 | 181.4 | 7.33 | -1.82 | 1.721 | 4.57 | 75 | -125.00 | -128.92 | -123.52 |
 
-(CI run at f8f567e, `S leeson --corner C`; extracted core, tank and DAC.)
+(CI run at 7f4153c, `S leeson --corner C`; extracted core, tank and DAC.)
 The stretch row (-120 dBc/Hz or better) is met at every corner by this
-estimate, with 1.44 dB to spare at ss_hot. With the varactor slices' loss
+estimate, with 1.65 dB to spare at ss_hot. With the varactor slices' loss
 the tank's Q is 6.84 to 7.33 over the corners, against 7.47 at tt with the
 earlier tank.
 

@@ -483,3 +483,45 @@ Each note: what failed, its cause, and the fix. Figures name the run that made t
   (`S noise --corner ff_cold`), where it was 77.5, and a band change that the
   bias filter follows in 0.22 to 0.44 ms before a search gives its final
   code.
+
+## Top source noise over 80 pA/rtHz at 1.32 V and 125 C (noise, vco_idac and vco_core)
+- Seen: the noise row, run with the supply and temperature at the top of the
+  operating range, gave 93.05 pA/rtHz with fast devices and best-case
+  passives and 81.00 with typical devices (`S noise --corner tt,ff_cold --at
+  vdd=1.32 --at temp=125`, the bench unchanged, at 9a18944). CI ran the row
+  at the four sign-off corners only, where fast devices meet -40 C (79.2).
+- Cause: no single stage. On the schematic at that point (`S noise_shares
+  --corner ff_cold --at vdd=1.32 --at temp=125 --schematic`) the shares were
+  47.0 for the top source (21.3 of it the cut-off PMOS pair's leakage, which
+  the bench's sensor also carries), 41.3 for the vbp diode, 40.4 for the DAC
+  units, 40.4 for the DAC's reference path and 34.0 for the fold. Against
+  -40 C every share grows: the current at code 31 rises from 3.37 to 3.80 mA
+  (the weak-inversion sink MBU copies more than its geometric ratio when hot,
+  and the bias chain's short devices pass the supply), rhigh's resistance
+  falls, which raises its own noise and the bias filter's pole, and the short
+  units' flicker rises. The units' rppd gives 9.9 pA/rtHz, so the degeneration
+  is not the cause; the lower figure with worst-case passives comes from
+  rhigh's higher resistance there.
+- Fix: flicker current noise falls as 1/L^2 at a fixed W/L, so the chain's
+  devices are lengthened where the loop and the start-up allow it. The top
+  source and the vbp diode go from L 2u to 2.5u at the same W, the fold from
+  4u to 6u, the DAC units and their replica from 0.5u to 0.7u (W/L kept),
+  and MBQ and MBR from 1u to 2u. The bias filter's cmim doubles to 206 pF
+  with its 1 Mohm of rhigh kept, so the units' gate leakage still drops under
+  5 mV across it at 1.32 V and 125 C (3.99 mV with fast devices; 6.69 mV at
+  the crossed pairing of fast devices with worst-case passives). The feed-forward capacitors grow with
+  vbp's gate area, and a new one from enb steps vbp at enable for the base's
+  24 units, which wins back about 7 of the 17 ns that the larger gate area
+  added to the start-up at ss_cold on the schematic. Three other changes were
+  tried on the schematic and dropped: a second RC on MBU's gate (its leakage
+  through 10 Mohm cut the DAC's current by 6 % at 125 C, which the slow
+  corners' range cannot spare), a larger filter resistance (the leakage drop
+  would pass 5 mV) and a top source at L 3u (76 ns of start-up at ss_cold on
+  the schematic).
+- Result, extracted (commit 46dfae6, runs of 2026-12-26): 74.70 pA/rtHz at
+  fast devices, 1.32 V, 125 C, the worst of the twelve pairings of 1.08 and
+  1.32 V with -40 and 125 C for typical, slow and fast devices (`make
+  crossings-noise`, recorded in Crossings, The noise row). The price: the start-up at ss_cold
+  went from 63.2 to 74.6 ns, loop_settle at ss_hot from 47.0 to 66.1 ns, and
+  the DAC's drawing from 344,370 to 496,064 um2 and the core's from 35,867 to
+  41,115 um2.

@@ -79,8 +79,9 @@ names another run.
 | T2 | calibrated swing 437 to 471 mV, the trip 30 mV under the detector bench's figure | R_T 40.7 um (21.3 kohm), set from the cal runs. `S cal --corner C --samples 0`: 511.6 / 516.5 / 491.2 / 520.3 mV (codes 13, 24, 25, 5); rows cal_centred and cal_centred_mismatch (460 to 540; the 20 samples at tt 501.1 to 536.3 mV). The loop at each clock edge was read in the CI run's post.log at ss_cold and ff_cold: the last trial decides at +4.4 mV (vthr - vdet, code 25) and +1.0 mV (code 5), the code above at -0.55 and -2.25 mV. At the crossings the mismatch samples at ss_hot and ff_cold give 498.4 to 538.9 mV | met at every corner and in the mismatch run |
 | T3 | the DAC's range and the power shown at one tuning point | the tune bench finds each band's specified ends at its chosen trim and runs codes 31 and 0 there with the trip read from vdet and vthr. dac_top_margin_mv 154.0 / 57.9 / 44.4 / 239.3, dac_bottom_margin_mv 136.2 / 207.8 / 226.4 / 53.4 (at least 30). A cal run at band 0's lowest specified frequency (Vtune 0.9494 V, trim 2, tt, 1.1297 GHz): 8.75 mW (power_band_edge, at most 9, aim 8.5) and 512.2 mV (cal_amp_band_edge). The trips are read at 100 ns, before the detector has settled from the start (open item tune-detector-settled) | met |
 | T4 | Leeson taken at code 16 | the leeson bench finds the 500 mV code by static runs (11, 22, 25, 3; the search is ::bench::lowest_code_over, shared with the tune bench) and adds the tuning-node term: -122.62 / -121.44 / -124.84 / -123.35 dBc/Hz (`S leeson --corner C`) | met at every corner |
-| T5 | the DAC's drawing is mostly empty | belongs to the issue that draws the other blocks; the DAC is now 344,370 um2 with its row of 57 places | later (open item blocks-drawn) |
+| T5 | the DAC's drawing is mostly empty | belongs to the issue that draws the other blocks; the DAC was 344,370 um2 in that run, with its row of 57 places, and is 496,064 um2 since the noise change (T7) | later (open item blocks-drawn) |
 | T6 | about 120 uA with en low | belongs to the issue of the modes (sleep). The tank's common-mode hold adds about 170 uA with en low (open item tank-hold-standby) | later (open item modes) |
+| T7 | noise row 93.05 pA/rtHz with fast devices at 1.32 V, 125 C | chain devices lengthened, bias filter doubled; own row noise_hot_1v32; `make crossings-noise` at 46dfae6: 74.70 at the worst of twelve pairings | met |
 | Q1 | a wider full scale raises the noise at code 31; one LSB | attempt 3: the band pin switches two of the sixteen fingers of the DAC's replica sink, so band 1 (more swing per current) runs the whole DAC at 0.90 of band 0's current (band_ratio 0.903 / 0.910 / 0.904 / 0.901, `S idac_step --corner C`); band 0's replica current fell by 7 % and the base rose from 18 to 24 units. One LSB at the band ends 14.16 / 13.07 / 13.14 / 15.07 mV (at most 17), the range 44.4 mV over and 53.4 mV under the trip at worst. Code 31 carries 4.6 % more current than before: noise 72.4 / 64.5 / 59.6 / 79.2 pA/rtHz (at most 80, 0.8 to spare at ff_cold), start-up 63.2 ns at ss_cold, loop_settle at most 47.0 ns. A band change settles in 0.22 to 0.44 ms (the datasheet's operating conditions) | met; the noise row's margin is thin (docs/failures.md) |
 | Q2 | the centred trip adds current at band 0's low end | the buffer's tail 1.5 to 0.8 mA with 500 ohm loads (LO at 400 mV of drive 370.7 mV at worst, `S buf_lo --corner C` at 54b3e8c; the buffer has not changed since). Budget at band 0's lowest specified frequency, tt, code 16 (`S power_budget --corner tt --at vtune=0.9494 --at trim_code=2 --at code=16`): DAC chain 5.04 mW, core 2.53, buffer 1.01, tank hold 0.20, detector 0.09, comparator 0.07, kit cells under 0.01, 8.94 mW in all (static) | met, 8.75 mW in the cal run; the aim of 8.5 is missed by 0.25 mW |
 | Q3 | a sleeping detector leaves the threshold unsettled | belongs to the issue of the modes | later (open item modes) |
