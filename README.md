@@ -188,8 +188,9 @@ HOME, 8 cores, nothing else running) took 3412 s (57 minutes) at 7f4153c,
 over the 30 minutes asked (signoff/pending, ci-time). The macro's benches
 took 2446 s and its planted faults 795 s; the drawn blocks' configurations
 and the design review's benches ran beside the faults. The longest bench is
-tune, 758 to 825 s a corner. The log of `make test` ends with each bench
-run's time.
+tune, 758 to 825 s a corner. A second clean-clone run at fa35fcb, after
+commits that changed only documents and pictures, gave the same figures in
+2989 s (50 minutes). The log of `make test` ends with each bench run's time.
 
 ## Using it
 
@@ -251,7 +252,7 @@ is not a sign-off.
   AC-coupled varactor slices, the DAC's base of 24 units and its current
   per code in each band. It predates the noise change at 1.32 V and 125 C,
   which moved the DAC's current at codes 0 and 31 by under 1 % at tt
-  (`S idac_dc --corner tt`).
+  (`S idac_dc --corner tt --schematic`, before and after).
 - `flow/`: the OpenROAD flow of sar_cal (`config.mk`, `constraint.sdc`, the
   kit's track, routing and fill settings) and `sar_flow.tcl`, which runs it
   and times the routed block at the slow and fast corners.
