@@ -132,7 +132,8 @@ set bus_y1 [expr {$yp + 6.6}]
 set bus_y2 [expr {$yp + 8.6}]
 set x0 2.0
 set column [expr {16 * $source_step + 1.52}]
-set right [expr {$x0 + 4 * $column + 1.6}]
+set xr [expr {$x0 + 4 * $column}]
+set right [expr {$xr + 1.6}]
 set ya0 63.0
 set row 13.0
 set top_y 164.0
@@ -228,7 +229,6 @@ foreach dx {-31.5 -23.1 -16.6 16.6 23.1 31.5} {
 # Top source: 32 units of 16 fingers (10u/2.5u) in 4 columns and 8 rows, one
 # n-well on VDD with a tie strip between rows so that no P+ area lies more
 # than 7 um from a tie. M3 per row: drains (top), sources (VDD), gates (vbp).
-set xr [expr {$x0 + 4 * $column}]
 rect nwell [expr {$x0 - 1.0}] [expr {$ya0 - 7.3}] [expr {$xr + 0.8}] [expr {$ya0 + 7 * $row + 7.3}]
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$ya0 + $k * $row}]
